@@ -131,8 +131,9 @@ namespace eval ::spec {
         -text {N = 16: compiler output DRC- and LVS-clean, datasheet figures match ngspice} -built no \
         -note {the compiler writes N = 16, but no sign-off of it runs in CI yet}
     Row UC3.guard_ring_check -kind binding -source {statement of work, use case 3} \
-        -text {a layout check fails any stage that lacks its guard ring} -built no \
-        -note {the guard-ring check is not built}
+        -text {a layout check fails any stage that lacks its guard ring} \
+        -figure stages_without_guard_ring -unit count -max 0 -built yes \
+        -note {signoff/signoff.tcl -step guard: tap contacts on all four sides of every device of every stage instance}
 
     # ---- Use case 4: the model check (compared and printed, gates nothing) ----
     Row UC4.delay_relation -kind model -source {statement of work, use case 4} \

@@ -1,0 +1,58 @@
+# sled-taps: build, sign off and test a delay line.
+#   make signoff        the main job: build the N-stage line (default N = 8) and sign it off
+#                       (DRC, LVS, parasitic extraction, post-layout bench, specification check,
+#                       datasheet and Verilog from the measured figures, the unmet list)
+#   make test           the main job, then every test (tests/*.test), then the unmet list;
+#                       exits non-zero if any gate or test failed
+#   make unmet          print the unmet list for the figures in build/lineN
+# Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2).
+
+N ?= 8
+JOBS ?= 2
+D := build/line$(N)
+TOP := sledtaps_line$(N)
+SOURCES := $(wildcard cells/*) $(wildcard compiler/*.tcl) spec/spec.tcl
+FIGS = $(wildcard $(D)/signoff/*.fig) $(D)/bench/figures.txt
+
+.NOTPARALLEL:
+.PHONY: signoff compile drc klayout lvs pex guard bench check views unmet test clean
+
+signoff: check views unmet
+
+compile: $(D)/magic_build.done
+$(D)/magic_build.done: $(SOURCES)
+	tclsh compiler/compile.tcl -size $(N) -out $(D)
+
+drc: compile
+	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step drc
+klayout: compile
+	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step klayout
+lvs: compile
+	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step lvs
+guard: compile
+	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step guard
+pex: compile
+	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step pex
+
+bench: pex
+	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS)
+
+check: drc klayout lvs pex guard bench
+	tclsh spec/check.tcl -size $(N) $(FIGS)
+
+views: bench
+	tclsh compiler/write_views.tcl -size $(N) -design $(D)
+
+unmet:
+	tclsh spec/unmet.tcl -size $(N) $(FIGS)
+
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory signoff N=$(N) JOBS=$(JOBS) || status=1; \
+	tclsh tests/all.tcl || status=1; \
+	echo; echo "==== unmet list ===="; \
+	$(MAKE) --no-print-directory unmet N=$(N) || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build
