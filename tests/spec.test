@@ -368,7 +368,7 @@ test spec-input-1.1 {no figures file at all cannot run} -body {
 test spec-input-1.2 {only the bench part: every sign-off row fails as missing} -body {
     lassign [::spec::test::run $::spec::test::check_script -size 8 [::spec::test::case pass_bench.txt]] status out
     list $status [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
-} -result {1 {{FAIL SO.drc_magic - - missing <=0} {FAIL SO.drc_klayout - - missing <=0} {FAIL SO.lvs - - missing >=1} {FAIL SO.pex - - missing >=1}}}
+} -result {1 {{FAIL UC3.guard_ring_check - - missing <=0} {FAIL SO.drc_magic - - missing <=0} {FAIL SO.drc_klayout - - missing <=0} {FAIL SO.lvs - - missing >=1} {FAIL SO.pex - - missing >=1}}}
 
 test spec-input-1.3 {an unknown option cannot run} -body {
     lassign [::spec::test::run $::spec::test::check_script -sise 8 [::spec::test::case pass_bench.txt]] status out
@@ -384,7 +384,7 @@ test spec-input-1.5 {parse_file returns the run text and one entry a figure line
     set p [::spec::check::parse_file [::spec::test::case pass_signoff.txt] 8]
     list [dict get $p run] [llength [dict get $p figures]] [dict get [lindex [dict get $p figures] 2] figure] \
         [dict get [lindex [dict get $p figures] 2] value] [dict get [lindex [dict get $p figures] 2] line]
-} -result {{fixed test input, sign-off part (no tool run)} 4 lvs_clean 1 6}
+} -result {{fixed test input, sign-off part (no tool run)} 5 lvs_clean 1 6}
 
 test spec-input-1.6 {is_number: finite decimals only} -body {
     list [lmap v {3.21 1e-3 0 -2 +4 .5 7. 1E3} {::spec::check::is_number $v}] \
