@@ -88,12 +88,21 @@ proc ::sledtaps::draw::device {dev params} {
         if {$y1 >= $dy2 || $y2 <= $dy1} { dict set geo ring $c; continue }
         if {$x2 <= 0} { dict set geo left $c } else { dict set geo right $c }
     }
-    foreach k {gate left right ring} {
+    foreach k {gate left right} {
         if {![dict exists $geo $k]} { error "device $dev: no metal1 $k found in $cell.mag" }
     }
-    # The generator's bounding box is its well (nwell or pwell) rectangle.
-    set well [expr {[dict exists $layers nwell] ? "nwell" : "pwell"}]
-    dict set geo bbox [Bbox [dict get $layers $well]]
+    # A device drawn without a guard ring (guard 0) has no ring strip; any other must have one.
+    if {![dict exists $geo ring] && [dict get [dict merge {guard 1} $params] guard]} {
+        error "device $dev: no metal1 ring found in $cell.mag"
+    }
+    # The generator's bounding box is its well (nwell or pwell) rectangle; a device without a
+    # ring has no pwell, and then its bounding box is that of all its paint.
+    set all {}
+    dict for {l rs} $layers { if {$l ne "checkpaint"} { lappend all {*}$rs } }
+    foreach well {nwell pwell} {
+        if {[dict exists $layers $well]} { set all [dict get $layers $well]; break }
+    }
+    dict set geo bbox [Bbox $all]
     return $geo
 }
 
@@ -107,6 +116,7 @@ proc ::sledtaps::draw::place {geo inst x y} {
     units {*}$saved
     set out [dict create cell [dict get $geo cell] inst $inst]
     foreach k {bbox diff gate left right ring} {
+        if {![dict exists $geo $k]} continue
         lassign [dict get $geo $k] a b c d
         dict set out $k [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
     }

@@ -88,6 +88,17 @@ proc ::sledtaps::cells::HalfWidth {geo} {
 # to vss), and if side is left or right, also tie that source/drain strip to the ring.
 proc ::sledtaps::cells::TieToRail {p {side ""}} {
     variable Frame
+    if {![dict exists $p ring]} {
+        # no guard ring: only the source strip goes to the rail
+        if {$side eq ""} return
+        lassign [dict get $p $side] sx1 sy1 sx2 sy2
+        if {[dict get $p kind] eq "pfet"} {
+            rect metal1 $sx1 $sy2 $sx2 [expr {$Frame(height) - 48}]
+        } else {
+            rect metal1 $sx1 48 $sx2 $sy1
+        }
+        return
+    }
     lassign [dict get $p ring] rx1 ry1 rx2 ry2
     if {[dict get $p kind] eq "pfet"} {
         rect metal1 $rx1 $ry1 $rx2 [expr {$Frame(height) - 48}]
