@@ -96,7 +96,7 @@ namespace eval ::spec::faults {
         -check {the phase-step row after trim (UC2.phase_step_all) must fail} \
         -built no -row UC2.acc.trim_reversed
     Fault F.guard_ring_missing -source {statement of work, use case 3} \
-        -plants {one stage without its guard ring} \
-        -check {the guard-ring layout check must fail that stage} \
-        -built no -row UC3.guard_ring_check
+        -plants {the stage's nfet switch drawn without its guard ring (tests/patches/guard_ring_missing.patch), so every stage instance lacks one; single stages lacking a ring among good ones are covered by hand-made cells in tests/cases/guard} \
+        -check {the guard-ring layout check (signoff/signoff.tcl -step guard) must fail} \
+        -built yes -test tests/guard.test -row UC3.guard_ring_check
 }

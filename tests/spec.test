@@ -557,9 +557,9 @@ test spec-sow-1.6 {every binding row of the statement stays in the table} -body 
 
 # ---------------------------------------------------------------- the planted-fault list
 
-test spec-faults-1.0 {one entry per planted fault; built yes only for the DRC, LVS and spec-check faults} -body {
+test spec-faults-1.0 {one entry per planted fault; built yes for the DRC, LVS, guard-ring and spec-check faults} -body {
     lmap f [::spec::faults::entries] { list [dict get $f id] [dict get $f built] }
-} -result {{F.drc_spacing_cut yes} {F.lvs_w_past_tolerance yes} {F.lvs_l_past_tolerance yes} {F.lvs_ports_swapped yes} {F.lvs_net_opened yes} {F.lvs_nets_shorted yes} {F.spec_check_cases yes} {F.starving_nfet_missized no} {F.pfd_up_down_swapped no} {F.filter_cap_opened no} {F.trim_bits_reversed no} {F.guard_ring_missing no}}
+} -result {{F.drc_spacing_cut yes} {F.lvs_w_past_tolerance yes} {F.lvs_l_past_tolerance yes} {F.lvs_ports_swapped yes} {F.lvs_net_opened yes} {F.lvs_nets_shorted yes} {F.spec_check_cases yes} {F.starving_nfet_missized no} {F.pfd_up_down_swapped no} {F.filter_cap_opened no} {F.trim_bits_reversed no} {F.guard_ring_missing yes}}
 
 test spec-faults-1.1 {every fault names an existing row or none} -body {
     set bad {}
