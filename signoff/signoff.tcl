@@ -38,11 +38,18 @@ proc ::sledtaps::signoff::magic_step {step top magdir work} {
     set ::env(SLEDTAPS_WORK) [file normalize $work]
     set ::env(SLEDTAPS_STEP) $step
     variable root
+    # extraction files of an earlier run must not stand in for cells that are gone
+    foreach f [glob -nocomplain -directory $magdir *.ext] { file delete $f }
     set log [file join $work magic_$step.txt]
     catch {exec {*}$magic -dnull -noconsole -rcfile $rc [file join $root signoff magic_steps.tcl] \
                < /dev/null > $log 2>@1}
     if {![file exists [file join $work $step.done]]} {
         error "sign-off: Magic step $step did not finish:\n[string range [slurp $log] end-1500 end]"
+    }
+    foreach line [split [slurp $log] \n] {
+        if {[regexp -nocase {unavailable|could not be found|couldn't|not found|failed} $line]} {
+            error "sign-off: Magic step $step: $line"
+        }
     }
 }
 
@@ -91,10 +98,25 @@ proc ::sledtaps::signoff::parse_lvs {path} {
     if {$at < 0} { error "sign-off: $path: no 'Final result:' in the netgen report" }
     set final [string trim [string range $text [expr {$at + 13}] end]]
     set clean [expr {[string match "Circuits match uniquely.*" $final] ? 1 : 0}]
-    foreach bad {{Property errors were found} {failed} {do not match} {port errors} {symmetries}} {
+    foreach bad {{failed} {do not match} {port errors} {symmetries}} {
         if {[string first $bad $final] >= 0} { set clean 0 }
     }
-    if {[string first "Property errors were found" $text] >= 0} { set clean 0 }
+    # A subcircuit's property errors (a device's W or L past the tolerance) are reported as
+    # 'Netlists match uniquely with property errors.' and 'The following cells had property
+    # errors:' while the final result of the top cell still reads 'Circuits match uniquely.'.
+    # Only the last run counts when a report holds several: search from the previous final
+    # result on.
+    set from 0
+    set prev [string last "Final result:" $text [expr {$at - 1}]]
+    if {$prev >= 0} {
+        # the earlier run's final block ends at the first blank line after it
+        set from [string first "\n\n" $text $prev]
+        if {$from < 0 || $from > $at} { set from [expr {$prev + 13}] }
+    }
+    set last_run [string tolower [string range $text $from end]]
+    foreach bad {{property errors} {Netlists do not match} {failed pin matching}} {
+        if {[string first [string tolower $bad] $last_run] >= 0} { set clean 0 }
+    }
     return [dict create clean $clean final [lindex [split $final \n] 0]]
 }
 
@@ -166,6 +188,29 @@ proc ::sledtaps::signoff::guard_rings {magdir top} {
     return [dict create stages $stages missing $missing]
 }
 
+# Transistors of a subcircuit of a hierarchical SPICE netlist, counting through its
+# subcircuit instances. Fails on a missing subcircuit.
+proc ::sledtaps::signoff::schematic_devices {path cell} {
+    set body [dict create]; set cur ""
+    foreach l [split [slurp $path] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cur]} { dict set body $cur {}; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set cur ""; continue }
+        if {$cur ne "" && [regexp -nocase {^X} $l]} { dict lappend body $cur $l }
+    }
+    return [CountIn $body $cell 0]
+}
+proc ::sledtaps::signoff::CountIn {body cell depth} {
+    if {![dict exists $body $cell]} { error "sign-off: no subcircuit $cell in the schematic" }
+    if {$depth > 20} { error "sign-off: subcircuits nest too deep at $cell" }
+    set n 0
+    foreach l [dict get $body $cell] {
+        set words [regexp -all -inline {\S+} [lindex [split $l =] 0]]
+        if {[regexp -nocase {sky130_fd_pr__[np]fet_01v8} $l]} { incr n; continue }
+        incr n [CountIn $body [lindex $words end] [expr {$depth + 1}]]
+    }
+    return $n
+}
+
 # Count the transistors (X lines naming a kit fet) of a flat SPICE netlist.
 proc ::sledtaps::signoff::count_devices {path} {
     set n 0
@@ -220,7 +265,8 @@ proc ::sledtaps::signoff::step {step design n} {
             set report [file normalize [file join $work drc_klayout.lyrdb]]
             file delete -force $report
             set log [file join $work klayout_drc.txt]
-            catch {exec [tool klayout] -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$report \
+            set klayout [tool klayout]
+            catch {exec $klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$report \
                        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 < /dev/null > $log 2>@1}
             set items [parse_lyrdb $report]
             write_figures [file join $work klayout.fig] $run [list [list drc_klayout_items - - $items]]
@@ -237,7 +283,8 @@ proc ::sledtaps::signoff::step {step design n} {
             set report [file join $work lvs.out]
             file delete -force $report
             set log [file join $work netgen.txt]
-            catch {exec [tool netgen] -batch lvs "$lay $top" "$sch $top" $setup $report -json \
+            set netgen [tool netgen]
+            catch {exec $netgen -batch lvs "$lay $top" "$sch $top" $setup $report -json \
                        < /dev/null > $log 2>@1}
             foreach l [split [slurp $log] \n] {
                 if {[regexp -nocase {^error|couldn't|no such file|syntax error} $l]} {
@@ -256,10 +303,11 @@ proc ::sledtaps::signoff::step {step design n} {
             set text [string map [list "${top}_pexflat" $top] [slurp $path]]
             set fh [open $path w]; puts -nonewline $fh $text; close $fh
             set n [count_devices $path]
+            set want [schematic_devices [file join $design $top.spice] $top]
             write_figures [file join $work pex.fig] "$run; Magic C-only extraction (coupling included, no resistance) of a flattened copy" \
-                [list [list pex_netlist_devices - - $n]]
-            puts "Magic C-only parasitic extraction of $top: $n transistors in $path"
-            return [expr {$n > 0}]
+                [list [list pex_transistor_mismatch - - [expr {abs($n - $want)}]]]
+            puts "Magic C-only parasitic extraction of $top: $n transistors in $path, the schematic has $want"
+            return [expr {$n == $want && $n > 0}]
         }
         guard {
             set r [guard_rings $magdir $top]

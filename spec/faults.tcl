@@ -50,27 +50,27 @@ namespace eval ::spec::faults {
     Fault F.drc_spacing_cut -source {statement of work, CI rules: a spacing cut} \
         -plants {two shapes of one layer moved closer than the deck's minimum spacing} \
         -check {DRC (Magic drc and the KLayout deck): error count above the sign-off row's 0} \
-        -built yes -test {tests/<file>}
+        -built yes -test tests/signoff.test
     Fault F.lvs_w_past_tolerance -source {statement of work, CI rules: one device's W just past the setup's tolerance} \
         -plants {one device's W just past the LVS setup's tolerance (the LVS side of a key device mis-sized)} \
         -check {LVS alone: property error} \
-        -built yes -test {tests/<file>}
+        -built yes -test tests/signoff.test
     Fault F.lvs_l_past_tolerance -source {statement of work, CI rules: one device's W or L just past the setup's tolerance} \
         -plants {one device's L just past the LVS setup's tolerance (the LVS side of a key device mis-sized)} \
         -check {LVS alone: property error} \
-        -built yes -test {tests/<file>}
+        -built yes -test tests/signoff.test
     Fault F.lvs_ports_swapped -source {statement of work, CI rules: two ports swapped in the subcircuit line} \
         -plants {two ports swapped in the stage subcircuit line} \
         -check {LVS alone: pin mismatch} \
-        -built yes -test {tests/<file>}
+        -built yes -test tests/signoff.test
     Fault F.lvs_net_opened -source {statement of work, CI rules: a net opened in the layout} \
         -plants {one net opened in the layout} \
         -check {LVS: netlists do not match} \
-        -built yes -test {tests/<file>}
+        -built yes -test tests/signoff.test
     Fault F.lvs_nets_shorted -source {statement of work, CI rules: a net shorted in the layout} \
         -plants {two nets shorted in the layout} \
         -check {LVS: netlists do not match} \
-        -built yes -test {tests/<file>}
+        -built yes -test tests/signoff.test
 
     # ---- CI rules: cases of the specification check ----
     Fault F.spec_check_cases -source {statement of work, CI rules: every gate has a case just past its limit} \

@@ -168,8 +168,8 @@ namespace eval ::spec {
         -text {netgen with the kit's setup: Circuits match uniquely, no property errors} \
         -figure lvs_clean -unit bool -min 1 -built yes
     Row SO.pex -kind signoff -source {statement of work, CI rules: meets its figures after parasitic extraction} \
-        -text {the figures of the derived rows are measured on the extracted netlist} \
-        -figure pex_netlist_devices -unit count -min 1 -built yes
+        -text {the figures of the derived rows are measured on the post-layout netlist, which holds every transistor of the schematic and no other: the difference of the two transistor counts} \
+        -figure pex_transistor_mismatch -unit count -max 0 -built yes
 
     # ---- Design targets derived from binding rows (the spine: the 8-stage line) ----
     Row D.delay_fast_end -kind derived -source UC1.lock \

@@ -368,7 +368,7 @@ test spec-input-1.1 {no figures file at all cannot run} -body {
 test spec-input-1.2 {only the bench part: every sign-off row fails as missing} -body {
     lassign [::spec::test::run $::spec::test::check_script -size 8 [::spec::test::case pass_bench.txt]] status out
     list $status [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
-} -result {1 {{FAIL UC3.guard_ring_check - - missing <=0} {FAIL SO.drc_magic - - missing <=0} {FAIL SO.drc_klayout - - missing <=0} {FAIL SO.lvs - - missing >=1} {FAIL SO.pex - - missing >=1}}}
+} -result {1 {{FAIL UC3.guard_ring_check - - missing <=0} {FAIL SO.drc_magic - - missing <=0} {FAIL SO.drc_klayout - - missing <=0} {FAIL SO.lvs - - missing >=1} {FAIL SO.pex - - missing <=0}}}
 
 test spec-input-1.3 {an unknown option cannot run} -body {
     lassign [::spec::test::run $::spec::test::check_script -sise 8 [::spec::test::case pass_bench.txt]] status out

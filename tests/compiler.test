@@ -1,0 +1,200 @@
+# Tests of the compiler's command line (compiler/compile.tcl) against the *sled-taps statement of
+# work*: the line is built for N = 4, 8 and 16 with every view (use case 3: for N = 4 and 16 the
+# output must be DRC- and LVS-clean); a size or kit the compiler does not build is refused with
+# a message and leaves no output folder; the schematic's pins follow the layout's port order and
+# the LEF lists exactly those pins. A test of a wrong kit name passes the made-up name nokit.
+#
+# Run from the repository root: tclsh tests/all.tcl -file compiler.test
+# Every build goes into a folder under the system's temporary directory, removed at the end;
+# the compiler and the sign-off steps run as their own processes.
+
+package require tcltest 2
+namespace import -force ::tcltest::*
+configure {*}$argv
+
+namespace eval ::sledtaps::compiler_test {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable lines [dict create]
+    variable results [dict create]
+}
+source [file join $::sledtaps::compiler_test::here lib copy.tcl]
+
+namespace eval ::sledtaps::compiler_test {
+    namespace path ::sledtaps::testlib
+}
+
+# ---------------------------------------------------------------- helpers
+
+# The line of size n built once from the repository into a temporary folder. Result: its folder.
+proc ::sledtaps::compiler_test::line {n} {
+    variable lines
+    if {![dict exists $lines $n]} {
+        dict set lines $n [build "" $n [file join [tempdir sledtaps-line$n] sledtaps_line$n]]
+    }
+    dict get $lines $n
+}
+
+# A sign-off step on the line of size n, run once. Result: list {exit-status output}.
+proc ::sledtaps::compiler_test::signed {n step} {
+    variable results
+    if {![dict exists $results $n/$step]} { dict set results $n/$step [step "" $step [line $n] $n] }
+    dict get $results $n/$step
+}
+
+# Run the compiler with arguments, output asked into <fresh folder>/out. Result: list
+# {exit-status output contents}, contents being what the fresh folder holds afterwards (sorted
+# names, hidden ones included), which must be empty for a refused run.
+proc ::sledtaps::compiler_test::refused {args} {
+    set dir [tempdir sledtaps-refused]
+    lassign [compile "" {*}$args -out [file join $dir out]] status out
+    set left [lsort [glob -nocomplain -tails -directory $dir * .*]]
+    set left [lsearch -all -inline -not -regexp $left {^\.\.?$}]
+    list $status $out $left
+}
+
+# The pin names expected for a line of size n, in order: in tap0 .. tapN vctrl vdd vss (the
+# order the statement of work's line is specified with; written out here, not taken from the
+# compiler).
+proc ::sledtaps::compiler_test::expected_pins {n} {
+    set p in
+    for {set k 0} {$k <= $n} {incr k} { lappend p tap$k }
+    lappend p vctrl vdd vss
+}
+
+# The pins of the '.subckt <top>' line of a schematic netlist, in order.
+proc ::sledtaps::compiler_test::subckt_pins {path top} {
+    foreach l [split [slurp $path] \n] {
+        if {[regexp "^\\.subckt\\s+$top\\s+(.*)\$" $l -> pins]} { return [regexp -all -inline {\S+} $pins] }
+    }
+    error "$path: no .subckt $top line"
+}
+
+# The ports of a .mag file, ordered by port index: each flabel line followed by a 'port N' line.
+proc ::sledtaps::compiler_test::mag_ports {path} {
+    set ports {}
+    set name ""
+    foreach l [split [slurp $path] \n] {
+        if {[regexp {^flabel \S+ (?:-?\d+ ){4}\S+ \S+ (?:-?\d+ ){4}(\S+)$} $l -> name]} continue
+        if {[regexp {^port (\d+) } $l -> idx] && $name ne ""} { lappend ports [list $idx $name]; set name "" }
+    }
+    lmap p [lsort -integer -index 0 $ports] { lindex $p 1 }
+}
+
+# The PIN names of a LEF file, in file order.
+proc ::sledtaps::compiler_test::lef_pins {path} {
+    set out {}
+    foreach {- p} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} [slurp $path]] { lappend out $p }
+    return $out
+}
+
+namespace eval ::sledtaps::compiler_test {
+
+# ---------------------------------------------------------------- refused sizes and kits
+
+# Each refused size: argument list, the message pattern. Accepted sizes are named "4, 8, 16".
+variable bad_sizes {
+    0      {-size 0}      "*size '0' is not supported*N = 4, 8, 16*"
+    3      {-size 3}      "*size '3' is not supported*N = 4, 8, 16*"
+    17     {-size 17}     "*size '17' is not supported*N = 4, 8, 16*"
+    abc    {-size abc}    "*size 'abc' is not supported*N = 4, 8, 16*"
+    8.0    {-size 8.0}    "*size '8.0' is not supported*N = 4, 8, 16*"
+    empty  {-size {}}     "*no size given*4, 8, 16*"
+    none   {}             "*no size given*4, 8, 16*"
+}
+foreach {label args pattern} $bad_sizes {
+    test compiler-size-refused-$label "size $label refused: exit 1, a message naming 4, 8, 16, no output folder left" -body {
+        lassign [refused {*}$args] status out left
+        list $status [string match $pattern $out] $left
+    } -result {1 1 {}}
+}
+
+test compiler-kit-nokit {-kit nokit refused: exit 1, a message naming nokit, no output folder left} -body {
+    lassign [refused -size 8 -kit nokit] status out left
+    list $status [string match "*kit 'nokit' is not supported*" $out] $left
+} -result {1 1 {}}
+
+test compiler-option-unknown {an unknown option refused: exit 1, no output folder left} -body {
+    lassign [refused -size 8 -sise 8] status out left
+    list $status [string match "*unknown option '-sise'*" $out] $left
+} -result {1 1 {}}
+
+test compiler-no-magic {magic not on PATH (PATH an empty folder): exit 1 naming magic, and no partial folder left} -body {
+    set empty [tempdir sledtaps-emptypath]
+    set dir [tempdir sledtaps-refused]
+    lassign [run -env [dict create PATH $empty] [file join $::sledtaps::testlib::root compiler compile.tcl] \
+        -size 4 -out [file join $dir out]] status out
+    list $status [string match "*magic is not on PATH*" $out] [glob -nocomplain -tails -directory $dir *]
+} -result {1 1 {}}
+
+# ---------------------------------------------------------------- N = 4, 8, 16: every view
+
+foreach n {4 8 16} {
+    test compiler-build-$n-views "N = $n builds: top, leaf .mag files, GDS, LEF and schematic netlist present and not empty" -body {
+        set d [line $n]
+        set missing {}
+        foreach f [list mag/sledtaps_line$n.mag mag/sledtaps_stage.mag mag/sledtaps_buffer.mag \
+                       mag/sledtaps_bias.mag sledtaps_line$n.gds sledtaps_line$n.lef sledtaps_line$n.spice] {
+            if {![file isfile [file join $d $f]] || [file size [file join $d $f]] == 0} { lappend missing $f }
+        }
+        set missing
+    } -result {}
+
+    test compiler-build-$n-no-partial "N = $n: no partial build folder left beside the output" -body {
+        glob -nocomplain -tails -directory [file dirname [line $n]] *.partial*
+    } -result {}
+
+    test compiler-build-$n-gds-top "N = $n: the GDS holds a structure named sledtaps_line$n" -body {
+        set fh [open [file join [line $n] sledtaps_line$n.gds] rb]; set bin [read $fh]; close $fh
+        expr {[string first sledtaps_line$n $bin] >= 0}
+    } -result 1
+
+    test compiler-build-$n-stages "N = $n: the top cell places N + 2 stages (input pair, N line stages, load), N + 1 buffers and one bias cell" -body {
+        set uses [regexp -all -inline -line {^use (\S+) } [slurp [file join [line $n] mag sledtaps_line$n.mag]]]
+        set count [dict create]
+        foreach {- c} $uses { dict incr count $c }
+        list [dict get $count sledtaps_stage] [dict get $count sledtaps_buffer] [dict get $count sledtaps_bias]
+    } -result [list [expr {$n + 2}] [expr {$n + 1}] 1]
+
+    test compiler-pins-$n-subckt "N = $n: the schematic's .subckt pins are in tap0..tap$n vctrl vdd vss, in that order" -body {
+        expr {[subckt_pins [file join [line $n] sledtaps_line$n.spice] sledtaps_line$n] eq [expected_pins $n]}
+    } -result 1
+
+    test compiler-pins-$n-layout "N = $n: the top layout's ports, by port index, are the .subckt pins in the same order" -body {
+        set d [line $n]
+        list [expr {[mag_ports [file join $d mag sledtaps_line$n.mag]] eq [subckt_pins [file join $d sledtaps_line$n.spice] sledtaps_line$n]}] \
+            [llength [mag_ports [file join $d mag sledtaps_line$n.mag]]]
+    } -result [list 1 [expr {$n + 5}]]
+
+    test compiler-pins-$n-lef "N = $n: the LEF lists exactly the pins in tap0..tap$n vctrl vdd vss, each once" -body {
+        set pins [lef_pins [file join [line $n] sledtaps_line$n.lef]]
+        list [expr {[lsort $pins] eq [lsort [expected_pins $n]]}] [expr {[llength $pins] == [llength [lsort -unique $pins]]}]
+    } -result {1 1}
+}
+
+# ---------------------------------------------------------------- use case 3: N = 4 and 16 signed off
+
+# Use case 3 (other sizes): for N = 4 and N = 16 the compiler output must be DRC- and LVS-clean.
+# Run here: Magic drc(full) on a flattened copy, the kit's KLayout deck, netgen LVS. The
+# datasheet-against-ngspice part of use case 3 is not tested here.
+foreach n {4 16} {
+    test compiler-uc3-$n-drc "use case 3, N = $n: Magic drc(full) passes (exit 0)" -body {
+        lassign [signed $n drc] status out
+        list $status [string match "*: 0 error tiles;*" $out]
+    } -result {0 1}
+
+    test compiler-uc3-$n-klayout "use case 3, N = $n: the kit's KLayout deck passes (exit 0, 0 items)" -body {
+        lassign [signed $n klayout] status out
+        list $status [string match "*: 0 items*" $out]
+    } -result {0 1}
+
+    test compiler-uc3-$n-lvs "use case 3, N = $n: netgen LVS is clean (exit 0)" -body {
+        lassign [signed $n lvs] status out
+        list $status [string match "*Circuits match uniquely. -> clean*" $out]
+    } -result {0 1}
+}
+
+}
+
+::sledtaps::testlib::cleanup
+cleanupTests

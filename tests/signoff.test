@@ -1,0 +1,513 @@
+# Tests of the layout sign-off (signoff/signoff.tcl) against the rules of the *sled-taps statement
+# of work* (CI rules): CI plants faults in a copy (a spacing cut, a device's W or L just past the
+# LVS setup's tolerance, two ports swapped in a subcircuit line, a net opened and two nets
+# shorted in the layout) and fails unless DRC and LVS catch them; every gate has a case just
+# past its limit and a passing twin just inside; a check that can't run (a missing tool, file
+# or report section, an unparsed line) fails, never passes or reads as zero.
+#
+# Run from the repository root: tclsh tests/all.tcl -file signoff.test
+# Each planted fault is a patch in tests/patches/ applied to a copy (of the source tree, or of
+# a built line's schematic netlist) in the system's temporary directory; nothing here writes
+# into the repository. Lines are built with compiler/compile.tcl and signed off with the
+# repository's signoff/signoff.tcl, each as its own process. Parser inputs: hand-written ones
+# in tests/cases/signoff/, reports taken from tool runs in tests/fixtures/signoff/ (each
+# folder's README says what each file is).
+
+package require tcltest 2
+namespace import -force ::tcltest::*
+configure {*}$argv
+
+namespace eval ::sledtaps::signoff_test {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable cases [file join $here cases signoff]
+    variable fixtures [file join $here fixtures signoff]
+    # cached builds and step results, so that each copy is built and each step run once
+    variable lines [dict create]
+    variable results [dict create]
+}
+source [file join $::sledtaps::signoff_test::here lib copy.tcl]
+source [file join $::sledtaps::signoff_test::root signoff signoff.tcl]
+
+namespace eval ::sledtaps::signoff_test {
+    namespace path ::sledtaps::testlib
+}
+
+# ---------------------------------------------------------------- helpers
+
+# Path of a hand-written case or of a fixture. Argument: file name.
+proc ::sledtaps::signoff_test::case {name} { variable cases; file join $cases $name }
+proc ::sledtaps::signoff_test::fixture {name} { variable fixtures; file join $fixtures $name }
+
+# The untouched line of 8 stages, built once from the repository. Result: its folder.
+proc ::sledtaps::signoff_test::base {} {
+    variable lines
+    if {![dict exists $lines base]} {
+        dict set lines base [build "" 8 [file join [tempdir sledtaps-base] sledtaps_line8]]
+    }
+    dict get $lines base
+}
+
+# A line of 8 stages built from a copy of the source tree with a planted-fault patch applied.
+# Argument: patch name. Result: the built folder. Fails if the patch does not apply.
+proc ::sledtaps::signoff_test::patched_tree_line {name} {
+    variable lines
+    if {![dict exists $lines tree-$name]} {
+        set tree [copy_tree]
+        apply_patch $name $tree
+        dict set lines tree-$name [build $tree 8 [file join [tempdir sledtaps-line] sledtaps_line8]]
+    }
+    dict get $lines tree-$name
+}
+
+# A copy of the untouched line with a planted-fault patch applied to its built schematic
+# netlist (the layout as built). Argument: patch name. Result: the copy's folder.
+proc ::sledtaps::signoff_test::patched_netlist_line {name} {
+    variable lines
+    if {![dict exists $lines netlist-$name]} {
+        set d [copy_design [base]]
+        apply_patch $name $d
+        dict set lines netlist-$name $d
+    }
+    dict get $lines netlist-$name
+}
+
+# Run a sign-off step once on a design folder of 8 stages (cached by key and step).
+# Result: list {exit-status output}.
+proc ::sledtaps::signoff_test::result {key design step} {
+    variable results
+    if {![dict exists $results $key/$step]} {
+        dict set results $key/$step [step "" $step $design 8]
+    }
+    dict get $results $key/$step
+}
+
+# The categories of the items of a KLayout report database, sorted, each once.
+proc ::sledtaps::signoff_test::lyrdb_categories {path} {
+    set text [slurp $path]
+    if {![regexp {<items>(.*)</items>} $text -> items]} { return {} }
+    set out {}
+    foreach {- c} [regexp -all -inline {<category>'?([^<']*)'?</category>} $items] { lappend out $c }
+    lsort -unique $out
+}
+
+# Fail unless none of the folders holds an executable of one of the tools: the check that a
+# PATH made of those folders really leaves the tools out.
+proc ::sledtaps::signoff_test::absent {tools dirs} {
+    foreach d $dirs {
+        foreach t $tools {
+            if {[file executable [file join $d $t]]} { error "$d/$t exists: a PATH with $d does not leave $t out" }
+        }
+    }
+    join $dirs :
+}
+
+# A copy of the untouched line, for damaging. Result: its folder.
+proc ::sledtaps::signoff_test::damaged {} { copy_design [base] }
+
+# Write a copy of a file with a change made by a script (the file's text in variable text) into
+# a temporary folder. Arguments: source path, script. Result: the new path.
+proc ::sledtaps::signoff_test::variant {path script} {
+    set text [slurp $path]
+    eval $script
+    write [file join [tempdir sledtaps-variant] [file tail $path]] $text
+}
+
+namespace eval ::sledtaps::signoff_test {
+
+# ---------------------------------------------------------------- the untouched line
+
+test signoff-clean-line8-drc {the untouched line of 8: Magic drc(full) passes with 0 error tiles} -body {
+    lassign [result base [base] drc] status out
+    list $status [dict get [::sledtaps::signoff::parse_magic_drc [file join [base] signoff drc_magic.txt]] count]
+} -result {0 0}
+
+test signoff-clean-line8-klayout {the untouched line of 8: the kit's KLayout deck passes with 0 items} -body {
+    lassign [result base [base] klayout] status out
+    list $status [::sledtaps::signoff::parse_lyrdb [file join [base] signoff drc_klayout.lyrdb]]
+} -result {0 0}
+
+test signoff-clean-line8-lvs {the untouched line of 8: netgen LVS is clean} -body {
+    lassign [result base [base] lvs] status out
+    list $status [dict get [::sledtaps::signoff::parse_lvs [file join [base] signoff lvs.out]] clean]
+} -result {0 1}
+
+# ---------------------------------------------------------------- planted DRC fault: metal1 spacing
+
+# drc_met1_spacing_013: a floating metal1 rectangle 0.13 um below the vdd rail (the kit's
+# metal1 spacing is 0.14 um). Both DRCs must fail the copy, each on metal1 spacing alone.
+test signoff-fault-drc_met1_spacing_013-magic {metal1 0.13 um from the vdd rail: Magic drc(full) fails, on met1.2 only} -body {
+    set d [patched_tree_line drc_met1_spacing_013]
+    lassign [result 013 $d drc] status out
+    list $status [dict get [::sledtaps::signoff::parse_magic_drc [file join $d signoff drc_magic.txt]] rules]
+} -result {1 {{Metal1 spacing < 0.14 (met1.2)}}}
+
+test signoff-fault-drc_met1_spacing_013-klayout {metal1 0.13 um from the vdd rail: the KLayout deck fails, on m1.2 only} -body {
+    set d [patched_tree_line drc_met1_spacing_013]
+    lassign [result 013 $d klayout] status out
+    list $status [lyrdb_categories [file join $d signoff drc_klayout.lyrdb]]
+} -result {1 m1.2}
+
+# The passing twin drc_met1_spacing_014: the same rectangle 0.14 um below the rail passes both.
+test signoff-twin-drc_met1_spacing_014-magic {metal1 0.14 um from the vdd rail (the rule itself): Magic drc(full) passes} -body {
+    set d [patched_tree_line drc_met1_spacing_014]
+    lassign [result 014 $d drc] status out
+    list $status [dict get [::sledtaps::signoff::parse_magic_drc [file join $d signoff drc_magic.txt]] count]
+} -result {0 0}
+
+test signoff-twin-drc_met1_spacing_014-klayout {metal1 0.14 um from the vdd rail (the rule itself): the KLayout deck passes} -body {
+    set d [patched_tree_line drc_met1_spacing_014]
+    lassign [result 014 $d klayout] status out
+    list $status [::sledtaps::signoff::parse_lyrdb [file join $d signoff drc_klayout.lyrdb]]
+} -result {0 0}
+
+# ---------------------------------------------------------------- planted LVS faults in the schematic netlist
+
+# Each patch changes only the built schematic netlist of a copy; the layout is the untouched
+# one, so LVS alone must fail: the copy's Magic DRC still passes. The kit's netgen setup allows
+# a relative difference 2|a-b|/(a+b) of 0.01 in W and L: x1.011 and x0.989 are just past it on
+# each side, x1.009 and x0.991 just inside. Fields: patch, what it plants, whether LVS must fail
+# (1) or pass (0, a passing twin).
+variable netlist_faults {
+    lvs_w_1011              {XMPS w 4 -> 4.044 (x1.011, just past the 1% tolerance)}       1
+    lvs_w_1009              {XMPS w 4 -> 4.036 (x1.009, just inside the 1% tolerance)}     0
+    lvs_l_1011              {XMNS l 2 -> 2.022 (x1.011, just past the 1% tolerance)}       1
+    lvs_l_1009              {XMNS l 2 -> 2.018 (x1.009, just inside the 1% tolerance)}     0
+    lvs_w_0989              {XMPS w 4 -> 3.956 (x0.989, just past the 1% tolerance below)} 1
+    lvs_w_0991              {XMPS w 4 -> 3.964 (x0.991, just inside the 1% tolerance below)} 0
+    lvs_l_0989              {XMNS l 2 -> 1.978 (x0.989, just past the 1% tolerance below)} 1
+    lvs_l_0991              {XMNS l 2 -> 1.982 (x0.991, just inside the 1% tolerance below)} 0
+    lvs_stage_ports_swapped {vp and vn swapped in the .subckt sledtaps_stage line}         1
+}
+foreach {name what fails} $netlist_faults {
+    set kind [expr {$fails ? "fault" : "twin"}]
+    test signoff-$kind-$name-lvs "$what: LVS [expr {$fails ? {fails (exit 1, NOT clean)} : {passes (exit 0, clean)}}]" -body {
+        set d [patched_netlist_line $name]
+        lassign [result $name $d lvs] status out
+        list $status [string match "*-> NOT clean*" $out] [string match "*-> clean*" $out]
+    } -result [expr {$fails ? {1 1 0} : {0 0 1}}]
+    if {$fails} {
+        test signoff-fault-$name-drc "$what: the layout is untouched, so Magic drc(full) of the copy passes" -body {
+            set d [patched_netlist_line $name]
+            lassign [result $name $d drc] status out
+            list $status [dict get [::sledtaps::signoff::parse_magic_drc [file join $d signoff drc_magic.txt]] count]
+        } -result {0 0}
+    }
+}
+
+# ---------------------------------------------------------------- planted LVS faults in the layout
+
+test signoff-fault-lvs_net_open-lvs {the metal1 jog of the starved node sp removed from the stage: LVS fails} -body {
+    set d [patched_tree_line lvs_net_open]
+    lassign [result open $d lvs] status out
+    list $status [string match "*-> NOT clean*" $out]
+} -result {1 1}
+
+test signoff-fault-lvs_nets_shorted-lvs {a metal2 rectangle joining tap1 and the vp strap: LVS fails} -body {
+    set d [patched_tree_line lvs_nets_shorted]
+    lassign [result short $d lvs] status out
+    list $status [string match "*-> NOT clean*" $out]
+} -result {1 1}
+
+# ---------------------------------------------------------------- the patches themselves
+
+variable own_patches {drc_met1_spacing_013 drc_met1_spacing_014 lvs_w_1011 lvs_w_1009 lvs_l_1011
+    lvs_l_1009 lvs_w_0989 lvs_w_0991 lvs_l_0989 lvs_l_0991 lvs_stage_ports_swapped lvs_net_open
+    lvs_nets_shorted}
+
+test signoff-patch-1.0 {every planted-fault patch says first that it is a deliberate test bug, before its diff} -body {
+    set bad {}
+    foreach p $own_patches {
+        set text [slurp [patch_file $p]]
+        set head [string range $text 0 [string first "\n--- " $text]]
+        if {![string match "DELIBERATE TEST BUG*" $text] || [string first "\n--- " $text] < 0
+            || [string first "deliberate test bug" [string tolower $head]] < 0} { lappend bad $p }
+    }
+    set bad
+} -result {}
+
+test signoff-patch-1.1 {a patch whose file is missing raises an error (the test that uses it fails, never skips)} -body {
+    list [catch {apply_patch lvs_w_1011 [tempdir]} msg] [string match "*does not exist*" $msg]
+} -result {1 1}
+
+test signoff-patch-1.2 {a patch applied twice raises an error the second time} -body {
+    set d [copy_design [base]]
+    apply_patch lvs_w_1011 $d
+    list [catch {apply_patch lvs_w_1011 $d} msg] [string match "*did not apply*" $msg]
+} -result {1 1}
+
+test signoff-patch-1.3 {a patch whose context does not match raises an error (no fuzz): lvs_w_1011 after lvs_w_1009} -body {
+    set d [copy_design [base]]
+    apply_patch lvs_w_1009 $d
+    list [catch {apply_patch lvs_w_1011 $d} msg] [string match "*did not apply*" $msg]
+} -result {1 1}
+
+test signoff-patch-1.4 {the built schematic netlist is the same from build to build (the netlist patches' context is stable)} -body {
+    set again [build "" 8 [file join [tempdir sledtaps-again] sledtaps_line8]]
+    expr {[slurp [file join [base] sledtaps_line8.spice]] eq [slurp [file join $again sledtaps_line8.spice]]}
+} -result 1
+
+# ---------------------------------------------------------------- damaged or missing inputs of the steps
+
+# The top cell's .mag removed: every step that reads the layout fails.
+foreach s {drc klayout lvs pex} {
+    test signoff-input-no-top-mag-$s "the top cell's .mag removed: step $s exits 1, naming the missing layout" -body {
+        set d [damaged]
+        file delete [file join $d mag sledtaps_line8.mag]
+        lassign [step "" $s $d 8] status out
+        list $status [string match "*no layout*sledtaps_line8.mag*" $out]
+    } -result {1 1}
+}
+
+# A leaf cell's .mag removed (Magic then loads the top cell with that cell unavailable): the
+# Magic steps must fail, not sign off a line without its stages.
+foreach s {drc lvs pex} {
+    test signoff-input-no-stage-mag-$s "sledtaps_stage.mag removed: step $s exits 1, never passes" -body {
+        set d [damaged]
+        file delete [file join $d mag sledtaps_stage.mag]
+        lindex [step "" $s $d 8] 0
+    } -result 1
+}
+
+test signoff-input-no-stage-mag-stale-ext-lvs {sledtaps_stage.mag removed after an LVS run left its .ext in mag/: LVS exits 1, never passes} -body {
+    set d [damaged]
+    lassign [step "" lvs $d 8] first
+    file delete [file join $d mag sledtaps_stage.mag]
+    lassign [step "" lvs $d 8] status out
+    list $first $status
+} -result {0 1}
+
+test signoff-input-no-gds {the GDS removed: the KLayout step exits 1, naming it} -body {
+    set d [damaged]
+    file delete [file join $d sledtaps_line8.gds]
+    lassign [step "" klayout $d 8] status out
+    list $status [string match "*missing GDS*sledtaps_line8.gds*" $out]
+} -result {1 1}
+
+test signoff-input-empty-gds {an empty GDS: the KLayout step exits 1, never reads as 0 items} -body {
+    set d [damaged]
+    write [file join $d sledtaps_line8.gds] ""
+    lindex [step "" klayout $d 8] 0
+} -result 1
+
+test signoff-input-empty-netlist {an empty schematic netlist: the LVS step exits 1, naming the empty file} -body {
+    set d [damaged]
+    write [file join $d sledtaps_line8.spice] ""
+    lassign [step "" lvs $d 8] status out
+    list $status [string match "*empty file*sledtaps_line8.spice*" $out]
+} -result {1 1}
+
+test signoff-input-no-netlist {the schematic netlist removed: the LVS step exits 1, naming the missing file} -body {
+    set d [damaged]
+    file delete [file join $d sledtaps_line8.spice]
+    lassign [step "" lvs $d 8] status out
+    list $status [string match "*missing file*sledtaps_line8.spice*" $out]
+} -result {1 1}
+
+test signoff-input-netlist-without-top {a schematic netlist without the line's subcircuit: the LVS step exits 1} -body {
+    set d [damaged]
+    set text [slurp [file join $d sledtaps_line8.spice]]
+    set at [string first ".subckt sledtaps_line8 " $text]
+    write [file join $d sledtaps_line8.spice] [string range $text 0 [expr {$at - 1}]]
+    lindex [step "" lvs $d 8] 0
+} -result 1
+
+# Missing tools. magic and netgen: PATH=/usr/bin:/bin, after checking that those folders hold
+# neither. KLayout: PATH is an empty folder, since a klayout may be installed in /usr/bin (one
+# is on the machine where these tests were first run), and then /usr/bin:/bin would not leave
+# it out.
+foreach s {drc lvs pex} {
+    test signoff-input-no-magic-$s "magic not on PATH (PATH=/usr/bin:/bin): step $s exits 1, naming magic" -body {
+        set path [absent {magic netgen} {/usr/bin /bin}]
+        lassign [step "" $s [damaged] 8 -env [dict create PATH $path]] status out
+        list $status [string match "*magic is not on PATH*" $out]
+    } -result {1 1}
+}
+
+# Without the tool each step must exit 1 (never pass), and its message should name the tool
+# rather than only a report the tool never wrote.
+test signoff-input-no-klayout {klayout not on PATH (PATH an empty folder): the KLayout step exits 1} -body {
+    set path [absent klayout [list [tempdir sledtaps-emptypath]]]
+    lassign [step "" klayout [damaged] 8 -env [dict create PATH $path]] status out
+    list $status [string match "*: 0 items*" $out]
+} -result {1 0}
+
+test signoff-input-no-klayout-named {klayout not on PATH (PATH an empty folder): the KLayout step's message names klayout} -body {
+    set path [absent klayout [list [tempdir sledtaps-emptypath]]]
+    lassign [step "" klayout [damaged] 8 -env [dict create PATH $path]] status out
+    list $status [string match "*klayout is not on PATH*" $out]
+} -result {1 1}
+
+# A folder holding only a link to magic, for a PATH without netgen. Result: the PATH.
+proc ::sledtaps::signoff_test::magic_only_path {} {
+    set bin [tempdir sledtaps-bin]
+    set magic [auto_execok magic]
+    if {$magic eq ""} { error "magic is not on this PATH: cannot make the folder" }
+    file link -symbolic [file join $bin magic] [lindex $magic 0]
+    absent netgen [list $bin /usr/bin /bin]
+}
+
+test signoff-input-no-netgen {netgen not on PATH (only magic linked into a folder, then /usr/bin:/bin): the LVS step exits 1} -body {
+    lassign [step "" lvs [damaged] 8 -env [dict create PATH [magic_only_path]]] status out
+    list $status [string match "*-> clean*" $out]
+} -result {1 0}
+
+test signoff-input-no-netgen-named {netgen not on PATH (only magic linked into a folder, then /usr/bin:/bin): the LVS step's message names netgen} -body {
+    lassign [step "" lvs [damaged] 8 -env [dict create PATH [magic_only_path]]] status out
+    list $status [string match "*netgen is not on PATH*" $out]
+} -result {1 1}
+
+test signoff-input-unknown-step {an unknown step exits 1} -body {
+    lassign [step "" lvss [damaged] 8] status out
+    list $status [string match "*unknown step 'lvss'*" $out]
+} -result {1 1}
+
+# ---------------------------------------------------------------- LVS report parser
+
+# Hand-written reports: file, clean verdict expected.
+variable lvs_cases {
+    lvs_clean.txt                       1
+    lvs_match_then_property_errors.txt  0
+    lvs_do_not_match.txt                0
+    lvs_port_errors.txt                 0
+    lvs_pin_matching_failed.txt         0
+    lvs_symmetries.txt                  0
+    lvs_two_finals_last_fails.txt       0
+    lvs_two_finals_last_clean.txt       1
+}
+foreach {name clean} $lvs_cases {
+    test signoff-parse-lvs-$name "parse_lvs on the hand-written $name: clean $clean" -body {
+        dict get [::sledtaps::signoff::parse_lvs [case $name]] clean
+    } -result $clean
+}
+
+test signoff-parse-lvs-last-final {parse_lvs reports the text of the last Final result, in both orders} -body {
+    list [dict get [::sledtaps::signoff::parse_lvs [case lvs_two_finals_last_fails.txt]] final] \
+         [dict get [::sledtaps::signoff::parse_lvs [case lvs_two_finals_last_clean.txt]] final]
+} -result {{Netlists do not match.} {Circuits match uniquely.}}
+
+foreach name {lvs_no_final.txt lvs_empty.txt} {
+    test signoff-parse-lvs-$name "parse_lvs on $name raises an error, never a verdict" -body {
+        catch {::sledtaps::signoff::parse_lvs [case $name]}
+    } -result 1
+}
+
+test signoff-parse-lvs-missing {parse_lvs on a missing report raises an error} -body {
+    catch {::sledtaps::signoff::parse_lvs [file join [tempdir] lvs.out]}
+} -result 1
+
+# Real netgen reports (tests/fixtures/signoff): file, clean verdict expected, final line.
+variable lvs_fixtures {
+    lvs_clean_line4.out          1 {Circuits match uniquely.}
+    lvs_w_past_line4.out         0 {Circuits match uniquely.}
+    lvs_ports_swapped_line4.out  0 {Top level cell failed pin matching.}
+    lvs_net_open_line4.out       0 {Netlists do not match.}
+}
+foreach {name clean final} $lvs_fixtures {
+    test signoff-parse-lvs-fixture-$name "parse_lvs on the netgen report $name: clean $clean, final '$final'" -body {
+        set r [::sledtaps::signoff::parse_lvs [fixture $name]]
+        list [dict get $r clean] [dict get $r final]
+    } -result [list $clean $final]
+}
+
+test signoff-parse-lvs-fixture-truncated {the clean netgen report cut just before 'Final result': parse_lvs raises an error} -body {
+    set p [variant [fixture lvs_clean_line4.out] {
+        set text [string range $text 0 [expr {[string last "Final result:" $text] - 1}]]
+    }]
+    catch {::sledtaps::signoff::parse_lvs $p}
+} -result 1
+
+# ---------------------------------------------------------------- Magic DRC report parser
+
+test signoff-parse-drc-clean {parse_magic_drc on drc_clean.txt: count 0, no rule} -body {
+    set r [::sledtaps::signoff::parse_magic_drc [case drc_clean.txt]]
+    list [dict get $r count] [dict get $r rules] [dict get $r bbox]
+} -result {0 {} {0 0 61.88 10.83}}
+
+test signoff-parse-drc-two-rules {parse_magic_drc on drc_two_rules.txt: count 3, both rules} -body {
+    set r [::sledtaps::signoff::parse_magic_drc [case drc_two_rules.txt]]
+    list [dict get $r count] [dict get $r rules]
+} -result {3 {{Metal1 spacing < 0.14 (met1.2)} {Metal2 spacing < 0.14 (met2.2)}}}
+
+foreach name {drc_first_line_changed.txt drc_zero_count_one_rule.txt drc_count_without_rules.txt
+              drc_unparsed_line.txt drc_no_bbox.txt drc_garbled_bbox.txt drc_empty.txt} {
+    test signoff-parse-drc-$name "parse_magic_drc on $name raises an error, never a count" -body {
+        catch {::sledtaps::signoff::parse_magic_drc [case $name]}
+    } -result 1
+}
+
+test signoff-parse-drc-fixture {parse_magic_drc on the report of the metal1 spacing fault (size 4): 2 tiles, met1.2} -body {
+    set r [::sledtaps::signoff::parse_magic_drc [fixture drc_magic_met1_spacing_line4.txt]]
+    list [dict get $r count] [dict get $r rules]
+} -result {2 {{Metal1 spacing < 0.14 (met1.2)}}}
+
+test signoff-parse-drc-fixture-first-line {that report with its first line changed: an error} -body {
+    set p [variant [fixture drc_magic_met1_spacing_line4.txt] {
+        regsub {^error_tiles 2} $text {error_tile 2} text
+    }]
+    catch {::sledtaps::signoff::parse_magic_drc $p}
+} -result 1
+
+test signoff-parse-drc-fixture-count-zero {that report with its count set to 0 while a rule is listed: an error, never 0} -body {
+    set p [variant [fixture drc_magic_met1_spacing_line4.txt] {
+        regsub {^error_tiles 2} $text {error_tiles 0} text
+    }]
+    catch {::sledtaps::signoff::parse_magic_drc $p}
+} -result 1
+
+test signoff-parse-drc-fixture-rules-removed {that report with its rule lines removed: an error, never a count without rules} -body {
+    set p [variant [fixture drc_magic_met1_spacing_line4.txt] {
+        set text [join [lrange [split $text \n] 0 1] \n]
+    }]
+    catch {::sledtaps::signoff::parse_magic_drc $p}
+} -result 1
+
+# ---------------------------------------------------------------- KLayout report parser
+
+variable lyrdb_cases {
+    lyrdb_clean.lyrdb              0
+    lyrdb_self_closing_items.lyrdb 0
+    lyrdb_two_items.lyrdb          2
+}
+foreach {name n} $lyrdb_cases {
+    test signoff-parse-lyrdb-$name "parse_lyrdb on $name: $n items" -body {
+        ::sledtaps::signoff::parse_lyrdb [case $name]
+    } -result $n
+}
+
+foreach name {lyrdb_truncated.lyrdb lyrdb_no_items.lyrdb lyrdb_empty.lyrdb} {
+    test signoff-parse-lyrdb-$name "parse_lyrdb on $name raises an error, never 0 items" -body {
+        catch {::sledtaps::signoff::parse_lyrdb [case $name]}
+    } -result 1
+}
+
+test signoff-parse-lyrdb-fixture {parse_lyrdb on the KLayout report of the metal1 spacing fault (size 4): 1 item, m1.2} -body {
+    list [::sledtaps::signoff::parse_lyrdb [fixture klayout_met1_spacing_line4.lyrdb]] \
+        [lyrdb_categories [fixture klayout_met1_spacing_line4.lyrdb]]
+} -result {1 m1.2}
+
+test signoff-parse-lyrdb-fixture-half {that report cut at half its length: an error} -body {
+    set p [variant [fixture klayout_met1_spacing_line4.lyrdb] {
+        set text [string range $text 0 [expr {[string length $text] / 2}]]
+    }]
+    catch {::sledtaps::signoff::parse_lyrdb $p}
+} -result 1
+
+test signoff-parse-lyrdb-fixture-in-items {that report cut inside its item: an error, never 0 items} -body {
+    set p [variant [fixture klayout_met1_spacing_line4.lyrdb] {
+        set text [string range $text 0 [expr {[string first "<values>" $text] - 1}]]
+    }]
+    catch {::sledtaps::signoff::parse_lyrdb $p}
+} -result 1
+
+test signoff-parse-lyrdb-fixture-no-close {that report with only its closing tag removed: an error} -body {
+    set p [variant [fixture klayout_met1_spacing_line4.lyrdb] {
+        set text [string map {</report-database> {}} $text]
+    }]
+    catch {::sledtaps::signoff::parse_lyrdb $p}
+} -result 1
+
+}
+
+::sledtaps::testlib::cleanup
+cleanupTests
