@@ -126,10 +126,10 @@ namespace eval ::spec {
     # ---- Use case 3: other sizes ----
     Row UC3.n4 -kind binding -source {statement of work, use case 3} \
         -text {N = 4: compiler output DRC- and LVS-clean, datasheet figures match ngspice} -built no \
-        -note {the compiler writes N = 4, but no sign-off of it runs in CI yet}
+        -note {DRC (Magic and KLayout) and LVS of N = 4 run in tests/compiler.test (compiler-uc3-4-*); the datasheet-against-ngspice part is not built}
     Row UC3.n16 -kind binding -source {statement of work, use case 3} \
         -text {N = 16: compiler output DRC- and LVS-clean, datasheet figures match ngspice} -built no \
-        -note {the compiler writes N = 16, but no sign-off of it runs in CI yet}
+        -note {DRC (Magic and KLayout) and LVS of N = 16 run in tests/compiler.test (compiler-uc3-16-*); the datasheet-against-ngspice part is not built}
     Row UC3.guard_ring_check -kind binding -source {statement of work, use case 3} \
         -text {a layout check fails any stage that lacks its guard ring} \
         -figure stages_without_guard_ring -unit count -max 0 -built yes \
