@@ -182,8 +182,17 @@ proc ::sledtaps::bench::buffer_devices {} {
     return [list [dict get $dev pfet] [dict get $dev nfet]]
 }
 
-# ngspice number in seconds from a value in ns (6 significant digits, 'n' suffix)
+# ngspice number in seconds from a value in ns ('n' suffix)
 proc ::sledtaps::bench::ns {v} { return "[format %.9g $v]n" }
+
+# The tran line for a nominal maximum step (ps): the step used is the nominal one times
+# 0.9731, so that source breakpoints do not fall on a whole number of steps (a pulse-train
+# run with a 4 ps step and an input edge at 33 ns aborted with 'Timestep too small'; with
+# 3.9 ps it ran).
+proc ::sledtaps::bench::tran_line {maxstep_ps tstop_ns} {
+    set ms [format %.5gp [expr {0.9731 * $maxstep_ps}]]
+    return "tran $ms [ns $tstop_ns] 0 $ms"
+}
 
 # Deck lines common to every bench: title, models, netlist, temperature, supplies, the line
 # and the tap loads. vctrl in V.
@@ -392,7 +401,7 @@ proc ::sledtaps::bench::EdgeOnce {netlist cell n corner rundir vctrl window o} {
     set L [deck_head "edge-delay bench: $cell $corner vctrl=$vctrl window=${window}ns" \
                $netlist $cell $n $corner $vctrl]
     lappend L "Vin in 0 PWL(0 0 [ns $tr] 0 [ns [expr {$tr+$edge}]] $vdd [ns $tf] $vdd [ns [expr {$tf+$edge}]] 0)"
-    lappend L .control "tran [format %gp $maxstep] [ns $tstop] 0 [format %gp $maxstep]" "echo \"run 1\" > $res"
+    lappend L .control [tran_line $maxstep $tstop] "echo \"run 1\" > $res"
     set keys {}
     for {set k 0} {$k <= $n} {incr k} {
         foreach dir {rise fall} {
@@ -544,7 +553,7 @@ proc ::sledtaps::bench::pulse_train {netlist cell n corner rundir period vctrl t
     set L [deck_head "pulse-train bench: $cell $corner T=${T}ns vctrl=$vctrl" $netlist $cell $n $corner $vctrl]
     set pw [expr {$T / 2.0 - $edge}]
     lappend L "Vin in 0 PULSE(0 $vdd [ns $t0] [ns $edge] [ns $edge] [ns $pw] [ns $T])"
-    lappend L .control "tran [format %gp $maxstep] [ns $tstop] 0 [format %gp $maxstep]" "echo \"run 1\" > $res"
+    lappend L .control [tran_line $maxstep $tstop] "echo \"run 1\" > $res"
     set ia [expr {$a + [dict get $tapdelay tap$n]}]
     set ib [expr {$ia + $M * $T}]
     lappend L {*}[meas_lines iavg "avg i(Vdd) from=[ns $ia] to=[ns $ib]" $res]
@@ -754,4 +763,265 @@ proc ::sledtaps::bench::sched::future_get {key} {
     lassign $fut($key) state value
     if {$state ne "ok"} { error "($key failed: $value)" }
     return $value
+}
+
+# ---------------------------------------------------------------------------------------
+# The whole set of benches over corners, and the figures files (benches/run.tcl is the CLI).
+
+# Figures of the specification's derived rows that these benches measure: figure key -> row.
+proc ::sledtaps::bench::figure_rows {} {
+    set want {
+        line_delay_at_vctrl_max_ns D.delay_fast_end
+        line_delay_at_vctrl_min_ns D.delay_slow_end
+        tap_missing_pulses D.tap_pulses
+        tap_high_fraction D.tap_high_time
+        line_supply_current_ua D.line_current
+    }
+    dict for {fig id} $want {
+        if {[dict get [::spec::row $id] figure] ne $fig} {
+            error "spec row $id does not carry figure $fig"
+        }
+    }
+    return $want
+}
+
+# Options of a full run, with their defaults.
+proc ::sledtaps::bench::run_defaults {} {
+    return [dict create -netlist "" -cell "" -size $::spec::default_size -out "" -jobs 2 \
+                -corners $::spec::signoff_corners -short 0 -kit "" \
+                -window_max 20 -window_min 150 -freqs_mhz {250 100}]
+}
+
+# Run every bench over the corners with J workers. Returns a dict:
+#   results: corner -> {hi <edge> lo <edge> lock<f> <lock> pulse<f> <pulse>} (what finished)
+#   errors:  list of {task message}
+proc ::sledtaps::bench::run_all {opts} {
+    set o [dict merge [run_defaults] $opts]
+    foreach k {-netlist -cell -out} {
+        if {[dict get $o $k] eq ""} { error "missing option $k" }
+    }
+    set n [dict get $o -size]
+    if {![string is integer -strict $n] || $n < 1} { error "bad -size '$n'" }
+    set jobs [dict get $o -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} { error "-jobs must be 1..4" }
+    check_tools
+    lib_file [dict get $o -kit]
+    foreach c [dict get $o -corners] { corner_parse $c }
+    # the netlist must hold the subcircuit with every pin before anything runs
+    instance_nets [subckt_pins [dict get $o -netlist] [dict get $o -cell]] $n
+    figure_rows
+    set out [file normalize [dict get $o -out]]
+    file mkdir $out
+    sched::init [file join $out work] $jobs
+    variable R
+    array unset R
+    array set R {}
+    set common [list [file normalize [dict get $o -netlist]] [dict get $o -cell] $n]
+    foreach c [dict get $o -corners] {
+        set kit [dict get $o -kit]
+        sched::spawn "$c edge delay at vctrl_max" [list ::sledtaps::bench::Task hi $c $common $o \
+            [list ::sledtaps::bench::edge_delay {*}$common $c "" $::spec::vctrl_max \
+                 -window [dict get $o -window_max] -kit $kit]]
+        sched::spawn "$c edge delay at vctrl_min" [list ::sledtaps::bench::Task lo $c $common $o \
+            [list ::sledtaps::bench::edge_delay {*}$common $c "" $::spec::vctrl_min \
+                 -window [dict get $o -window_min] -kit $kit]]
+        foreach f [dict get $o -freqs_mhz] {
+            sched::spawn "$c lock and pulse train at $f MHz" \
+                [list ::sledtaps::bench::FreqTask $c $f $common $o]
+        }
+    }
+    set errors [sched::wait_all]
+    set res [dict create]
+    foreach key [array names R] {
+        lassign [split $key ,] c what
+        dict set res $c $what $R($key)
+    }
+    return [dict create results $res errors $errors]
+}
+
+proc ::sledtaps::bench::Task {what c common o script} {
+    variable R
+    set R($c,$what) [sched::future_run $c/$what $script]
+}
+
+proc ::sledtaps::bench::FreqTask {c f common o} {
+    variable R
+    set T [expr {1000.0 / $f}]
+    set lo [sched::future_get $c/lo]
+    set hi [sched::future_get $c/hi]
+    set kit [dict get $o -kit]
+    set L [lock_search {*}$common $c "" $T $lo $hi -kit $kit]
+    set R($c,lock$f) $L
+    set cycles [expr {[dict get $o -short] ? ($f >= 200 ? 3 : 2) : ($f >= 200 ? 8 : 5)}]
+    set R($c,pulse$f) [pulse_train {*}$common $c "" $T [dict get $L vctrl] [dict get $L rise] \
+                           -cycles $cycles -kit $kit]
+}
+
+# Figures of one corner from the results of run_all: a list of {figure item value}; pieces
+# that did not finish are listed in 'missing' (a list of {figure item}). f1 f2: the two
+# frequencies (MHz) of the pulse trains, f1 the one the supply current is taken at.
+proc ::sledtaps::bench::corner_figures {cres n {freqs {250 100}}} {
+    set figs {}; set missing {}
+    if {[dict exists $cres hi]} {
+        lappend figs [list line_delay_at_vctrl_max_ns - [line_delay [dict get $cres hi] later]]
+    } else { lappend missing {line_delay_at_vctrl_max_ns -} }
+    if {[dict exists $cres lo]} {
+        lappend figs [list line_delay_at_vctrl_min_ns - [line_delay [dict get $cres lo] earlier]]
+    } else { lappend missing {line_delay_at_vctrl_min_ns -} }
+    set have 1
+    foreach f $freqs { if {![dict exists $cres pulse$f]} { set have 0 } }
+    for {set k 0} {$k <= $n} {incr k} {
+        if {!$have} {
+            lappend missing [list tap_missing_pulses tap$k] [list tap_high_fraction tap$k]
+            continue
+        }
+        set miss {}; set highs {}
+        foreach f $freqs {
+            set p [dict get $cres pulse$f]
+            if {![dict exists $p missing tap$k] || ![dict exists $p high tap$k]} {
+                error "pulse train at $f MHz has no result for tap$k"
+            }
+            lappend miss [dict get $p missing tap$k]
+            lappend highs {*}[dict get $p high tap$k]
+        }
+        lappend figs [list tap_missing_pulses tap$k [worst_count $miss]]
+        lappend figs [list tap_high_fraction tap$k [farthest_from_half $highs]]
+    }
+    set f1 [lindex $freqs 0]
+    if {[dict exists $cres pulse$f1]} {
+        lappend figs [list line_supply_current_ua - [dict get $cres pulse$f1 current_ua]]
+    } else { lappend missing {line_supply_current_ua -} }
+    return [list $figs $missing]
+}
+
+# Informative figures of one corner (extra.txt): a list of {figure item value}.
+proc ::sledtaps::bench::corner_extras {cres n {freqs {250 100}}} {
+    set x {}
+    set cpu 0
+    foreach {what tag} {hi vctrl_max lo vctrl_min} {
+        if {![dict exists $cres $what]} { continue }
+        set r [dict get $cres $what]
+        set cpu [expr {$cpu + [dict get $r cpu]}]
+        lappend x [list vctrl_v_at_$tag - [dict get $r vctrl]]
+        foreach dir {rise fall} {
+            lappend x [list line_delay_${dir}_at_${tag}_ns - [dict get $r line_$dir]]
+            for {set k 0} {$k <= $n} {incr k} {
+                lappend x [list in_to_tap_${dir}_at_${tag}_ns tap$k [dict get $r $dir tap$k]]
+            }
+        }
+    }
+    foreach f $freqs {
+        if {[dict exists $cres lock$f]} {
+            set L [dict get $cres lock$f]
+            set cpu [expr {$cpu + [dict get $L search_cpu]}]
+            lappend x [list lock_vctrl_v f${f}mhz [dict get $L vctrl]]
+            lappend x [list lock_search_runs f${f}mhz [dict get $L runs]]
+            foreach dir {rise fall} {
+                lappend x [list lock_line_delay_${dir}_ns f${f}mhz [dict get $L line_$dir]]
+                for {set k 0} {$k <= $n} {incr k} {
+                    lappend x [list lock${f}_in_to_tap_${dir}_ns tap$k [dict get $L $dir tap$k]]
+                }
+            }
+        }
+        if {[dict exists $cres pulse$f]} {
+            set p [dict get $cres pulse$f]
+            set cpu [expr {$cpu + [dict get $p cpu]}]
+            lappend x [list line_supply_current_f${f}mhz_ua - [dict get $p current_ua]]
+            lappend x [list input_rising_edges_f${f}mhz - [dict get $p in_edges]]
+            for {set k 0} {$k <= $n} {incr k} {
+                set h [dict get $p high tap$k]
+                lappend x [list tap_missing_pulses_f${f}mhz tap$k [dict get $p missing tap$k]]
+                lappend x [list tap_high_fraction_min_f${f}mhz tap$k [tcl::mathfunc::min {*}$h]]
+                lappend x [list tap_high_fraction_max_f${f}mhz tap$k [tcl::mathfunc::max {*}$h]]
+            }
+        }
+    }
+    lappend x [list cpu_s - $cpu]
+    return $x
+}
+
+# The '# run:' line: command, netlist (relative to the repository, or its file name when
+# outside it), commit, date.
+proc ::sledtaps::bench::relpath {path} {
+    variable root
+    set p [file normalize $path]
+    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    return "(outside the repository) [file tail $p]"
+}
+
+proc ::sledtaps::bench::run_line {cmdline netlist} {
+    variable root
+    set rel [relpath $netlist]
+    set commit unknown
+    if {![catch {exec git -C $root rev-parse --short HEAD} c]} {
+        set commit $c
+        if {![catch {exec git -C $root status --porcelain --untracked-files=no} st] && $st ne ""} {
+            append commit " (work tree differs from it)"
+        }
+    }
+    set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
+    return "# run: $cmdline; netlist $rel; commit $commit; date $date"
+}
+
+# Write figures.txt and extra.txt into dir. Returns the list of missing {figure item corner}.
+proc ::sledtaps::bench::write_figures {dir runline results corners n {freqs {250 100}}} {
+    set fig [list $runline]; set ext [list $runline]
+    set allmissing {}
+    foreach c $corners {
+        set cres [expr {[dict exists $results $c] ? [dict get $results $c] : {}}]
+        lassign [corner_figures $cres $n $freqs] figs missing
+        foreach f $figs {
+            lassign $f name item value
+            lappend fig "$name $item $c [format %.6g $value]"
+        }
+        foreach m $missing {
+            lappend fig "# missing: [lindex $m 0] [lindex $m 1] $c"
+            lappend allmissing [list {*}$m $c]
+        }
+        foreach f [corner_extras $cres $n $freqs] {
+            lassign $f name item value
+            lappend ext "$name $item $c [format %.6g $value]"
+        }
+    }
+    set fh [open [file join $dir figures.txt] w]; puts $fh [join $fig \n]; close $fh
+    set fh [open [file join $dir extra.txt] w]; puts $fh [join $ext \n]; close $fh
+    return $allmissing
+}
+
+# Check a written figures file against the specification: every figure of figure_rows, for
+# every item the row asks (one, or tap0..tapN) and every corner, present once with a number;
+# the first line '# run: ...'. Independent of the code that wrote the file. Returns the list
+# of problems (empty when complete).
+proc ::sledtaps::bench::check_figures_file {path corners n} {
+    set problems {}
+    if {![file readable $path]} { return [list "figures file missing: $path"] }
+    set fh [open $path r]; set lines [split [string trimright [read $fh]] \n]; close $fh
+    if {![string match "# run: *" [lindex $lines 0]]} { lappend problems "first line is not '# run: ...'" }
+    set have [dict create]
+    foreach line [lrange $lines 1 end] {
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} { continue }
+        set toks [regexp -all -inline {\S+} $t]
+        if {[llength $toks] != 4 || ![string is double -strict [lindex $toks 3]]} {
+            lappend problems "unparsed line '$t'"; continue
+        }
+        set key [lrange $toks 0 2]
+        if {[dict exists $have $key]} { lappend problems "given twice: $key" }
+        dict set have $key [lindex $toks 3]
+    }
+    dict for {fig id} [figure_rows] {
+        set items [dict get [::spec::row $id] items]
+        if {$items eq "taps"} {
+            set list {}
+            for {set k 0} {$k <= $n} {incr k} { lappend list tap$k }
+        } else {
+            set list -
+        }
+        foreach c $corners {
+            foreach it $list {
+                if {![dict exists $have [list $fig $it $c]]} { lappend problems "missing: $fig $it $c" }
+            }
+        }
+    }
+    return $problems
 }

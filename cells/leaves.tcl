@@ -17,17 +17,46 @@
 namespace eval ::sledtaps::cells {
     variable dir [file dirname [file normalize [info script]]]
     variable Frame
+    # Fixed parts of the frame; vn, sig, vp and height are set by frame_setup from the devices.
     array set Frame {
         vss_top 96
-        vn 603
-        sig 878
-        vp 1154
-        height 2166
+        channel 240
         wire 40
         jog 50
         strap 52
     }
+    # Devices made so far: leaf,instance -> geometry (one generator call per device).
+    variable Made
+    array set Made {}
     namespace import ::sledtaps::draw::*
+}
+
+# Set the frame's heights from every leaf device, so that any sizes fit: the nfet row's gate
+# pads on one line vn with the lowest device bottom at y = 0, the pfet row's gate pads on one
+# line vp with the channel (Frame(channel) high) between the tallest nfet top and the lowest
+# pfet bottom, the signal in the middle of the channel, and the top edge at the tallest pfet
+# top. Returns the frame as a dict.
+proc ::sledtaps::cells::frame_setup {} {
+    variable Frame
+    set below(nfet) 0; set above(nfet) 0; set below(pfet) 0; set above(pfet) 0
+    foreach leaf {stage buffer bias} {
+        foreach inst [dict keys [sizes $leaf]] {
+            set geo [Device $leaf $inst]
+            lassign [dict get $geo gate] - g2 - g4
+            lassign [dict get $geo bbox] - b2 - b4
+            set gy [expr {($g2 + $g4) / 2}]
+            set k [dict get $geo kind]
+            set below($k) [expr {max($below($k), $gy - $b2)}]
+            set above($k) [expr {max($above($k), $b4 - $gy)}]
+        }
+    }
+    set Frame(vn) $below(nfet)
+    set bottom_p [expr {$Frame(vn) + $above(nfet) + $Frame(channel)}]
+    set Frame(sig) [expr {$Frame(vn) + $above(nfet) + $Frame(channel) / 2}]
+    set Frame(vp) [expr {$bottom_p + $below(pfet)}]
+    set Frame(height) [expr {$Frame(vp) + $above(pfet)}]
+    set Frame(nwell_bottom) $bottom_p
+    return [array get Frame]
 }
 
 # Device sizes of a leaf from its schematic: returns a dict instance -> {w W l L}.
@@ -59,10 +88,13 @@ proc ::sledtaps::cells::Params {kind w l} {
 
 # Make the device of a leaf instance (e.g. stage XMPS); returns its geometry dict.
 proc ::sledtaps::cells::Device {leaf inst} {
+    variable Made
+    if {[info exists Made($leaf,$inst)]} { return $Made($leaf,$inst) }
     set s [dict get [sizes $leaf] $inst]
     set kind [expr {[string match XMP* $inst] ? "pfet" : "nfet"}]
     set geo [device sky130_fd_pr__${kind}_01v8 [Params $kind [dict get $s w] [dict get $s l]]]
     dict set geo kind $kind
+    set Made($leaf,$inst) $geo
     return $geo
 }
 
@@ -140,7 +172,7 @@ proc ::sledtaps::cells::Frame {w} {
     variable Frame
     set top $Frame(height)
     # nwell band from the bottom of the pfet row to the top edge
-    rect nwell 0 [expr {$Frame(vp) - 156}] $w $top
+    rect nwell 0 $Frame(nwell_bottom) $w $top
     pin vdd metal1 0 [expr {$top - $Frame(vss_top)}] $w $top 100 inout power
     pin vss metal1 0 0 $w $Frame(vss_top) 101 inout ground
 }

@@ -14,6 +14,7 @@ if {[catch {
     set out $::env(SLEDTAPS_OUT)
     file mkdir [file join $out mag]
     cd [file join $out mag]
+    set frame [::sledtaps::cells::frame_setup]
     set widths {}
     foreach leaf {stage buffer bias} {
         lappend widths $leaf [::sledtaps::cells::draw_$leaf]
@@ -27,7 +28,7 @@ if {[catch {
     gds write [file join $out $top.gds]
     lef write [file join $out $top.lef]
     set fh [open [file join $out magic_build.done] w]
-    puts $fh "top $top size $n leaf widths (internal units) $widths"
+    puts $fh "top $top size $n leaf widths (internal units) $widths frame $frame"
     close $fh
 } err]} {
     puts stderr "sled-taps: Magic build failed: $err"

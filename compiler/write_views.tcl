@@ -1,0 +1,32 @@
+# sled-taps compiler: write the views that come from measured figures, after sign-off:
+#   tclsh compiler/write_views.tcl -size N -design DIR
+# Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl) and DIR/signoff/*.fig,
+# runs the specification check on them for the datasheet, and writes
+# DIR/sledtaps_lineN_datasheet.md and DIR/sledtaps_lineN.v (compiler/views.tcl). Exits 1 when a
+# view cannot be written (a missing file or figure); a failing check is written into the
+# datasheet as it is.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sledtaps.tcl]
+source [file join $here views.tcl]
+
+if {[catch {
+    set opts [dict create size $::spec::default_size design ""]
+    foreach {k v} $argv { dict set opts [string trimleft $k -] $v }
+    set n [::sledtaps::validate_size [dict get $opts size]]
+    set design [dict get $opts design]
+    if {$design eq ""} { set design [file join $::sledtaps::root build line$n] }
+    set top [::sledtaps::top_cell $n]
+    set figs [file join $design bench figures.txt]
+    set extra [file join $design bench extra.txt]
+    set signoff_figs [lsort [glob -nocomplain -directory [file join $design signoff] *.fig]]
+    if {[llength $signoff_figs] == 0} { error "no sign-off figures in $design/signoff" }
+    catch {exec [info nameofexecutable] [file join $::sledtaps::root spec check.tcl] -size $n \
+               {*}$signoff_figs $figs 2>@1} check_output
+    ::sledtaps::views::datasheet $n $figs $extra $check_output [file join $design ${top}_datasheet.md]
+    ::sledtaps::views::verilog $n $extra [file join $design $top.v]
+    puts "sled-taps: wrote [file join $design ${top}_datasheet.md] and [file join $design $top.v]"
+} msg]} {
+    puts stderr "sled-taps views: $msg"
+    exit 1
+}
