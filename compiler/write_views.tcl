@@ -1,8 +1,8 @@
 # sled-taps compiler: write the views that come from measured figures, after sign-off:
 #   tclsh compiler/write_views.tcl -size N -design DIR
 # Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl) and DIR/signoff/*.fig,
-# runs the specification check on them for the datasheet, and writes
-# DIR/sledtaps_lineN_datasheet.md and DIR/sledtaps_lineN.v (compiler/views.tcl). Exits 1 when a
+# runs the specification check on them for the datasheet (its output kept in DIR/check.txt), and
+# writes DIR/sledtaps_lineN_datasheet.md and DIR/sledtaps_lineN.v (compiler/views.tcl). Exits 1 when a
 # view cannot be written (a missing file or figure); a failing check is written into the
 # datasheet as it is.
 
@@ -23,7 +23,9 @@ if {[catch {
     if {[llength $signoff_figs] == 0} { error "no sign-off figures in $design/signoff" }
     catch {exec [info nameofexecutable] [file join $::sledtaps::root spec check.tcl] -size $n \
                {*}$signoff_figs $figs 2>@1} check_output
-    ::sledtaps::views::datasheet $n $figs $extra $check_output [file join $design ${top}_datasheet.md]
+    set check_file [file join $design check.txt]
+    set fh [open $check_file w]; puts $fh $check_output; close $fh
+    ::sledtaps::views::datasheet $n $figs $extra $check_file [file join $design ${top}_datasheet.md]
     ::sledtaps::views::verilog $n $extra [file join $design $top.v]
     puts "sled-taps: wrote [file join $design ${top}_datasheet.md] and [file join $design $top.v]"
 } msg]} {

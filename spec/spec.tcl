@@ -37,10 +37,11 @@ namespace eval ::spec {
     variable default_size 8
     variable kit sky130A
 
-    # Corner-temperature pairs that the post-layout bench signs off at: typical and the two
-    # extremes that bound the line's delay range. Why these two: see benches/README.md,
-    # 'Bounding corners', and the pre-layout sweep it names.
-    variable signoff_corners {tt_27 ss_125 ff_125}
+    # Corner-temperature pairs that the post-layout bench signs off at: typical, the two
+    # extremes that bound the line's delay range (ss 125 C the longest delay at the top of the
+    # control range, ff 125 C the shortest at the bottom), and ff -40 C, where the high time
+    # drifts furthest below T/2 along the line. Why: benches/README.md, 'Bounding corners'.
+    variable signoff_corners {tt_27 ss_125 ff_125 ff_-40}
 
     # Control range of the line (the loop filter node, driving the nfet starving gates).
     # Derived: the top end leaves 0.3 V across a charge pump's pfet current source below VDD;
@@ -174,23 +175,23 @@ namespace eval ::spec {
     # ---- Design targets derived from binding rows (the spine: the 8-stage line) ----
     Row D.delay_fast_end -kind derived -source UC1.lock \
         -text {the 8-stage line's delay (tap0 to tap8, the later of rising and falling) at the top of the control range is at most 4 ns, one period of 250 MHz, so the loop can reach the shortest period} \
-        -figure line_delay_at_vctrl_max_ns -unit ns -max 4.0 -corners {tt ss ff} -temps {27 125 125} -built yes \
-        -note {judged at the sign-off corners tt 27, ss 125, ff 125}
+        -figure line_delay_at_vctrl_max_ns -unit ns -max 4.0 -corners {tt ss ff ff} -temps {27 125 125 -40} -built yes \
+        -note {judged at the sign-off corners tt 27, ss 125, ff 125, ff -40}
     Row D.delay_slow_end -kind derived -source UC1.lock \
         -text {the 8-stage line's delay (tap0 to tap8, the earlier of rising and falling) at the bottom of the control range is at least 10 ns, one period of 100 MHz, so the loop can reach the longest period} \
-        -figure line_delay_at_vctrl_min_ns -unit ns -min 10.0 -corners {tt ss ff} -temps {27 125 125} -built yes \
-        -note {judged at the sign-off corners tt 27, ss 125, ff 125}
+        -figure line_delay_at_vctrl_min_ns -unit ns -min 10.0 -corners {tt ss ff ff} -temps {27 125 125 -40} -built yes \
+        -note {judged at the sign-off corners tt 27, ss 125, ff 125, ff -40}
     Row D.tap_pulses -kind derived -source UC1.lock \
         -text {every tap carries the full pulse train: as many rising edges as the input in the window, at 100 MHz and 250 MHz, with the line set to that period} \
-        -figure tap_missing_pulses -unit count -max 0 -corners {tt ss ff} -temps {27 125 125} -items taps -built yes \
+        -figure tap_missing_pulses -unit count -max 0 -corners {tt ss ff ff} -temps {27 125 125 -40} -items taps -built yes \
         -note {a swallowed pulse leaves the phase detector without an edge, so the loop cannot lock}
     Row D.tap_high_time -kind derived -source UC1.lock \
         -text {every tap's high time is between T/4 and 3T/4 at 100 MHz and 250 MHz, with the line set to that period} \
-        -figure tap_high_fraction -unit T -min 0.25 -max 0.75 -corners {tt ss ff} -temps {27 125 125} -items taps -built yes \
+        -figure tap_high_fraction -unit T -min 0.25 -max 0.75 -corners {tt ss ff ff} -temps {27 125 125 -40} -items taps -built yes \
         -note {a starved stage passes a pulse only if it is longer than the stage delay T/N; 2T/N = T/4 for N = 8 keeps a factor 2 of margin, for the high and the low time alike}
     Row D.line_current -kind derived -source UC1.current \
         -text {the line's supply current at 250 MHz, with the line set to 4 ns, is at most 250 uA: half of the row, the other half for PFD, charge pump, bias and trim} \
-        -figure line_supply_current_ua -unit uA -max 250 -corners {tt ss ff} -temps {27 125 125} -built yes
+        -figure line_supply_current_ua -unit uA -max 250 -corners {tt ss ff ff} -temps {27 125 125 -40} -built yes
     Row D.line_area -kind derived -source UC1.area \
         -text {the line's layout covers at most 0.006 mm2: 30 % of the row, the rest for loop filter MiM, PFD, charge pump, trim loads and controller} \
         -figure line_area_mm2 -unit mm2 -max 0.006 -built yes

@@ -295,11 +295,11 @@ test spec-size-1.0 {required taps follow the size: tap0..tap4, tap0..tap8, tap0.
     lmap n {4 8 16} { ::spec::check::items_of $row $n }
 } -result {{tap0 tap1 tap2 tap3 tap4} {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8} {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16}}
 
-test spec-size-1.1 {size-8 files checked at size 16 fail: taps 9 to 16 are missing} -body {
+test spec-size-1.1 {size-8 files checked at size 16 fail: taps 9 to 16 are missing at each of the 4 sign-off corners} -body {
     lassign [::spec::test::run $::spec::test::check_script -size 16 \
         [::spec::test::case pass_signoff.txt] [::spec::test::case pass_bench.txt]] status out
     list $status [llength [lsearch -all -regexp [split $out \n] {^FAIL D.tap_pulses tap(9|1[0-6]) \S+ missing }]]
-} -result {1 24}
+} -result {1 32}
 
 test spec-size-1.2 {size-8 files checked at size 4 cannot be read: tap5 is not an item at size 4} -body {
     lassign [::spec::test::run $::spec::test::check_script -size 4 \
@@ -543,7 +543,7 @@ test spec-sow-1.5 {bench rows are judged at typical and at least two extreme cor
         if {$typical < 1 || $extreme < 2} { lappend out [dict get $row id] }
     }
     list $out $::spec::signoff_corners
-} -result {{} {tt_27 ss_125 ff_125}}
+} -result {{} {tt_27 ss_125 ff_125 ff_-40}}
 
 test spec-sow-1.6 {every binding row of the statement stays in the table} -body {
     # "every row of this brief's table stays"

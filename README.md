@@ -1,0 +1,58 @@
+# sled-taps
+
+A Tcl compiler run inside Magic that tiles hand-drawn SKY130 (sky130A, 1.8 V) leaf cells into
+the current-starved delay line of a delay-locked loop of 4, 8 or 16 stages, and writes every
+view of it: layout (GDS, .mag), schematic SPICE netlist, LEF, behavioural Verilog and a
+datasheet. What it must meet is the *sled-taps statement of work*; its rows are in
+`spec/spec.tcl`, the one specification table that benches, checker, datasheet and the unmet
+list read.
+
+Today the compiler builds the **line** (the spine of the DLL): starved stages, buffers and the
+bias. The PFD, charge pump, loop filter, trim loads and controller are not built yet; every row
+and planted fault of the statement of work that is not built or not met is printed by every CI
+run in the unmet list (`make unmet`).
+
+## The two commands
+On a fresh machine of this project's kind (the EDA tools Magic, netgen, KLayout, ngspice,
+Icarus Verilog and Verilator, and the kit under `$PDK_ROOT`, come with the machine):
+
+    make signoff        # main job: build and sign off the 8-stage line
+    make test           # the main job, then every test, then the unmet list
+
+`bash .ci/run` installs what the tests use (`apt-get update`, then make, patch, tcl, tcllib,
+git), fails with the tool's name if an EDA tool is missing, and runs `make test` with an empty
+HOME. `make signoff N=4` or `N=16` builds and signs off the other sizes; `JOBS=` sets how many
+ngspice runs go in parallel (one thread each).
+
+## Flow and folders
+| stage | folder | what |
+|---|---|---|
+| leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
+| compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
+| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl`, runner `run.tcl`), the pre-layout corner sweep and the independent check deck |
+| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met) |
+| sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard` and the Magic side `magic_steps.tcl` |
+| tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
+
+Everything a build writes goes to `build/line<N>/` (not committed): `mag/`, the GDS, LEF,
+schematic netlist, `signoff/` (reports, the extracted and post-layout netlists, figures),
+`bench/` (run folders, figures), the Verilog model and the datasheet.
+
+## The design
+The line of N stages, cell `sledtaps_line<N>`, pins `in tap0 .. tap<N> vctrl vdd vss`: an
+input-conditioning stage and buffer turn the reference `in` into `tap0`; N stage-buffer pairs
+give `tap1 .. tap<N>` (the line delay is tap0 to tap<N>); a load stage after the last buffer
+gives it the same load as every other; the bias cell turns `vctrl`, which drives every nfet
+starving gate, into the pfet starving gate voltage by a replica of the nfet starving device
+into a diode of the pfet starving device.
+
+| leaf | devices (W/L in um) |
+|---|---|
+| stage | pfet starving 4/1, pfet switch 2/0.15, nfet switch 1/0.15, nfet starving 2/2 |
+| buffer | pfet 4/0.3, nfet 1.6/0.3 |
+| bias | nfet 2/2 (gate vctrl), pfet 4/1 diode |
+
+Control range 0.7 V to 1.5 V (see `spec/spec.tcl` for why). The post-layout bench runs at
+tt 27 C and at the two corners that bound the delay range, ss 125 C (longest delay at the top
+of the control range) and ff 125 C (shortest delay at the bottom); `benches/README.md` says
+how they were found.
