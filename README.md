@@ -48,11 +48,22 @@ into a diode of the pfet starving device.
 
 | leaf | devices (W/L in um) |
 |---|---|
-| stage | pfet starving 4/1, pfet switch 2/0.15, nfet switch 1/0.15, nfet starving 2/2 |
-| buffer | pfet 4/0.3, nfet 1.6/0.3 |
-| bias | nfet 2/2 (gate vctrl), pfet 4/1 diode |
+| stage | pfet starving 5/1, pfet switch 2/0.15, nfet switch 1/0.15, nfet starving 2.5/2 |
+| buffer | pfet 4/0.3, nfet 1.1/0.3 |
+| bias | nfet 2.5/2 (gate vctrl), pfet 5/1 diode |
 
 Control range 0.7 V to 1.5 V (see `spec/spec.tcl` for why). The post-layout bench runs at
-tt 27 C and at the two corners that bound the delay range, ss 125 C (longest delay at the top
-of the control range) and ff 125 C (shortest delay at the bottom); `benches/README.md` says
-how they were found.
+tt 27 C, at the two corners that bound the delay range, ss 125 C (longest delay at the top
+of the control range) and ff 125 C (shortest at the bottom), and at ff -40 C, where the high
+time drifts furthest below half a period along the line; `benches/README.md` says how they
+were found.
+
+How the sizes were chosen: the starving devices and the buffer's nfet were set from
+post-layout runs of `benches/run.tcl` on four variants at up to six corners (tt 27, ss 125,
+ff 125, ff -40, tt -40, ss -40), made in scratch copies of this tree on 2026-12-17 (runs not
+kept): starving devices 1.25 times the pre-layout feasibility study's sizes brought the longest
+delay at the top of the control range from 3.97 ns to about 3.5 ns (limit 4 ns); the buffer
+nfet's width sets the buffer's trip point, which sets how far the high time drifts along the
+line: with 1.6 um the least high fraction at tap 8 was 0.18 (ff -40), with 1.3 um 0.24, with
+1.1 um 0.28 (greatest 0.68, at ss 125), with 1.0 um 0.31 (greatest 0.73); 1.1 um leaves
+margin on both sides of the 0.25 .. 0.75 row.
