@@ -17,7 +17,7 @@ tt/ss/ff; ngspice one thread per run.
 - `-jobs`: ngspice runs side by side (default 2, at most 4), each in its own worker folder
   `DIR/work/w<i>` that keeps decks, logs, result files and the model sections saved with
   `.libsave` (one per corner per folder). Nothing of `DIR` is meant to be committed.
-- `-corners`: default the specification's sign-off corners, `tt_27 ss_125 ff_125`.
+- `-corners`: default the specification's sign-off corners (`::spec::signoff_corners`).
 - `-short`: the short form for CI: 3 periods counted at 250 MHz and 2 at 100 MHz instead of
   8 and 5. Everything else is the same.
 
@@ -92,31 +92,34 @@ The CPU seconds include one `.libsave` (about 5 s) per corner per worker folder.
 
 ## Bounding corners
 
-The sign-off corners of the specification table (`tt_27 ss_125 ff_125`) come from the
-pre-layout sweep, `tclsh benches/corner_sweep.tcl -jobs 3`, which runs the benches on the
+The sign-off corners of the specification table (`tt_27 ss_125 ff_125 ff_-40`) come from two
+sweeps.
+
+Pre-layout: `tclsh benches/corner_sweep.tcl -size 8 -jobs 3`, which runs the benches on the
 compiler's schematic line at tt/ss/ff x -40/27/125 C and writes the report *Pre-layout
-bounding corners of the 8-stage line* (in `reports/`), which names its commit and date.
+bounding corners of the 8-stage line* (in `reports/`; its last run names commit aeb9073,
+2026-12-17, with the sizes of today). In that run:
 
-In that run:
+- the longest line delay at vctrl_max (1.5 V) is at **ss 125 C** (2.84 ns; ss -40 C gives
+  2.38 ns): far above threshold the starving nfet's current falls with heat (ss: 130, 103,
+  78 uA at -40, 27, 125 C);
+- the shortest line delay at vctrl_min (0.7 V) is at **ff 125 C** (15.1 ns; ff -40 C gives
+  29.7 ns): near threshold the current rises with heat (ff: 2.5, 4.0, 5.7 uA);
+- so ss 125 C and ff 125 C bound the delay rows (D.delay_fast_end, D.delay_slow_end), and
+  ff 125 C also gives the highest line current at 250 MHz (167 uA);
+- the high fraction farthest from 0.5 was 0.702 at ss 125 C (tap 8), on the high side; the
+  cold corners gave 0.37 to 0.39.
 
-- the longest line delay at vctrl_max (1.5 V) is at **ss 125 C** (3.27 ns; ss -40 C gives
-  2.81 ns): far above threshold the starving nfet's current falls with heat (ss: 102, 81,
-  61 uA at -40, 27, 125 C);
-- the shortest line delay at vctrl_min (0.7 V) is at **ff 125 C** (20.5 ns; ff -40 C gives
-  41.6 ns): near threshold the current rises with heat (ff: 2.0, 3.2, 4.6 uA);
-- so tt 27 C, ss 125 C and ff 125 C bound the delay rows (D.delay_fast_end,
-  D.delay_slow_end), and ff 125 C also gives the highest line current at 250 MHz;
-- **but the high-time row (D.tap_high_time) is bounded by the cold corners**: the high
-  fraction at tap 8 farthest from 0.5 was 0.276 at ff -40 C, 0.281 at tt -40 C, 0.291 at
-  ss -40 C, against 0.339 at tt 27 C. These corners are not among the sign-off corners, so
-  the sign-off does not judge the row where it is worst.
-
-The same holds after layout. `tclsh benches/run.tcl -jobs 4` (full form) on an extracted
-netlist made in a temporary folder by the sign-off flow's Magic extraction step (C-only,
-flattened copy) from the layout of the work tree at commit 3484df1 gave, at tap 8 at 100 MHz,
-a least high fraction of 0.217 at ff -40 C, 0.232 at tt -40 C and 0.248 at ss -40 C, below
-the row's 0.25, while the sign-off corners gave 0.281 (tt 27 C) and more. The extracted line
-was run at these three cold corners and at the sign-off corners only.
+Post-layout the high time drifts further down at the cold corners, so the pre-layout sweep
+alone does not bound the high-time row. Runs of `tclsh benches/run.tcl` on the extracted line
+(Magic C-only extraction of a flattened copy) of a scratch copy of this tree with today's sizes,
+at tt 27, ss 125, ff 125, ff -40, tt -40 and ss -40 C (2026-12-17, before these sizes were
+committed; the run folder was not kept), gave as least high fraction (tap 8) 0.283 at ff -40 C,
+0.297 at tt -40 C, 0.317 at ss -40 C and 0.367 at tt 27 C, and as greatest 0.676 at ss 125 C.
+So **ff -40 C** bounds the high-time row from below and ss 125 C from above, and ff -40 C
+joins the sign-off corners. No corner lost a pulse. The earlier sizes (starving devices 2/2
+and 4/1, buffer nfet 1.6 um) gave 0.217 at ff -40 C, below the row's 0.25, while every one of
+the three sign-off corners of that time passed: that is why the sign-off corners are four.
 
 ## Independent check (`independent/`)
 
