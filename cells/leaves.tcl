@@ -265,41 +265,46 @@ proc ::sledtaps::cells::draw_stage {} {
     return $w
 }
 
-# sledtaps_buffer: pins in out vdd vss. One column: MP over MN, output wire to the right.
-proc ::sledtaps::cells::draw_buffer {} {
-    set mp [Device buffer XMP]; set mn [Device buffer XMN]
-    NewCell sledtaps_buffer
+# A one-column leaf: its pfet MP over its nfet MN, both sources tied to the rails, a vertical
+# wire to the right of them; the frame of the cell drawn. leaf names the schematic; cell the
+# new cell. Returns a dict: MP, MN (placed geometry), x (the wire's x) and w (cell width).
+proc ::sledtaps::cells::Column {leaf cell} {
+    set mp [Device $leaf XMP]; set mn [Device $leaf XMN]
+    NewCell $cell
     set xc [expr {max([HalfWidth $mp], [HalfWidth $mn])}]
-    set xo [expr {2 * $xc + 70}]
-    set w [expr {$xo + 100}]
+    set x [expr {2 * $xc + 70}]
+    set w [expr {$x + 100}]
     set MP [Put $mp MP $xc]; set MN [Put $mn MN $xc]
     Frame $w
     TieToRail $MP left; TieToRail $MN left
-    set xg [GateWire $MP $MN]
-    Signal 0 $xg in 0 input
-    OutputWire $MP $MN $xo
-    Signal $xo $w out 1 output
-    return $w
+    return [dict create MP $MP MN $MN x $x w $w]
+}
+
+# sledtaps_buffer: pins in out vdd vss. One column: MP over MN, output wire to the right.
+proc ::sledtaps::cells::draw_buffer {} {
+    set c [Column buffer sledtaps_buffer]
+    dict with c {
+        set xg [GateWire $MP $MN]
+        Signal 0 $xg in 0 input
+        OutputWire $MP $MN $x
+        Signal $x $w out 1 output
+    }
+    return [dict get $c w]
 }
 
 # sledtaps_bias: pins vctrl vp vdd vss. MP is a diode (gate and drain on vp), MN takes vctrl on
 # its gate and sinks the current that MP mirrors into every stage's pfet starving device.
 proc ::sledtaps::cells::draw_bias {} {
     variable Frame
-    set mp [Device bias XMP]; set mn [Device bias XMN]
-    NewCell sledtaps_bias
-    set xc [expr {max([HalfWidth $mp], [HalfWidth $mn])}]
-    set xd [expr {2 * $xc + 70}]
-    set w [expr {$xd + 100}]
-    set MP [Put $mp MP $xc]; set MN [Put $mn MN $xc]
-    Frame $w
-    TieToRail $MP left; TieToRail $MN left
-    GateToStrap $MP vp 1
-    GateToStrap $MN vctrl 0
-    # drains of MP and MN on one wire, tied to the vp strap
-    OutputWire $MP $MN $xd $Frame(vp)
-    set h [expr {$Frame(strap) / 2}]
-    lassign [dict get $MP gate] g1 - g3 -
-    rect metal2 [expr {($g1 + $g3) / 2}] [expr {$Frame(vp) - $h}] $xd [expr {$Frame(vp) + $h}]
-    return $w
+    set c [Column bias sledtaps_bias]
+    dict with c {
+        GateToStrap $MP vp 1
+        GateToStrap $MN vctrl 0
+        # drains of MP and MN on one wire, tied to the vp strap
+        OutputWire $MP $MN $x $Frame(vp)
+        set h [expr {$Frame(strap) / 2}]
+        lassign [dict get $MP gate] g1 - g3 -
+        rect metal2 [expr {($g1 + $g3) / 2}] [expr {$Frame(vp) - $h}] $x [expr {$Frame(vp) + $h}]
+    }
+    return [dict get $c w]
 }

@@ -186,32 +186,26 @@ proc ::spec::check::margin {row value} {
 # Worst of several values of one row: the greatest for a max-only row, the least for a
 # min-only row, the one with the least margin for a row with both limits (the first of equals).
 # Arguments: row dict, non-empty list of values. Result: one of the values.
-proc ::spec::check::worst_for {row values} {
-    if {[llength $values] == 0} { error "worst_for: no values" }
-    set hasmin [expr {[dict get $row min] ne "-"}]
-    set hasmax [expr {[dict get $row max] ne "-"}]
-    if {$hasmax && !$hasmin} { return [greatest $values] }
-    if {$hasmin && !$hasmax} { return [least $values] }
-    set worst [lindex $values 0]
-    foreach v $values {
-        if {[margin $row $v] < [margin $row $worst]} { set worst $v }
-    }
-    return $worst
-}
+proc ::spec::check::worst_for {row values} { Pick $row $values worst }
 
 # Best of several values of one row: the opposite choice to worst_for.
 # Arguments: row dict, non-empty list of values. Result: one of the values.
-proc ::spec::check::best_for {row values} {
-    if {[llength $values] == 0} { error "best_for: no values" }
+proc ::spec::check::best_for {row values} { Pick $row $values best }
+
+# The worst or the best (sense) of several values of one row, as worst_for says.
+proc ::spec::check::Pick {row values sense} {
+    if {[llength $values] == 0} { error "${sense}_for: no values" }
     set hasmin [expr {[dict get $row min] ne "-"}]
     set hasmax [expr {[dict get $row max] ne "-"}]
-    if {$hasmax && !$hasmin} { return [least $values] }
-    if {$hasmin && !$hasmax} { return [greatest $values] }
-    set best [lindex $values 0]
+    set worst [expr {$sense eq "worst"}]
+    if {$hasmax && !$hasmin} { return [expr {$worst ? [greatest $values] : [least $values]}] }
+    if {$hasmin && !$hasmax} { return [expr {$worst ? [least $values] : [greatest $values]}] }
+    set pick [lindex $values 0]
     foreach v $values {
-        if {[margin $row $v] > [margin $row $best]} { set best $v }
+        set m [margin $row $v]; set p [margin $row $pick]
+        if {$worst ? $m < $p : $m > $p} { set pick $v }
     }
-    return $best
+    return $pick
 }
 
 # ---------------------------------------------------------------- figures files
