@@ -5,6 +5,8 @@
 #   make test           the main job, then every test (tests/*.test), then the unmet list;
 #                       exits non-zero if any gate or test failed
 #   make unmet          print the unmet list for the figures in build/lineN
+#   make publish        the main job, then copy datasheet, Verilog, LEF and the checker's
+#                       verdict into views/lineN (committed)
 # Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2).
 
 N ?= 8
@@ -15,7 +17,7 @@ SOURCES := $(wildcard cells/*) $(wildcard compiler/*.tcl) spec/spec.tcl
 FIGS = $(wildcard $(D)/signoff/*.fig) $(D)/bench/figures.txt
 
 .NOTPARALLEL:
-.PHONY: signoff compile drc klayout lvs pex guard bench check views unmet test clean
+.PHONY: signoff compile drc klayout lvs pex guard bench check views publish unmet test clean
 
 signoff: check views unmet
 
@@ -40,8 +42,13 @@ bench: pex
 check: drc klayout lvs pex guard bench
 	tclsh spec/check.tcl -size $(N) $(FIGS)
 
-views: bench
+views: check
 	tclsh compiler/write_views.tcl -size $(N) -design $(D)
+
+# copy the small views of a signed-off build into the committed folder views/lineN
+publish: views
+	mkdir -p views/line$(N)
+	cp $(D)/$(TOP)_datasheet.md $(D)/$(TOP).v $(D)/$(TOP).lef $(D)/check.txt views/line$(N)/
 
 unmet:
 	tclsh spec/unmet.tcl -size $(N) $(FIGS)

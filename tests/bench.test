@@ -253,7 +253,7 @@ test bench-2.6 {a wrong kit name is refused} -body {
 
 test bench-2.7 {the tap load copies the buffer leaf's devices} -body {
     lassign [::sledtaps::bench::buffer_devices] p n
-    list [lindex $p 0] [regexp {w=4 l=0.3} [lindex $p 1]] [lindex $n 0] [regexp {w=1.6 l=0.3} [lindex $n 1]]
+    list [lindex $p 0] [regexp {w=4 l=0.3} [lindex $p 1]] [lindex $n 0] [regexp {w=1.1 l=0.3} [lindex $n 1]]
 } -result {sky130_fd_pr__pfet_01v8 1 sky130_fd_pr__nfet_01v8 1}
 
 # ---------------------------------------------------------------------------------------

@@ -169,12 +169,12 @@ test signoff-twin-drc_met1_spacing_014-klayout {metal1 0.14 um from the vdd rail
 # each side, x1.009 and x0.991 just inside. Fields: patch, what it plants, whether LVS must fail
 # (1) or pass (0, a passing twin).
 variable netlist_faults {
-    lvs_w_1011              {XMPS w 4 -> 4.044 (x1.011, just past the 1% tolerance)}       1
-    lvs_w_1009              {XMPS w 4 -> 4.036 (x1.009, just inside the 1% tolerance)}     0
+    lvs_w_1011              {XMPS w 5 -> 5.055 (x1.011, just past the 1% tolerance)}       1
+    lvs_w_1009              {XMPS w 5 -> 5.045 (x1.009, just inside the 1% tolerance)}     0
     lvs_l_1011              {XMNS l 2 -> 2.022 (x1.011, just past the 1% tolerance)}       1
     lvs_l_1009              {XMNS l 2 -> 2.018 (x1.009, just inside the 1% tolerance)}     0
-    lvs_w_0989              {XMPS w 4 -> 3.956 (x0.989, just past the 1% tolerance below)} 1
-    lvs_w_0991              {XMPS w 4 -> 3.964 (x0.991, just inside the 1% tolerance below)} 0
+    lvs_w_0989              {XMPS w 5 -> 4.945 (x0.989, just past the 1% tolerance below)} 1
+    lvs_w_0991              {XMPS w 5 -> 4.955 (x0.991, just inside the 1% tolerance below)} 0
     lvs_l_0989              {XMNS l 2 -> 1.978 (x0.989, just past the 1% tolerance below)} 1
     lvs_l_0991              {XMNS l 2 -> 1.982 (x0.991, just inside the 1% tolerance below)} 0
     lvs_stage_ports_swapped {vp and vn swapped in the .subckt sledtaps_stage line}         1
