@@ -251,7 +251,7 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
         "Corners sf and fs, and temperatures other than those of the sign-off corners above (which corners bound which row, from the pre-layout sweep: the benches' README, section 'Bounding corners')."
         "Supply variation (only vdd = 1.8 V)."
         "Resistance extraction (the post-layout netlist, when used, has capacitances only)."
-        "Sign-off of N = 4 and N = 16 lines."
+        "Benches of N = 4 and N = 16 lines (their DRC and LVS run in tests/compiler.test)."
         "Trim loads and the trim controller (not built)."
     } { lappend L "- $t" }
     set fh [open $outpath w]; puts $fh [join $L \n]; close $fh

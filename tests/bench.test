@@ -508,5 +508,70 @@ test bench-7.5 {extracted: Verilog model's delays agree with the independent dec
          [expr {!([close_rel $i_r $i_f $tol])}] [expr {!([close_rel $i0r $i0f $tol])}]
 } -result {1 1 1 1 1 1}
 
+# ---------------------------------------------------------------------------------------
+# The main job's own views (build/line8, written by 'make signoff'): the datasheet's figures
+# and the Verilog model against the independent deck run on the same extracted netlist at
+# tt 27 C. A missing build file FAILS these tests.
+
+set main [file join $root build line8]
+
+# The value of a figure in a datasheet table row '| figure | row | limit | tt_27 | ...' at
+# the column of a corner. Fails when the row or the column is absent.
+proc datasheet_value {path figure corner} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    set cols {}
+    foreach line [split $text \n] {
+        if {[string match "| figure | row | limit |*" $line]} {
+            set cols [lmap c [split [string trim $line |] |] { string trim $c }]
+        }
+        if {[string match "| $figure |*" $line] && [llength $cols]} {
+            set vals [lmap c [split [string trim $line |] |] { string trim $c }]
+            set i [lsearch -exact $cols $corner]
+            if {$i < 0} { error "datasheet: no column $corner" }
+            return [lindex $vals $i]
+        }
+    }
+    error "datasheet: no row $figure"
+}
+
+array set MAINRUN {}
+proc main_independent {} {
+    global MAINRUN main
+    if {[info exists MAINRUN(r)]} { return $MAINRUN(r) }
+    set x [::sledtaps::views::read_figures [file join $main bench extra.txt]]
+    set vlock [::sledtaps::views::fig $x lock_vctrl_v f250mhz tt_27]
+    set out [mktempdir sledtaps_main]
+    lassign [run_cmd sh [file join $::root benches independent run.sh] \
+                 [file join $main signoff sledtaps_line8_pex.spice] sledtaps_line8 \
+                 [file join $out independent] $::spec::vctrl_max $vlock] irc ilog
+    if {$irc != 0} { error "independent deck failed ($irc): $ilog" }
+    set MAINRUN(r) [::sledtaps::bench::read_results [file join $out independent independent.res]]
+    return $MAINRUN(r)
+}
+
+test bench-8.1 {main job: the datasheet's line delay at vctrl_max (tt_27) is the later of the independent deck's rise and fall, and neither the earlier nor twice it} -body {
+    set ind [main_independent]
+    set ir [expr {1e9 * [dict get $ind rise_max]}]; set if_ [expr {1e9 * [dict get $ind fall_max]}]
+    set d [datasheet_value [file join $main sledtaps_line8_datasheet.md] line_delay_at_vctrl_max_ns tt_27]
+    list [close_rel $d [expr {max($ir, $if_)}] $tol] [close_rel $d [expr {min($ir, $if_)}] $tol] \
+         [close_rel $d [expr {2 * max($ir, $if_)}] $tol] [close_rel $d [expr {0.5 * max($ir, $if_)}] $tol]
+} -result {1 0 0 0}
+
+test bench-8.2 {main job: the datasheet's supply current at 250 MHz (tt_27) agrees with the independent deck, not at half or double} -body {
+    set ind [main_independent]
+    set d [datasheet_value [file join $main sledtaps_line8_datasheet.md] line_supply_current_ua tt_27]
+    set i [dict get $ind i250_ua]
+    list [close_rel $d $i 0.02] [close_rel [expr {2 * $d}] $i 0.02] [close_rel [expr {$d / 2}] $i 0.02]
+} -result {1 0 0}
+
+test bench-8.3 {main job: the committed-form Verilog model's delays agree with the independent deck at the lock point, rise and fall not swapped} -body {
+    set ind [main_independent]
+    set v [verilog_delays [file join $main sledtaps_line8.v] 8]
+    set l_r [expr {[dict get $v tap8 rise] - [dict get $v tap0 rise]}]
+    set l_f [expr {[dict get $v tap8 fall] - [dict get $v tap0 fall]}]
+    set i_r [expr {1e12 * [dict get $ind rise_lock]}]; set i_f [expr {1e12 * [dict get $ind fall_lock]}]
+    list [close_rel $l_r $i_r $tol] [close_rel $l_f $i_f $tol] [close_rel $l_r $i_f $tol] [close_rel $l_f $i_r $tol]
+} -result {1 1 0 0}
+
 file delete -force $tmp
 cleanupTests
