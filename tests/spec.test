@@ -343,7 +343,7 @@ namespace eval ::spec::test {
             list $got [string match $pattern $out]
         } -result [list $status 1]
         test spec-input-unmet-$name "unmet.tcl on $name does not print a list that passes" -body {
-            lassign [run $unmet_script -size 8 [case pass_signoff.txt] [case $name]] got out
+            lassign [run $unmet_script -size 8 -record [case met_empty.txt] [case pass_signoff.txt] [case $name]] got out
             # A parse error stops the list (2); a missing figure lists its row as unmet (0).
             if {$status == 2} {
                 list $got [string match $pattern $out]
@@ -576,7 +576,7 @@ test spec-faults-1.2 {a built fault without a test, or a built field other than 
 # ---------------------------------------------------------------- the unmet list
 
 test spec-unmet-1.0 {a not-built row appears; a met row does not; the last line counts the entries} -body {
-    lassign [::spec::test::run $::spec::test::unmet_script -size 8 \
+    lassign [::spec::test::run $::spec::test::unmet_script -size 8 -record [::spec::test::case met_empty.txt] \
         [::spec::test::case pass_signoff.txt] [::spec::test::case pass_bench.txt]] status out
     set lines [split $out \n]
     set entries [::spec::test::entry_lines $out]
@@ -588,7 +588,7 @@ test spec-unmet-1.0 {a not-built row appears; a met row does not; the last line 
 } -result {0 1 0 0 1}
 
 test spec-unmet-1.1 {a built row just past its limit is listed with the figure reached and its run text} -body {
-    lassign [::spec::test::run $::spec::test::unmet_script -size 8 \
+    lassign [::spec::test::run $::spec::test::unmet_script -size 8 -record [::spec::test::case met_empty.txt] \
         [::spec::test::case pass_signoff.txt] [::spec::test::case bench_area_past.txt]] status out
     list $status [lsearch -all -inline -regexp [split $out \n] {^UNMET }]
 } -result {0 {{UNMET D.line_area [derived] the line's layout covers at most 0.006 mm2: 30 % of the row, the rest for loop filter MiM, PFD, charge pump, trim loads and controller -- reached 0.006006 mm2 at - - (worst of 1 given; limit <=0.006 mm2; 0 missing), run: fixed test input, damaged bench part (no tool run)}}}
