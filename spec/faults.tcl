@@ -24,17 +24,7 @@ namespace eval ::spec::faults {
 # field other than yes or no, or a built entry without a test.
 proc ::spec::faults::Fault {id args} {
     variable entries
-    set fields {source plants check built test row}
-    set entry [dict create id $id]
-    foreach f $fields { dict set entry $f - }
-    foreach {k v} $args {
-        set k [string trimleft $k -]
-        if {$k ni $fields} { error "fault $id: unknown field '$k'" }
-        dict set entry $k $v
-    }
-    foreach e $entries {
-        if {[dict get $e id] eq $id} { error "fault $id: defined twice" }
-    }
+    set entry [::spec::Record fault $id {source plants check built test row} $entries {*}$args]
     if {[dict get $entry built] ni {yes no}} { error "fault $id: built must be yes or no" }
     if {[dict get $entry built] eq "yes" && [dict get $entry test] eq "-"} {
         error "fault $id: built yes without a test"

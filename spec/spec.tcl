@@ -51,22 +51,29 @@ namespace eval ::spec {
     variable vctrl_max 1.5
 }
 
+# A record of a table (a row here, a planted fault in faults.tcl): a dict with id and every
+# field, '-' where not given. Arguments: what (for messages), id, the field names, the existing
+# records (for the repeated-id check), then option-value pairs. Fails on an unknown field or a
+# repeated id.
+proc ::spec::Record {what id fields existing args} {
+    set rec [dict create id $id]
+    foreach f $fields { dict set rec $f - }
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {$k ni $fields} { error "$what $id: unknown field '$k'" }
+        dict set rec $k $v
+    }
+    foreach r $existing {
+        if {[dict get $r id] eq $id} { error "$what $id: defined twice" }
+    }
+    return $rec
+}
+
 # Add one row. Arguments: id, then option-value pairs naming every field of the table above;
 # a field left out takes '-'. Returns nothing; fails on an unknown field or a repeated id.
 proc ::spec::Row {id args} {
     variable rows
-    set fields {kind source text figure unit min max corners temps items built note}
-    set row [dict create id $id]
-    foreach f $fields { dict set row $f - }
-    foreach {k v} $args {
-        set k [string trimleft $k -]
-        if {$k ni $fields} { error "spec row $id: unknown field '$k'" }
-        dict set row $k $v
-    }
-    foreach r $rows {
-        if {[dict get $r id] eq $id} { error "spec row $id: defined twice" }
-    }
-    lappend rows $row
+    lappend rows [Record "spec row" $id {kind source text figure unit min max corners temps items built note} $rows {*}$args]
 }
 
 namespace eval ::spec {
