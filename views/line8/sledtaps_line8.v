@@ -1,0 +1,107 @@
+// sledtaps_line8: behavioural model of the 8-stage current-starved delay line of sled-taps.
+// Written by compiler/views.tcl from the benches' informative figures, extra.txt:
+//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 4 -corners {tt_27 ss_125 ff_125 ff_-40}; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 5211b72; date 2026-12-17T11:56:26Z
+// Delays are those at tt_27 with vctrl at the 250 MHz lock point
+// (1.07988 V, where the later-edge line delay tap0 -> tap8 equals one period):
+// tap0 is 'in' delayed by the input-conditioning pair; tapk adds k x (line delay / 8),
+// rising and falling edges separately. Edges are carried with transport delay (every
+// input edge reaches every tap; the model does not swallow short pulses as the circuit
+// does, and does not model duty-cycle drift along the line beyond the two edge delays).
+// Ports: the layout's pins in the netlist's order. vctrl is the analog control voltage
+// (nfet starving gates; higher vctrl, shorter delay): a placeholder wire here, which the
+// model ignores. vdd and vss exist only with USE_POWER_PINS defined, as for the kit's
+// cells. An x or z on 'in' gives x at each tap after the shorter of its two delays.
+`timescale 1ps/1fs
+module sledtaps_line8 (
+    input  wire in,
+    output reg  tap0,
+    output reg  tap1,
+    output reg  tap2,
+    output reg  tap3,
+    output reg  tap4,
+    output reg  tap5,
+    output reg  tap6,
+    output reg  tap7,
+    output reg  tap8,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  wire vctrl
+`ifdef USE_POWER_PINS
+    , inout wire vdd
+    , inout wire vss
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+);
+    parameter real TAP0_RISE_PS = 487.315;
+    parameter real TAP0_FALL_PS = 460.858;
+    parameter real TAP1_RISE_PS = 987.258;
+    parameter real TAP1_FALL_PS = 935.747;
+    parameter real TAP2_RISE_PS = 1487.200;
+    parameter real TAP2_FALL_PS = 1410.636;
+    parameter real TAP3_RISE_PS = 1987.142;
+    parameter real TAP3_FALL_PS = 1885.524;
+    parameter real TAP4_RISE_PS = 2487.085;
+    parameter real TAP4_FALL_PS = 2360.413;
+    parameter real TAP5_RISE_PS = 2987.028;
+    parameter real TAP5_FALL_PS = 2835.302;
+    parameter real TAP6_RISE_PS = 3486.970;
+    parameter real TAP6_FALL_PS = 3310.191;
+    parameter real TAP7_RISE_PS = 3986.913;
+    parameter real TAP7_FALL_PS = 3785.079;
+    parameter real TAP8_RISE_PS = 4486.855;
+    parameter real TAP8_FALL_PS = 4259.968;
+
+    initial tap0 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap0 <= #(TAP0_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap0 <= #(TAP0_FALL_PS) 1'b0;
+        else tap0 <= #((TAP0_RISE_PS < TAP0_FALL_PS) ? TAP0_RISE_PS : TAP0_FALL_PS) 1'bx;
+    end
+    initial tap1 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap1 <= #(TAP1_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap1 <= #(TAP1_FALL_PS) 1'b0;
+        else tap1 <= #((TAP1_RISE_PS < TAP1_FALL_PS) ? TAP1_RISE_PS : TAP1_FALL_PS) 1'bx;
+    end
+    initial tap2 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap2 <= #(TAP2_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap2 <= #(TAP2_FALL_PS) 1'b0;
+        else tap2 <= #((TAP2_RISE_PS < TAP2_FALL_PS) ? TAP2_RISE_PS : TAP2_FALL_PS) 1'bx;
+    end
+    initial tap3 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap3 <= #(TAP3_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap3 <= #(TAP3_FALL_PS) 1'b0;
+        else tap3 <= #((TAP3_RISE_PS < TAP3_FALL_PS) ? TAP3_RISE_PS : TAP3_FALL_PS) 1'bx;
+    end
+    initial tap4 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap4 <= #(TAP4_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap4 <= #(TAP4_FALL_PS) 1'b0;
+        else tap4 <= #((TAP4_RISE_PS < TAP4_FALL_PS) ? TAP4_RISE_PS : TAP4_FALL_PS) 1'bx;
+    end
+    initial tap5 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap5 <= #(TAP5_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap5 <= #(TAP5_FALL_PS) 1'b0;
+        else tap5 <= #((TAP5_RISE_PS < TAP5_FALL_PS) ? TAP5_RISE_PS : TAP5_FALL_PS) 1'bx;
+    end
+    initial tap6 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap6 <= #(TAP6_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap6 <= #(TAP6_FALL_PS) 1'b0;
+        else tap6 <= #((TAP6_RISE_PS < TAP6_FALL_PS) ? TAP6_RISE_PS : TAP6_FALL_PS) 1'bx;
+    end
+    initial tap7 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap7 <= #(TAP7_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap7 <= #(TAP7_FALL_PS) 1'b0;
+        else tap7 <= #((TAP7_RISE_PS < TAP7_FALL_PS) ? TAP7_RISE_PS : TAP7_FALL_PS) 1'bx;
+    end
+    initial tap8 = 1'b0;
+    always @(in) begin
+        if (in === 1'b1) tap8 <= #(TAP8_RISE_PS) 1'b1;
+        else if (in === 1'b0) tap8 <= #(TAP8_FALL_PS) 1'b0;
+        else tap8 <= #((TAP8_RISE_PS < TAP8_FALL_PS) ? TAP8_RISE_PS : TAP8_FALL_PS) 1'bx;
+    end
+endmodule

@@ -67,3 +67,41 @@ nfet's width sets the buffer's trip point, which sets how far the high time drif
 line: with 1.6 um the least high fraction at tap 8 was 0.18 (ff -40), with 1.3 um 0.24, with
 1.1 um 0.28 (greatest 0.68, at ss 125), with 1.0 um 0.31 (greatest 0.73); 1.1 um leaves
 margin on both sides of the 0.25 .. 0.75 row.
+
+## Figures of the 8-stage line (post-layout)
+From `make publish JOBS=4` at commit 5211b72 on 2026-12-17 (the datasheet and the checker's
+verdict it wrote are committed in `views/line8/`): post-layout netlist from Magic's C-only
+extraction of a flattened copy (coupling capacitance included, no resistance), kit sky130A
+combined models, vdd 1.8 V, each tap loaded by one inverter of the buffer's devices.
+
+| figure (row) | limit | tt 27 C | ss 125 C | ff 125 C | ff -40 C |
+|---|---|---|---|---|---|
+| line delay at vctrl 1.5 V, later edge (D.delay_fast_end) | <= 4 ns | 2.90 | 3.53 | 2.91 | 2.42 |
+| line delay at vctrl 0.7 V, earlier edge (D.delay_slow_end) | >= 10 ns | 26.4 | 23.1 | 17.6 | 33.4 |
+| line supply current at 250 MHz at the 4 ns point (D.line_current) | <= 250 uA | 186 | 197 | 202 | 183 |
+| tap 8 high time / T, farthest from 0.5 over 100 and 250 MHz (D.tap_high_time) | 0.25 .. 0.75 | 0.37 | 0.68 | 0.58 | 0.28 |
+| missing pulses, any tap (D.tap_pulses) | 0 | 0 | 0 | 0 | 0 |
+
+Layout: 116.2 um x 10.83 um = 0.00126 mm2 (D.line_area, limit 0.006 mm2); Magic drc(full) 0
+error tiles, KLayout deck (feol, beol, offgrid) 0 items, netgen LVS `Circuits match uniquely.`,
+guard rings on every device of all 10 stage instances. N = 4 and N = 16 also pass Magic DRC,
+the KLayout deck and LVS (`tests/compiler.test`).
+
+What these figures do not cover: mismatch (no Monte Carlo yet), jitter, the closed loop (the
+4 ns and 10 ns points are control voltages found by searching open-loop delays), sf/fs corners,
+supply variation and resistance extraction. The high time drifts along the line (tap 8 at
+0.28 of T at ff -40 C, 0.68 at ss 125 C): with mismatch the margin to the 0.25 .. 0.75 row is
+thin, and the pre-layout feasibility study found a duty-cycle loop necessary in the closed DLL.
+
+## Times on this machine
+- Main job, `make signoff JOBS=4` from a fresh build, 8 cores: 1 min 45 s (work tree of commit
+  a74e8fb with the next commit's fixes, 2026-12-17); `make publish JOBS=4` at 5211b72: 1 min 14 s.
+- `bash .ci/run` on a fresh clone of commit 2c2fa80 with an empty HOME, held to 2 cores
+  (`taskset -c 0,1`): 425 s, 643 tests passed, 0 failed; the bench runner's part was 131 s.
+
+## What is not built
+The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
+fault of the statement of work not yet built or met: today the PFD, charge pump, loop filter,
+trim load and controller, lock, phase step after trim with the 40-sample Monte Carlo, jitter,
+the DLL's total current and area, the benches of N = 4 and 16, the model check and the next
+release, and the acceptance faults that need those blocks.
