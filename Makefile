@@ -14,7 +14,7 @@ JOBS ?= 2
 D := build/line$(N)
 TOP := sledtaps_line$(N)
 SOURCES := $(wildcard cells/*) $(wildcard compiler/*.tcl) spec/spec.tcl
-FIGS = $(wildcard $(D)/signoff/*.fig) $(D)/bench/figures.txt
+FIGS = $(foreach s,drc klayout lvs pex guard,$(D)/signoff/$(s).fig) $(D)/bench/figures.txt
 
 .NOTPARALLEL:
 .PHONY: signoff compile drc klayout lvs pex guard bench check views publish unmet test clean

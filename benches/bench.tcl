@@ -792,6 +792,17 @@ proc ::sledtaps::bench::run_defaults {} {
                 -window_max 20 -window_min 150 -freqs_mhz {250 100}]
 }
 
+# The number of worker folders for a run. Arguments: the -jobs value asked for (a whole number
+# of at least 1, any size: `make JOBS=$(nproc)` passes the core count), the number of ngspice
+# runs that can ever run side by side. Result: the smaller of the two, so no idle folder is
+# made. Fails on anything but a whole number of at least 1.
+proc ::sledtaps::bench::worker_count {jobs side_by_side} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a whole number of at least 1, got '$jobs'"
+    }
+    return [expr {max(1, min($jobs, $side_by_side))}]
+}
+
 # Run every bench over the corners with J workers. Returns a dict:
 #   results: corner -> {hi <edge> lo <edge> lock<f> <lock> pulse<f> <pulse>} (what finished)
 #   errors:  list of {task message}
@@ -802,8 +813,9 @@ proc ::sledtaps::bench::run_all {opts} {
     }
     set n [dict get $o -size]
     if {![string is integer -strict $n] || $n < 1} { error "bad -size '$n'" }
-    set jobs [dict get $o -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} { error "-jobs must be 1..4" }
+    # per corner, the two range-end runs go first, then one lock-and-pulse task per frequency
+    set per_corner [expr {max(2, [llength [dict get $o -freqs_mhz]])}]
+    set jobs [worker_count [dict get $o -jobs] [expr {$per_corner * [llength [dict get $o -corners]]}]]
     check_tools
     lib_file [dict get $o -kit]
     foreach c [dict get $o -corners] { corner_parse $c }

@@ -3,8 +3,8 @@
 #   tclsh benches/run.tcl -netlist F -cell sledtaps_line8 -size 8 -out DIR ?-jobs J? \
 #         ?-corners {tt_27 ss_125 ff_125}? ?-short? ?-kit NAME?
 #
-# -jobs: ngspice runs side by side (default 2, at most 4), one thread each, one worker folder
-# each (DIR/work/w<i>, which keeps decks, logs, result files and the saved model sections).
+# -jobs: ngspice runs side by side (default 2; more than two per corner are not used), one
+# thread each, one worker folder each (DIR/work/w<i>, which keeps decks, logs, result files and the saved model sections).
 # -short: the short form for CI (3 periods counted at 250 MHz, 2 at 100 MHz, instead of 8 and 5).
 # Writes DIR/figures.txt (first line '# run: ...', then '<figure> <item> <corner_temp> <value>'
 # for the specification's derived rows) and DIR/extra.txt (informative figures). Exits 1 if

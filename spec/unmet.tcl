@@ -12,6 +12,8 @@
 #                    reached (the worst of its given figures) and the '# run:' text of its file
 #   FAULT NOT BUILT  every planted fault (faults.tcl) not built and not shown under a row
 #   FAULT TEST NOT FOUND  a fault marked built whose test file is not in the tree
+#   FIGURES NOT READ a figures file given that is missing or cannot be parsed (the list is still
+#                    printed from the other files, and the exit status is 2)
 # Not entries: PRINTED lines of built stretch and model rows (they gate nothing) and the
 # RECORDED ROW MISSED lines. The list ends with 'unmet: N', N the number of entries.
 #
@@ -19,8 +21,9 @@
 # of rows once met, one a line. -update-record adds the rows met in the given figures to it;
 # nothing else writes it.
 # Exit status: 0 when the list was printed, whatever it holds; 1 when a row of the record is
-# now missed or missing from the figures; 2 when the list cannot be made (bad arguments, a
-# figures file or the record missing or unparsed, as spec/check.tcl rules).
+# now missed or missing from the figures; 2 when a figures file is missing or unparsed (the list
+# is printed all the same) or the list cannot be made (bad arguments, the record missing or
+# unparsed, a figure given in two files).
 
 set ::spec_unmet_dir [file dirname [file normalize [info script]]]
 source [file join $::spec_unmet_dir check.tcl]
@@ -193,7 +196,19 @@ proc ::spec::unmet::main {argv} {
             set record_path $default_record
             set record_shown spec/met.txt
         }
-        set set [::spec::check::parse_files $paths $size]
+        if {![llength $paths]} { ::spec::check::InputError arguments "no figures file given" }
+        # A figures file that is missing or cannot be parsed does not stop the list: its rows
+        # show as unmet with no figure, the file is an entry of its own, and the exit is 2.
+        set readable {}
+        set unreadable {}
+        foreach p $paths {
+            if {[catch {::spec::check::parse_file $p $size} perr]} {
+                lappend unreadable $p $perr
+            } else {
+                lappend readable $p
+            }
+        }
+        set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size] : [dict create]}]
         set record [read_record $record_path]
         set result [make_list $set $size [::spec::faults::entries] $record $root]
     } msg]} {
@@ -202,9 +217,21 @@ proc ::spec::unmet::main {argv} {
         return 2
     }
     set runs {}
-    foreach p $paths { lappend runs "$p (run: [dict get [::spec::check::parse_file $p $size] run])" }
+    foreach p $readable { lappend runs "$p (run: [dict get [::spec::check::parse_file $p $size] run])" }
+    foreach {p perr} $unreadable { lappend runs "$p (NOT READ)" }
     puts "unmet list: size $size; figures read: [join $runs {; }]; record: $record_shown ([llength $record] rows once met)"
-    puts [join [dict get $result lines] \n]
+    set lines [lrange [dict get $result lines] 0 end-1]
+    set count [dict get $result count]
+    foreach {p perr} $unreadable {
+        lappend lines "FIGURES NOT READ $p -- $perr; the rows it carries are listed as unmet with no figure"
+        incr count
+    }
+    lappend lines "unmet: $count"
+    puts [join $lines \n]
+    if {[llength $unreadable]} {
+        foreach {p perr} $unreadable { puts stderr "unmet: figures file not read: $perr" }
+        return 2
+    }
     if {[llength [dict get $result missed]]} {
         puts stderr "unmet: rows recorded as met are now missed or missing: [join [dict get $result missed] {, }]"
         return 1

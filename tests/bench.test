@@ -256,6 +256,16 @@ test bench-2.7 {the tap load copies the buffer leaf's devices} -body {
     list [lindex $p 0] [regexp {w=4 l=0.3} [lindex $p 1]] [lindex $n 0] [regexp {w=1.1 l=0.3} [lindex $n 1]]
 } -result {sky130_fd_pr__pfet_01v8 1 sky130_fd_pr__nfet_01v8 1}
 
+test bench-2.8 {worker count: the smaller of -jobs and the runs that can go side by side, any core count} -body {
+    list [::sledtaps::bench::worker_count 1 8] [::sledtaps::bench::worker_count 2 8] \
+         [::sledtaps::bench::worker_count 8 8] [::sledtaps::bench::worker_count 9 8] \
+         [::sledtaps::bench::worker_count 64 2]
+} -result {1 2 8 8 2}
+
+test bench-2.9 {worker count: zero, negative, fractional and non-numeric -jobs are refused} -body {
+    lmap j {0 -1 2.5 x {}} { catch {::sledtaps::bench::worker_count $j 8} }
+} -result {1 1 1 1 1}
+
 # ---------------------------------------------------------------------------------------
 # Figures files: missing and garbled input
 
@@ -391,6 +401,16 @@ test bench-5.2 {runner: a garbled netlist (a device of an unknown subcircuit) fa
 test bench-5.3 {runner: the wrong kit fails} -body {
     lassign [runner -netlist $sch -cell sledtaps_line8 -size 8 -out [mktempdir sledtaps_r] -corners tt_27 -short -kit nokit] rc out
     list [expr {$rc != 0}] [regexp {nokit} $out]
+} -result {1 1}
+
+test bench-5.3b {runner: -jobs 8 (a CI machine's core count) passes the option check and stops only at the wrong kit} -body {
+    lassign [runner -netlist $sch -cell sledtaps_line8 -size 8 -out [mktempdir sledtaps_r] -corners tt_27 -short -jobs 8 -kit nokit] rc out
+    list [expr {$rc != 0}] [regexp {nokit} $out] [regexp {jobs} $out]
+} -result {1 1 0}
+
+test bench-5.3c {runner: -jobs 0 is refused} -body {
+    lassign [runner -netlist $sch -cell sledtaps_line8 -size 8 -out [mktempdir sledtaps_r] -corners tt_27 -short -jobs 0] rc out
+    list [expr {$rc != 0}] [regexp {jobs} $out]
 } -result {1 1}
 
 test bench-5.4 {runner: ngspice missing from PATH fails} -body {

@@ -119,7 +119,7 @@ proc ::spec::test::with_rows {rows script} {
 
 # Every line of an output that is an entry of the unmet list.
 proc ::spec::test::entry_lines {output} {
-    lsearch -all -inline -regexp [split $output \n] {^(NOT BUILT|UNMET|FAULT NOT BUILT|FAULT TEST NOT FOUND) }
+    lsearch -all -inline -regexp [split $output \n] {^(NOT BUILT|UNMET|FAULT NOT BUILT|FAULT TEST NOT FOUND|FIGURES NOT READ) }
 }
 
 namespace eval ::spec::test {
@@ -717,5 +717,30 @@ test spec-unmet-1.10 {a recorded row missed inside make_list is reported as miss
         dict get [::spec::unmet::make_list $set 8 {} {X.a} $::spec::test::root] missed
     }
 } -result X.a
+
+test spec-unmet-1.11 {a missing figures file still prints the list, names the file as an entry, lists its rows unmet, and exits 2} -body {
+    lassign [::spec::test::run $::spec::test::unmet_script -size 8 -record [::spec::test::case met_empty.txt] \
+        [::spec::test::case pass_signoff.txt] [::spec::test::case does-not-exist.txt]] status out
+    set lines [split $out \n]
+    set entries [::spec::test::entry_lines $out]
+    list $status \
+        [llength [lsearch -all -regexp $lines {^FIGURES NOT READ .*does-not-exist.txt -- }]] \
+        [llength [lsearch -all -regexp $lines {^UNMET D\.line_area .*no figure in the given files}]] \
+        [llength [lsearch -all -regexp $lines {^NOT BUILT UC1\.lock }]] \
+        [llength [lsearch -all -regexp $lines {^UNMET SO\.}]] \
+        [expr {[lsearch -exact $lines "unmet: [llength $entries]"] >= 0}]
+} -result {2 1 1 1 0 1}
+
+test spec-unmet-1.12 {a garbled figures file still prints the list and exits 2; a recorded row it carried is shown missed} -setup {
+    set dir [::spec::test::tempdir]
+    set record [::spec::test::write [file join $dir met.txt] "D.line_area\n"]
+} -body {
+    lassign [::spec::test::run $::spec::test::unmet_script -size 8 -record $record \
+        [::spec::test::case pass_signoff.txt] [::spec::test::case bench_garbled_number.txt]] status out
+    set lines [split $out \n]
+    list $status \
+        [llength [lsearch -all -regexp $lines {^FIGURES NOT READ .*bench_garbled_number.txt}]] \
+        [llength [lsearch -all -regexp $lines {^RECORDED ROW MISSED D\.line_area}]]
+} -result {2 1 1}
 
 cleanupTests
