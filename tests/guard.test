@@ -78,9 +78,13 @@ test guard-2.7 {a stage cell file that is missing is an error} -body {
 } -cleanup { removeDirectory guard_missing } -returnCodes error -match glob -result {*missing file*}
 
 # ---- the step on real builds ----
-test guard-3.1 {the built 8-stage line (build/line8) passes the guard step} -body {
+test guard-3.1 {the built 8-stage line (a copy of build/line8's layout) passes the guard step} -body {
+    # a copy, so that the main job's own guard.fig is left as its run wrote it
+    set dir [exec mktemp -d]
+    foreach f {mag sledtaps_line8.spice} { file copy [file join $root build line8 $f] $dir }
     lassign [::guardtest::run [info nameofexecutable] [file join $root signoff signoff.tcl] \
-                 -design [file join $root build line8] -step guard] status out
+                 -design $dir -size 8 -step guard] status out
+    file delete -force $dir
     list $status [regexp {10 stage instances, 0 without} $out]
 } -result {0 1}
 test guard-3.2 {planted fault guard_ring_missing.patch: the guard step fails every stage} -body {
