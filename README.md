@@ -22,7 +22,8 @@ Icarus Verilog and Verilator, and the kit under `$PDK_ROOT`, come with the machi
 `bash .ci/run` installs what the tests use (`apt-get update`, then make, patch, tcl, tcllib,
 git), fails with the tool's name if an EDA tool is missing, and runs `make test` with an empty
 HOME. `make signoff N=4` or `N=16` builds and signs off the other sizes; `JOBS=` sets how many
-ngspice runs go in parallel (one thread each).
+ngspice runs go in parallel (one thread each; `.ci/run` passes the core count, and the runner
+uses at most two per corner).
 
 ## Flow and folders
 | stage | folder | what |
@@ -96,8 +97,10 @@ thin, and the pre-layout feasibility study found a duty-cycle loop necessary in 
 ## Times on this machine
 - Main job, `make signoff JOBS=4` from a fresh build, 8 cores: 1 min 45 s (work tree of commit
   a74e8fb with the next commit's fixes, 2026-12-17); `make publish JOBS=4` at 5211b72: 1 min 14 s.
-- `bash .ci/run` on a fresh clone of commit 2c2fa80 with an empty HOME, held to 2 cores
-  (`taskset -c 0,1`): 425 s, 643 tests passed, 0 failed; the bench runner's part was 131 s.
+- `bash .ci/run` on a fresh clone of commit 28446ad with an empty HOME, held to 2 cores
+  (`taskset -c 0,1`, so `JOBS=2`): 461 s, 649 tests passed, 0 failed; the bench runner's part
+  was 144 s. The same run of commit a5a5c43 on all 8 cores (`JOBS=8`): 374 s, 649 passed, 0
+  failed; bench runner 59 s.
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
