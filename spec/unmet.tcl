@@ -95,13 +95,14 @@ proc ::spec::unmet::reached_text {row set size} {
 }
 
 # Make the unmet list. Arguments: figure set (from ::spec::check::parse_files), size, list of
-# fault entries, list of recorded row ids, repository root (for fault test files).
+# fault entries, list of recorded row ids, repository root (for fault test files), and
+# optionally a flat list {path reason ...} of figures files that could not be read.
 # Result: dict with
 #   lines    the lines to print, the last one 'unmet: N'
 #   count    N, the number of entries
 #   missed   ids of recorded rows that the figures now miss or lack
 #   met      ids of built gating rows that the figures meet
-proc ::spec::unmet::make_list {set size faults record root} {
+proc ::spec::unmet::make_list {set size faults record root {unread {}}} {
     ::spec::check::check_size $size
     set lines {}
     set count 0
@@ -161,6 +162,10 @@ proc ::spec::unmet::make_list {set size faults record root} {
             lappend lines "RECORDED ROW MISSED $id: recorded as met once, now missed or missing in the given figures; CI fails"
         }
     }
+    foreach {path reason} $unread {
+        lappend lines "FIGURES NOT READ $path -- $reason; the rows it carries are listed as unmet with no figure"
+        incr count
+    }
     lappend lines "unmet: $count"
     dict create lines $lines count $count missed $missed met $met
 }
@@ -201,33 +206,26 @@ proc ::spec::unmet::main {argv} {
         # show as unmet with no figure, the file is an entry of its own, and the exit is 2.
         set readable {}
         set unreadable {}
+        set runs {}
         foreach p $paths {
-            if {[catch {::spec::check::parse_file $p $size} perr]} {
-                lappend unreadable $p $perr
+            if {[catch {::spec::check::parse_file $p $size} parsed]} {
+                lappend unreadable $p $parsed
+                lappend runs "$p (NOT READ)"
             } else {
                 lappend readable $p
+                lappend runs "$p (run: [dict get $parsed run])"
             }
         }
         set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size] : [dict create]}]
         set record [read_record $record_path]
-        set result [make_list $set $size [::spec::faults::entries] $record $root]
+        set result [make_list $set $size [::spec::faults::entries] $record $root $unreadable]
     } msg]} {
         puts stderr "unmet: cannot make the list: $msg"
         puts stderr "usage: tclsh spec/unmet.tcl ?-size N? ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?"
         return 2
     }
-    set runs {}
-    foreach p $readable { lappend runs "$p (run: [dict get [::spec::check::parse_file $p $size] run])" }
-    foreach {p perr} $unreadable { lappend runs "$p (NOT READ)" }
     puts "unmet list: size $size; figures read: [join $runs {; }]; record: $record_shown ([llength $record] rows once met)"
-    set lines [lrange [dict get $result lines] 0 end-1]
-    set count [dict get $result count]
-    foreach {p perr} $unreadable {
-        lappend lines "FIGURES NOT READ $p -- $perr; the rows it carries are listed as unmet with no figure"
-        incr count
-    }
-    lappend lines "unmet: $count"
-    puts [join $lines \n]
+    puts [join [dict get $result lines] \n]
     if {[llength $unreadable]} {
         foreach {p perr} $unreadable { puts stderr "unmet: figures file not read: $perr" }
         return 2
