@@ -1,7 +1,8 @@
 # sled-taps: build, sign off and test a delay line.
-#   make signoff        the main job: build the N-stage line (default N = 8) and sign it off
-#                       (DRC, LVS, parasitic extraction, post-layout bench, specification check,
-#                       datasheet and Verilog from the measured figures, the unmet list)
+#   make signoff        the main job: build the N-stage line (default N = 8) and sign off the
+#                       GDS it delivers (DRC, LVS, parasitic extraction, guard rings, joins by
+#                       conductors, post-layout bench, specification check, datasheet and
+#                       Verilog from the measured figures, the unmet list)
 #   make test           the main job, then every test (tests/*.test), then the unmet list;
 #                       exits non-zero if any gate or test failed
 #   make unmet          print the unmet list for the figures in build/lineN
@@ -14,10 +15,11 @@ JOBS ?= 2
 D := build/line$(N)
 TOP := sledtaps_line$(N)
 SOURCES := $(wildcard cells/*) $(wildcard compiler/*.tcl) spec/spec.tcl
-FIGS = $(foreach s,drc klayout lvs pex guard,$(D)/signoff/$(s).fig) $(D)/bench/figures.txt
+GDS := $(D)/$(TOP).gds
+FIGS = $(foreach s,drc klayout lvs pex guard joined,$(D)/signoff/$(s).fig) $(D)/bench/figures.txt
 
 .NOTPARALLEL:
-.PHONY: signoff compile drc klayout lvs pex guard bench check views publish unmet test clean
+.PHONY: signoff compile drc klayout lvs pex guard joined bench check views publish unmet test clean
 
 signoff: check views unmet
 
@@ -35,12 +37,14 @@ guard: compile
 	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step guard
 pex: compile
 	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step pex
+joined: compile
+	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step joined
 
 bench: pex
 	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS)
 
-check: drc klayout lvs pex guard bench
-	tclsh spec/check.tcl -size $(N) $(FIGS)
+check: drc klayout lvs pex guard joined bench
+	tclsh spec/check.tcl -size $(N) -gds $(GDS) $(FIGS)
 
 views: check
 	tclsh compiler/write_views.tcl -size $(N) -design $(D)
@@ -51,7 +55,7 @@ publish: views
 	cp $(D)/$(TOP)_datasheet.md $(D)/$(TOP).v $(D)/$(TOP).lef $(D)/check.txt views/line$(N)/
 
 unmet:
-	tclsh spec/unmet.tcl -size $(N) $(FIGS)
+	tclsh spec/unmet.tcl -size $(N) -gds $(GDS) $(FIGS)
 
 test:
 	@status=0; \

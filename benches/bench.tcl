@@ -54,6 +54,9 @@ namespace eval ::sledtaps::bench {
 if {![namespace exists ::spec]} {
     source [file join $::sledtaps::bench::root spec spec.tcl]
 }
+if {![namespace exists ::spec::build]} {
+    source [file join $::sledtaps::bench::root spec build.tcl]
+}
 
 # ---------------------------------------------------------------------------------------
 # Small helpers (each judged value has a test on unequal inputs in both orders)
@@ -961,6 +964,11 @@ proc ::sledtaps::bench::relpath {path} {
     return "(outside the repository) [file tail $p]"
 }
 
+# The head of a figures file: the '# run:' line and, when the netlist carries one in its header
+# ('* build: ...', written by the sign-off's PEX step), the '# build:' line naming the GDS the
+# netlist was extracted from (spec/build.tcl). A netlist without it gives figures that the
+# checker refuses to tie to a build. Arguments: command line, netlist. Result: the lines,
+# joined by newlines.
 proc ::sledtaps::bench::run_line {cmdline netlist} {
     variable root
     set rel [relpath $netlist]
@@ -972,7 +980,9 @@ proc ::sledtaps::bench::run_line {cmdline netlist} {
         }
     }
     set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
-    return "# run: $cmdline; netlist $rel; commit $commit; date $date"
+    set head "# run: $cmdline; netlist $rel; commit $commit; date $date"
+    if {![catch {::spec::build::read_line $netlist *} build]} { append head "\n# build: $build" }
+    return $head
 }
 
 # Write figures.txt and extra.txt into dir. Returns the list of missing {figure item corner}.

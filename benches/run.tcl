@@ -6,7 +6,8 @@
 # -jobs: ngspice runs side by side (default 2; more than two per corner are not used), one
 # thread each, one worker folder each (DIR/work/w<i>, which keeps decks, logs, result files and the saved model sections).
 # -short: the short form for CI (3 periods counted at 250 MHz, 2 at 100 MHz, instead of 8 and 5).
-# Writes DIR/figures.txt (first line '# run: ...', then '<figure> <item> <corner_temp> <value>'
+# Deletes DIR/figures.txt and DIR/extra.txt first, then writes DIR/figures.txt (first line
+# '# run: ...', the netlist's '# build: ...' line, then '<figure> <item> <corner_temp> <value>'
 # for the specification's derived rows) and DIR/extra.txt (informative figures). Exits 1 if
 # any run failed or any figure is missing, 2 on a usage error.
 
@@ -34,6 +35,8 @@ while {[llength $args]} {
 }
 foreach k {-netlist -cell -out} { if {![dict exists $opts $k]} { usage "missing $k" } }
 set o [dict merge [::sledtaps::bench::run_defaults] $opts]
+# figures of an earlier run never stand in for this one's: removed before anything runs
+foreach f {figures.txt extra.txt} { file delete -force [file join [dict get $o -out] $f] }
 
 set t0 [clock milliseconds]
 if {[catch {::sledtaps::bench::run_all $o} r]} {

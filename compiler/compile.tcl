@@ -9,19 +9,6 @@
 
 source [file join [file dirname [file normalize [info script]]] sledtaps.tcl]
 
-# Parse -option value pairs into a dict with defaults; fails on an unknown option or a
-# missing value.
-proc ::sledtaps::parse_args {argv defaults} {
-    set opts $defaults
-    if {[llength $argv] % 2} { error "sled-taps: options come in pairs: -size N -kit KIT -out DIR" }
-    foreach {k v} $argv {
-        set key [string trimleft $k -]
-        if {![dict exists $defaults $key] || ![string match -* $k]} { error "sled-taps: unknown option '$k'" }
-        dict set opts $key $v
-    }
-    return $opts
-}
-
 # Run the whole build; returns the output folder.
 proc ::sledtaps::compile {opts} {
     set n [validate_size [dict get $opts size]]

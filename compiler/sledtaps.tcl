@@ -34,3 +34,16 @@ proc ::sledtaps::validate_kit {kit} {
 
 # Name of the top cell of a line of size n.
 proc ::sledtaps::top_cell {n} { return sledtaps_line$n }
+
+# Parse -option value pairs into a dict with defaults; fails on an unknown option or a
+# missing value.
+proc ::sledtaps::parse_args {argv defaults} {
+    set opts $defaults
+    if {[llength $argv] % 2} { error "sled-taps: options come in pairs: [join [lmap k [dict keys $defaults] {string cat -$k { } [string toupper $k]}] { }]" }
+    foreach {k v} $argv {
+        set key [string trimleft $k -]
+        if {![dict exists $defaults $key] || ![string match -* $k]} { error "sled-taps: unknown option '$k'" }
+        dict set opts $key $v
+    }
+    return $opts
+}

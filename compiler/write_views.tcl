@@ -1,6 +1,7 @@
 # sled-taps compiler: write the views that come from measured figures, after sign-off:
 #   tclsh compiler/write_views.tcl -size N -design DIR
-# Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl) and DIR/signoff/*.fig,
+# Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl) and the sign-off figures
+# DIR/signoff/{drc,klayout,lvs,pex,guard,joined}.fig, each tied to DIR/sledtaps_lineN.gds,
 # runs the specification check on them for the datasheet (its output kept in DIR/check.txt), and
 # writes DIR/sledtaps_lineN_datasheet.md and DIR/sledtaps_lineN.v (compiler/views.tcl). Exits 1 when a
 # view cannot be written (a missing file or figure); a failing check is written into the
@@ -11,18 +12,17 @@ source [file join $here sledtaps.tcl]
 source [file join $here views.tcl]
 
 if {[catch {
-    set opts [dict create size $::spec::default_size design ""]
-    foreach {k v} $argv { dict set opts [string trimleft $k -] $v }
+    set opts [::sledtaps::parse_args $argv [dict create size $::spec::default_size design ""]]
     set n [::sledtaps::validate_size [dict get $opts size]]
     set design [dict get $opts design]
     if {$design eq ""} { set design [file join $::sledtaps::root build line$n] }
     set top [::sledtaps::top_cell $n]
     set figs [file join $design bench figures.txt]
     set extra [file join $design bench extra.txt]
-    set signoff_figs [lsort [glob -nocomplain -directory [file join $design signoff] *.fig]]
-    if {[llength $signoff_figs] == 0} { error "no sign-off figures in $design/signoff" }
+    set signoff_figs {}
+    foreach s {drc klayout lvs pex guard joined} { lappend signoff_figs [file join $design signoff $s.fig] }
     catch {exec [info nameofexecutable] [file join $::sledtaps::root spec check.tcl] -size $n \
-               {*}$signoff_figs $figs 2>@1} check_output
+               -gds [file join $design $top.gds] {*}$signoff_figs $figs 2>@1} check_output
     set check_file [file join $design check.txt]
     set fh [open $check_file w]; puts $fh $check_output; close $fh
     ::sledtaps::views::datasheet $n $figs $extra $check_file [file join $design ${top}_datasheet.md]

@@ -1,18 +1,24 @@
 # sled-taps sign-off, the steps run inside Magic (started by signoff/signoff.tcl, never by hand).
-# Environment: SLEDTAPS_TOP (top cell), SLEDTAPS_MAG (folder of its .mag files), SLEDTAPS_WORK
-# (a folder for this step's output), SLEDTAPS_STEP:
+# Every step judges the GDS the compiler delivered: it reads that file into this fresh Magic
+# (gds read) in a folder of its own, so no .mag file of the build takes part.
+# Environment: SLEDTAPS_TOP (top cell), SLEDTAPS_GDS (the GDS), SLEDTAPS_HERE (an empty folder
+# for Magic's own files), SLEDTAPS_WORK (a folder for this step's output), SLEDTAPS_STEP:
 #   drc  flatten a copy of the top cell, run drc(full), write drc_magic.txt: the line
 #        'error_tiles N', then 'bbox_um x1 y1 x2 y2', then every rule with its boxes;
-#   lvs  extract the hierarchy as it is and write the LVS netlist <top>_lvs.spice;
+#   lvs  extract the hierarchy as the GDS holds it and write the LVS netlist <top>_lvs.spice;
 #   pex  flatten a copy, extract with capacitance (C only, coupling included, no resistance)
 #        and write the post-layout netlist <top>_pex.spice.
 # Each step writes <step>.done in SLEDTAPS_WORK only when it got to its end.
 
 if {[catch {
     set top $::env(SLEDTAPS_TOP)
+    set gds $::env(SLEDTAPS_GDS)
     set work [file normalize $::env(SLEDTAPS_WORK)]
     set step $::env(SLEDTAPS_STEP)
-    cd $::env(SLEDTAPS_MAG)
+    cd $::env(SLEDTAPS_HERE)
+    if {![file isfile $gds]} { error "no GDS $gds" }
+    gds read $gds
+    if {[lsearch -exact [cellname list allcells] $top] < 0} { error "the GDS $gds holds no cell $top" }
     load $top
     select top cell
     expand

@@ -1,16 +1,25 @@
-# sled-taps sign-off: DRC (Magic and the kit's KLayout deck), LVS (Magic extraction, netgen),
-# parasitic extraction (Magic, C only). Command line:
-#   tclsh signoff/signoff.tcl -design build/line8 -size 8 -step drc|klayout|lvs|pex|guard
-# Each step writes its report into <design>/signoff/ and its figures into
-# <design>/signoff/<step>.fig (the figures-file form spec/check.tcl reads), and exits 1 when its
-# check fails or cannot run (a missing tool, file or report section, or an unparsed report is a
-# failure, never a pass). Magic, netgen and KLayout exit 0 whatever they find: their outputs
-# are parsed here.
+# sled-taps sign-off of the GDS the compiler delivers: DRC (Magic and the kit's KLayout deck),
+# LVS (Magic extraction, netgen), parasitic extraction (Magic, C only), the guard rings and the
+# joins by conductors (KLayout, signoff/conductors.py). Command line:
+#   tclsh signoff/signoff.tcl -design build/line8 -size 8 -step drc|klayout|lvs|pex|guard|joined
+# Every step judges <design>/sledtaps_line<N>.gds: the Magic steps read it into a fresh Magic
+# (gds read, in a folder of their own) and never the .mag files, which are the compiler's
+# intermediates; the KLayout steps read the same file. Each step first deletes its figures
+# file, then writes its report into <design>/signoff/ and its figures into
+# <design>/signoff/<step>.fig (the figures-file form spec/check.tcl reads, with a '# build:'
+# line naming the GDS it judged by its SHA-256, spec/build.tcl). It exits 1 when its check fails
+# or cannot run (a missing tool, file or report section, or an unparsed report is a failure,
+# never a pass; a step that cannot run leaves no figures file). Magic, netgen and KLayout exit 0
+# whatever they find: their outputs are parsed here.
 
 namespace eval ::sledtaps::signoff {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # the steps, in the order the main job runs them, and the figures file each writes
+    variable steps {drc klayout lvs pex guard joined}
 }
 source [file join $::sledtaps::signoff::root compiler sledtaps.tcl]
+source [file join $::sledtaps::signoff::root spec build.tcl]
+source [file join $::sledtaps::signoff::root signoff conductors.tcl]
 
 # Path of a tool on PATH, or an error naming it.
 proc ::sledtaps::signoff::tool {name} {
@@ -27,21 +36,26 @@ proc ::sledtaps::signoff::slurp {path} {
     return $text
 }
 
-# Run one step of signoff/magic_steps.tcl in Magic. Returns nothing; fails unless the step's
-# .done marker was written.
-proc ::sledtaps::signoff::magic_step {step top magdir work} {
+# Run one step of signoff/magic_steps.tcl in a fresh Magic that reads the GDS. Arguments: step
+# (drc, lvs or pex), top cell, path of the GDS, the step's work folder. Result: nothing; fails
+# unless the step's .done marker was written and Magic's log names no missing cell or failure.
+proc ::sledtaps::signoff::magic_step {step top gds work} {
     set rc [::sledtaps::validate_kit $::spec::kit]
     set magic [tool magic]
     file delete -force [file join $work $step.done]
+    # a folder of its own, emptied: no .mag or .ext file of an earlier run can stand in for a
+    # cell of the GDS
+    set here [file join $work magic_$step]
+    file delete -force $here
+    file mkdir $here
     set ::env(SLEDTAPS_TOP) $top
-    set ::env(SLEDTAPS_MAG) [file normalize $magdir]
+    set ::env(SLEDTAPS_GDS) [file normalize $gds]
+    set ::env(SLEDTAPS_HERE) [file normalize $here]
     set ::env(SLEDTAPS_WORK) [file normalize $work]
     set ::env(SLEDTAPS_STEP) $step
     variable root
-    # extraction files of an earlier run must not stand in for cells that are gone
-    foreach f [glob -nocomplain -directory $magdir *.ext] { file delete $f }
     set log [file join $work magic_$step.txt]
-    catch {exec {*}$magic -dnull -noconsole -rcfile $rc [file join $root signoff magic_steps.tcl] \
+    catch {exec $magic -dnull -noconsole -rcfile $rc [file join $root signoff magic_steps.tcl] \
                < /dev/null > $log 2>@1}
     if {![file exists [file join $work $step.done]]} {
         error "sign-off: Magic step $step did not finish:\n[string range [slurp $log] end-1500 end]"
@@ -120,74 +134,6 @@ proc ::sledtaps::signoff::parse_lvs {path} {
     return [dict create clean $clean final [lindex [split $final \n] 0]]
 }
 
-# Guard rings (statement of work, use case 3): for one device cell's .mag, 1 when tap contacts
-# (psubdiffcont for an nfet, nsubdiffcont for a pfet) stand on all four sides of its
-# diffusion, else 0. Fails on a file that has no diffusion.
-proc ::sledtaps::signoff::device_has_ring {path} {
-    set layers [::sledtaps::signoff::ReadMagRects $path]
-    if {[dict exists $layers ndiff]} {
-        set diff [dict get $layers ndiff]; set tap psubdiffcont
-    } elseif {[dict exists $layers pdiff]} {
-        set diff [dict get $layers pdiff]; set tap nsubdiffcont
-    } else {
-        error "sign-off: $path: no diffusion found"
-    }
-    lassign [lindex $diff 0] x1 y1 x2 y2
-    foreach r $diff {
-        lassign $r a b c d
-        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
-        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
-    }
-    set sides [dict create left 0 right 0 below 0 above 0]
-    if {[dict exists $layers $tap]} {
-        foreach r [dict get $layers $tap] {
-            lassign $r a b c d
-            if {$c <= $x1 && $b < $y2 && $d > $y1} { dict set sides left 1 }
-            if {$a >= $x2 && $b < $y2 && $d > $y1} { dict set sides right 1 }
-            if {$d <= $y1 && $a < $x2 && $c > $x1} { dict set sides below 1 }
-            if {$b >= $y2 && $a < $x2 && $c > $x1} { dict set sides above 1 }
-        }
-    }
-    return [expr {[tcl::mathop::+ {*}[dict values $sides]] == 4}]
-}
-
-# Rectangles of a .mag file: dict layer -> list of {x1 y1 x2 y2}.
-proc ::sledtaps::signoff::ReadMagRects {path} {
-    set layers [dict create]; set layer ""
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend layers $layer [list $a $b $c $d] }
-    }
-    return $layers
-}
-
-# Subcells used by a .mag file, as a list of {cell instance}.
-proc ::sledtaps::signoff::uses {path} {
-    set out {}
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell inst]} { lappend out [list $cell $inst] }
-    }
-    return $out
-}
-
-# The stage instances of the top cell whose devices do not all carry a guard ring: returns a
-# dict with stages (how many stage instances) and missing (the instances lacking a ring).
-proc ::sledtaps::signoff::guard_rings {magdir top} {
-    set stages 0; set missing {}
-    foreach u [uses [file join $magdir $top.mag]] {
-        lassign $u cell inst
-        if {![string match sledtaps_stage* $cell]} continue
-        incr stages
-        set devices [uses [file join $magdir $cell.mag]]
-        if {[llength $devices] == 0} { lappend missing $inst; continue }
-        foreach d $devices {
-            if {![device_has_ring [file join $magdir [lindex $d 0].mag]]} { lappend missing $inst; break }
-        }
-    }
-    if {$stages == 0} { error "sign-off: $top.mag holds no stage instance" }
-    return [dict create stages $stages missing $missing]
-}
-
 # Transistors of a subcircuit of a hierarchical SPICE netlist, counting through its
 # subcircuit instances. Fails on a missing subcircuit.
 proc ::sledtaps::signoff::schematic_devices {path cell} {
@@ -220,110 +166,181 @@ proc ::sledtaps::signoff::count_devices {path} {
     return $n
 }
 
-# Write a figures file: a '# run:' line, then one line per figure {figure item corner value}.
-proc ::sledtaps::signoff::write_figures {path run figures} {
+# Write a figures file: a '# run:' line, a '# build:' line, then one line per figure
+# {figure item corner value}. Arguments: path, run text, build text (spec/build.tcl), figures.
+proc ::sledtaps::signoff::write_figures {path run build figures} {
     set fh [open $path w]
     puts $fh "# run: $run"
+    puts $fh "# build: $build"
     foreach f $figures { puts $fh [join $f " "] }
     close $fh
 }
 
-# Text naming this run: command, commit, date.
+# Text naming this run: command, commit (marked when the work tree differs from it), date.
 proc ::sledtaps::signoff::run_text {step design} {
     variable root
     set commit unknown
-    catch {set commit [exec git -C $root rev-parse --short HEAD]}
+    if {![catch {exec git -C $root rev-parse --short HEAD} c]} {
+        set commit $c
+        if {![catch {exec git -C $root status --porcelain --untracked-files=no} st] && $st ne ""} {
+            append commit " (work tree differs from it)"
+        }
+    }
     set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
     return "tclsh signoff/signoff.tcl -design [file tail $design] -step $step; commit $commit; $date"
 }
 
-# Run one sign-off step on a design folder. Returns 1 when its check passes, 0 when it fails.
+# Run one sign-off step on a design folder. Arguments: step, design folder, size. Result: 1
+# when its check passes, 0 when it fails; an error when it cannot run. Its figures file is
+# deleted before anything else, so a step that fails to run leaves none behind.
 proc ::sledtaps::signoff::step {step design n} {
+    variable steps
+    if {$step ni $steps} { error "sign-off: unknown step '$step' ([join $steps {, }])" }
     set top [::sledtaps::top_cell $n]
     set work [file join $design signoff]
     file mkdir $work
-    set magdir [file join $design mag]
-    if {![file isfile [file join $magdir $top.mag]]} { error "sign-off: no layout $magdir/$top.mag (run the compiler first)" }
+    set fig [file join $work $step.fig]
+    file delete -force $fig
+    set gds [file normalize [file join $design $top.gds]]
+    if {![file isfile $gds]} { error "sign-off: no layout: missing GDS $gds (run the compiler first)" }
+    set build [::spec::build::of_gds $gds]
     set run [run_text $step $design]
-    switch -- $step {
-        drc {
-            magic_step drc $top $magdir $work
-            set r [parse_magic_drc [file join $work drc_magic.txt]]
-            lassign [dict get $r bbox] x1 y1 x2 y2
-            set area [format %.6f [expr {($x2 - $x1) * ($y2 - $y1) * 1e-6}]]
-            write_figures [file join $work drc.fig] $run [list \
-                [list drc_magic_errors - - [dict get $r count]] [list line_area_mm2 - - $area]]
-            puts "Magic drc(full) on flattened $top: [dict get $r count] error tiles; area $area mm2"
-            foreach why [dict get $r rules] { puts "  $why" }
-            return [expr {[dict get $r count] == 0}]
-        }
-        klayout {
-            set gds [file normalize [file join $design $top.gds]]
-            if {![file isfile $gds]} { error "sign-off: missing GDS $gds" }
-            set deck [file join $::env(PDK_ROOT) $::spec::kit libs.tech klayout drc ${::spec::kit}_mr.drc]
-            if {![file isfile $deck]} { error "sign-off: missing KLayout deck $deck" }
-            set report [file normalize [file join $work drc_klayout.lyrdb]]
-            file delete -force $report
-            set log [file join $work klayout_drc.txt]
-            set klayout [tool klayout]
-            catch {exec $klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$report \
-                       -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 < /dev/null > $log 2>@1}
-            set items [parse_lyrdb $report]
-            write_figures [file join $work klayout.fig] $run [list [list drc_klayout_items - - $items]]
-            puts "KLayout $::spec::kit deck (feol, beol, offgrid) on $top.gds: $items items"
-            return [expr {$items == 0}]
-        }
-        lvs {
-            magic_step lvs $top $magdir $work
-            set lay [file join $work ${top}_lvs.spice]
-            set sch [file join $design $top.spice]
-            slurp $lay; slurp $sch
-            set setup [file join $::env(PDK_ROOT) $::spec::kit libs.tech netgen ${::spec::kit}_setup.tcl]
-            if {![file isfile $setup]} { error "sign-off: missing netgen setup $setup" }
-            set report [file join $work lvs.out]
-            file delete -force $report
-            set log [file join $work netgen.txt]
-            set netgen [tool netgen]
-            catch {exec $netgen -batch lvs "$lay $top" "$sch $top" $setup $report -json \
-                       < /dev/null > $log 2>@1}
-            foreach l [split [slurp $log] \n] {
-                if {[regexp -nocase {^error|couldn't|no such file|syntax error} $l]} {
-                    error "sign-off: netgen reported: $l"
-                }
-            }
-            set r [parse_lvs $report]
-            write_figures [file join $work lvs.fig] $run [list [list lvs_clean - - [dict get $r clean]]]
-            puts "netgen LVS $top: [dict get $r final] -> [expr {[dict get $r clean] ? {clean} : {NOT clean}}]"
-            return [dict get $r clean]
-        }
-        pex {
-            magic_step pex $top $magdir $work
-            set path [file join $work ${top}_pex.spice]
-            # the flattened copy is named <top>_pexflat: give the subcircuit the top cell's name
-            set text [string map [list "${top}_pexflat" $top] [slurp $path]]
-            set fh [open $path w]; puts -nonewline $fh $text; close $fh
-            set n [count_devices $path]
-            set want [schematic_devices [file join $design $top.spice] $top]
-            write_figures [file join $work pex.fig] "$run; Magic C-only extraction (coupling included, no resistance) of a flattened copy" \
-                [list [list pex_transistor_mismatch - - [expr {abs($n - $want)}]]]
-            puts "Magic C-only parasitic extraction of $top: $n transistors in $path, the schematic has $want"
-            return [expr {$n == $want && $n > 0}]
-        }
-        guard {
-            set r [guard_rings $magdir $top]
-            set m [dict get $r missing]
-            write_figures [file join $work guard.fig] $run [list [list stages_without_guard_ring - - [llength $m]]]
-            puts "Guard rings: [dict get $r stages] stage instances, [llength $m] without a full guard ring on every device $m"
-            return [expr {[llength $m] == 0}]
-        }
-        default { error "sign-off: unknown step '$step' (drc, klayout, lvs, pex or guard)" }
+    set ok [Step$step $top $gds $design $work $n $run $build]
+    # the GDS must be the one judged from start to end
+    if {[::spec::build::of_gds $gds] ne $build} {
+        file delete -force $fig
+        error "sign-off: $gds changed while step $step ran"
     }
+    return $ok
+}
+
+proc ::sledtaps::signoff::Stepdrc {top gds design work n run build} {
+    magic_step drc $top $gds $work
+    set r [parse_magic_drc [file join $work drc_magic.txt]]
+    lassign [dict get $r bbox] x1 y1 x2 y2
+    set area [format %.6f [expr {($x2 - $x1) * ($y2 - $y1) * 1e-6}]]
+    write_figures [file join $work drc.fig] $run $build [list \
+        [list drc_magic_errors - - [dict get $r count]] [list line_area_mm2 - - $area]]
+    puts "Magic drc(full) on flattened $top read from [file tail $gds]: [dict get $r count] error tiles; area $area mm2 ([format %.3f [expr {$x2 - $x1}]] um x [format %.3f [expr {$y2 - $y1}]] um)"
+    foreach why [dict get $r rules] { puts "  $why" }
+    return [expr {[dict get $r count] == 0}]
+}
+
+# The kit's KLayout deck with feol, beol, offgrid and floating_met (a block: every metal piece
+# must reach a via or contact).
+proc ::sledtaps::signoff::Stepklayout {top gds design work n run build} {
+    set deck [file join $::env(PDK_ROOT) $::spec::kit libs.tech klayout drc ${::spec::kit}_mr.drc]
+    if {![file isfile $deck]} { error "sign-off: missing KLayout deck $deck" }
+    set report [file normalize [file join $work drc_klayout.lyrdb]]
+    file delete -force $report
+    set log [file join $work klayout_drc.txt]
+    set klayout [tool klayout]
+    catch {exec $klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$report \
+               -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=1 < /dev/null > $log 2>@1}
+    set items [parse_lyrdb $report]
+    write_figures [file join $work klayout.fig] $run $build [list [list drc_klayout_items - - $items]]
+    puts "KLayout $::spec::kit deck (feol, beol, offgrid, floating_met) on [file tail $gds]: $items items"
+    return [expr {$items == 0}]
+}
+
+proc ::sledtaps::signoff::Steplvs {top gds design work n run build} {
+    set sch [file join $design $top.spice]
+    slurp $sch
+    magic_step lvs $top $gds $work
+    set lay [file join $work ${top}_lvs.spice]
+    slurp $lay
+    set setup [file join $::env(PDK_ROOT) $::spec::kit libs.tech netgen ${::spec::kit}_setup.tcl]
+    if {![file isfile $setup]} { error "sign-off: missing netgen setup $setup" }
+    set report [file join $work lvs.out]
+    file delete -force $report
+    set log [file join $work netgen.txt]
+    set netgen [tool netgen]
+    catch {exec $netgen -batch lvs "$lay $top" "$sch $top" $setup $report -json \
+               < /dev/null > $log 2>@1}
+    foreach l [split [slurp $log] \n] {
+        if {[regexp -nocase {^error|couldn't|no such file|syntax error} $l]} {
+            error "sign-off: netgen reported: $l"
+        }
+    }
+    set r [parse_lvs $report]
+    write_figures [file join $work lvs.fig] $run $build [list [list lvs_clean - - [dict get $r clean]]]
+    puts "netgen LVS $top (layout extracted from [file tail $gds]): [dict get $r final] -> [expr {[dict get $r clean] ? {clean} : {NOT clean}}]"
+    return [dict get $r clean]
+}
+
+# C-only extraction of a flattened copy of the GDS's top cell. The post-layout netlist carries
+# the build line in its header ('* build: ...'), which the bench runner copies into its figures.
+proc ::sledtaps::signoff::Steppex {top gds design work n run build} {
+    set path [file join $work ${top}_pex.spice]
+    file delete -force $path
+    magic_step pex $top $gds $work
+    # the flattened copy is named <top>_pexflat: give the subcircuit the top cell's name
+    set text [string map [list "${top}_pexflat" $top] [slurp $path]]
+    set fh [open $path w]
+    puts $fh "* build: $build"
+    puts -nonewline $fh $text
+    close $fh
+    set nlay [count_devices $path]
+    set want [schematic_devices [file join $design $top.spice] $top]
+    write_figures [file join $work pex.fig] "$run; Magic C-only extraction (coupling included, no resistance) of a flattened copy" $build \
+        [list [list pex_transistor_mismatch - - [expr {abs($nlay - $want)}]]]
+    puts "Magic C-only parasitic extraction of $top read from [file tail $gds]: $nlay transistors in $path, the schematic has $want"
+    return [expr {$nlay == $want && $nlay > 0}]
+}
+
+# Guard rings (statement of work, use case 3): every transistor the GDS holds must sit in a
+# closed tap ring of its kind tied by conductors to its rail (nfet: p-tap to vss; pfet: n-tap
+# to vdd). The check cannot run (an error) when it finds another number of transistors than the
+# schematic holds.
+proc ::sledtaps::signoff::Stepguard {top gds design work n run build} {
+    set r [Conductors $top $gds $design $work guard]
+    set bad {}
+    foreach d [dict get $r devices] {
+        if {[dict get $d ring] ne "closed" || [dict get $d tie] ne "tied"} { lappend bad $d }
+    }
+    set found [llength [dict get $r devices]]
+    set want [schematic_devices [file join $design $top.spice] $top]
+    if {$found != $want} {
+        error "sign-off: the guard check found $found transistors in [file tail $gds], the schematic has $want: it cannot judge every device"
+    }
+    write_figures [file join $work guard.fig] $run $build [list [list devices_without_guard_ring - - [llength $bad]]]
+    puts "Guard rings in [file tail $gds]: $found transistors, [llength $bad] without a closed ring of their kind tied by conductors to their rail"
+    foreach d $bad {
+        puts "  [dict get $d kind] at [dict get $d x] [dict get $d y] in [dict get $d inst] ([dict get $d cell]): ring [dict get $d ring], tie [dict get $d tie]"
+    }
+    return [expr {[llength $bad] == 0}]
+}
+
+# Joined by conductors, not by a well: the nets that Magic's extraction (and so LVS) joins
+# through an nwell or the substrate must also be one piece through diffusion, poly, local
+# interconnect, metals, contacts and vias; and each top-level pin name must land on one
+# conductor net.
+proc ::sledtaps::signoff::Stepjoined {top gds design work n run build} {
+    set r [Conductors $top $gds $design $work joined]
+    set s [dict get $r summary]
+    set count [expr {[dict get $s joined] + [dict get $s split_pins]}]
+    write_figures [file join $work joined.fig] $run $build [list [list nets_joined_through_well - - $count]]
+    puts "Joins by conductors in [file tail $gds]: [dict get $r nets] conductor nets; [dict get $s joined] nets joined only through nwell or substrate, [dict get $s split_pins] pin names on more than one conductor net"
+    foreach j [dict get $r joined] {
+        set pins [expr {[llength [dict get $j pins]] ? [join [dict get $j pins] ,] : "no pin"}]
+        puts "  a net of $pins joined only through a well or the substrate: [dict get $j pieces] conductor pieces, at [join [lmap p [dict get $j at] {join $p ,}] {; }] um"
+    }
+    foreach {name nets} [dict get $r pins] {
+        if {$nets != 1} { puts "  pin $name lands on $nets conductor nets" }
+    }
+    return [expr {$count == 0}]
+}
+
+# Run signoff/conductors.py on the GDS into <work>/conductors_<step>.txt and parse the report.
+proc ::sledtaps::signoff::Conductors {top gds design work step} {
+    set report [file normalize [file join $work conductors_$step.txt]]
+    ::sledtaps::conductors::run_report $gds $top $report
+    ::sledtaps::conductors::parse_report $report
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set opts [dict create design "" size $::spec::default_size step ""]
-    foreach {k v} $argv { dict set opts [string trimleft $k -] $v }
     if {[catch {
+        set opts [::sledtaps::parse_args $argv [dict create design "" size $::spec::default_size step ""]]
         set n [::sledtaps::validate_size [dict get $opts size]]
         set design [dict get $opts design]
         if {$design eq ""} { set design [file join $::sledtaps::signoff::root build line$n] }

@@ -3,20 +3,26 @@
 # statement of work* ask ("a script holds each measured figure against the specification
 # table").
 #
-#   tclsh spec/check.tcl ?-size N? FIGFILE ?FIGFILE ...?
+#   tclsh spec/check.tcl ?-size N? -gds GDS FIGFILE ?FIGFILE ...?
 #
 # A figures file holds one figure a line, '<figure> <item> <corner_temp> <value>', comments
-# starting with '#', and exactly one line '# run: <text>' naming the run that made it.
+# starting with '#', exactly one line '# run: <text>' naming the run that made it and exactly
+# one line '# build: gds sha256 <hex> <file>' naming the GDS it was measured on (spec/build.tcl).
+# -gds names the delivered GDS of the build being checked: a figures file made from another
+# GDS, or older than it, is refused (the check cannot run: exit 2), so figures left by an
+# earlier run never count.
 # Output: one line 'PASS|FAIL id item corner value limit' per required figure of a gating row,
 # NOT BUILT lines for rows with built no, PRINTED lines for figures of stretch and model rows
 # (they gate nothing), one WORST line per gating row, then a summary.
 # Exit status: 0 when every gating row passes, 1 when a gating figure fails or is missing,
-# 2 when the check cannot run (bad arguments, a file missing, unreadable, empty, without its
-# run line, with an unparsed line or a repeated figure key).
+# 2 when the check cannot run (bad arguments, no -gds, a file missing, unreadable, empty,
+# without its run or build line, of another build or older than the GDS, with an unparsed line
+# or a repeated figure key).
 #
 # Sourcing this file (e.g. from tests) defines namespace ::spec::check and runs nothing.
 
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
+source [file join [file dirname [file normalize [info script]]] build.tcl]
 
 namespace eval ::spec::check {
     # Kinds of row that gate when built; stretch and model rows are printed only.
@@ -211,9 +217,10 @@ proc ::spec::check::Pick {row values sense} {
 # ---------------------------------------------------------------- figures files
 
 # Parse one figures file. Arguments: path, size.
-# Result: dict with keys 'file', 'run' (the run text) and 'figures' (a list of dicts with
-# figure item corner value line). Fails (errorcode SPEC INPUT, message naming file and line)
-# on a missing, unreadable or empty file, a missing or repeated run line, a line with the
+# Result: dict with keys 'file', 'run' (the run text), 'build' (the text of its '# build:'
+# line, empty when it has none) and 'figures' (a list of dicts with figure item corner value
+# line). Fails (errorcode SPEC INPUT, message naming file and line) on a missing, unreadable or
+# empty file, a missing or repeated run line, a repeated build line, a line with the
 # wrong field count, a value that is not a finite decimal number, or a figure, item or
 # corner that no row of the table names at this size.
 proc ::spec::check::parse_file {path size} {
@@ -231,6 +238,8 @@ proc ::spec::check::parse_file {path size} {
     set known [known_keys $size]
     set run ""
     set runline 0
+    set build ""
+    set buildline 0
     set figures {}
     set lineno 0
     foreach line [split $text \n] {
@@ -244,6 +253,11 @@ proc ::spec::check::parse_file {path size} {
                 set run [string trim $runtext]
                 if {$run eq ""} { InputError $where "'# run:' line without text" }
                 set runline $lineno
+            } elseif {[regexp {^#\s*build:(.*)$} $trimmed -> buildtext]} {
+                if {$buildline} { InputError $where "second '# build:' line (the first is line $buildline)" }
+                set build [string trim $buildtext]
+                if {$build eq ""} { InputError $where "'# build:' line without text" }
+                set buildline $lineno
             }
             continue
         }
@@ -264,17 +278,41 @@ proc ::spec::check::parse_file {path size} {
     }
     if {!$runline} { InputError $path "no '# run:' line naming the run that made the figures" }
     if {[llength $figures] == 0} { InputError $path "holds no figures" }
-    return [dict create file $path run $run figures $figures]
+    return [dict create file $path run $run build $build figures $figures]
 }
 
-# Parse several figures files into one set. Arguments: list of paths, size.
+# Check that a parsed figures file was measured on the build of a GDS. Arguments: result of
+# parse_file, path of the GDS, the GDS's SHA-256. Result: nothing; fails (errorcode SPEC INPUT)
+# when the file has no build line, names another build, or is older than the GDS.
+proc ::spec::check::check_build {parsed gds gdshash} {
+    set path [dict get $parsed file]
+    if {[dict get $parsed build] eq ""} { InputError $path "no '# build:' line naming the GDS the figures were measured on" }
+    if {[catch {::spec::build::check_file $path [dict get $parsed build] $gds $gdshash} msg]} {
+        InputError $path $msg
+    }
+}
+
+# The SHA-256 of the GDS named by -gds. Argument: path. Result: the hash; fails (errorcode SPEC
+# INPUT) on an empty path, a missing or empty file.
+proc ::spec::check::gds_hash {gds} {
+    if {$gds eq ""} { InputError arguments "no -gds given: the figures cannot be tied to the build they judge" }
+    if {[catch {::spec::build::sha256 $gds} hash]} { InputError -gds $hash }
+    return $hash
+}
+
+# Parse several figures files into one set. Arguments: list of paths, size, and optionally the
+# path of the GDS the figures must have been measured on (then every file must pass
+# check_build against it; with no GDS given the build lines are not compared).
 # Result: dict 'figure item corner' -> dict value file line run. Fails as parse_file does,
-# on an empty list of paths, and on a figure key given twice (in one file or across files).
-proc ::spec::check::parse_files {paths size} {
+# on an empty list of paths, a file of another build or older than the GDS, and on a figure
+# key given twice (in one file or across files).
+proc ::spec::check::parse_files {paths size {gds ""}} {
     if {[llength $paths] == 0} { InputError arguments "no figures file given" }
+    if {$gds ne ""} { set gdshash [gds_hash $gds] }
     set set [dict create]
     foreach path $paths {
         set parsed [parse_file $path $size]
+        if {$gds ne ""} { check_build $parsed $gds $gdshash }
         foreach f [dict get $parsed figures] {
             set key [list [dict get $f figure] [dict get $f item] [dict get $f corner]]
             if {[dict exists $set $key]} {
@@ -456,13 +494,14 @@ proc ::spec::check::parse_args {argv {valued {}} {flags {}}} {
 # reason the check cannot run on stderr.
 proc ::spec::check::main {argv} {
     if {[catch {
-        set opts [parse_args $argv]
+        set opts [parse_args $argv {-gds}]
         set size [dict get $opts size]
         set paths [dict get $opts paths]
-        set judged [judge_set [parse_files $paths $size] $size]
+        if {![dict exists $opts gds]} { InputError arguments "no -gds given: the figures cannot be tied to the build they judge" }
+        set judged [judge_set [parse_files $paths $size [dict get $opts gds]] $size]
     } msg]} {
         puts stderr "check: cannot run: $msg"
-        puts stderr "usage: tclsh spec/check.tcl ?-size N? FIGFILE ?FIGFILE ...?"
+        puts stderr "usage: tclsh spec/check.tcl ?-size N? -gds GDS FIGFILE ?FIGFILE ...?"
         return 2
     }
     puts [join [report $judged $size $paths] \n]

@@ -62,6 +62,45 @@ namespace eval ::spec::faults {
         -check {LVS: netlists do not match} \
         -built yes -test tests/signoff.test
 
+    # ---- Sign-off of the delivered GDS (issue "Sign-off holes"): damage every earlier gate
+    # passed, each caught now by the check named (tests/delivered.test) ----
+    Fault F.joined_vdd_cut_leaf -source {statement of work, CI rules: a net opened in the layout} \
+        -plants {the buffer leaf's vdd metal1 rail cut 0.3 um at its left edge (every instance; tests/patches/vdd_cut_leaf.patch): vdd joined only through the nwell} \
+        -check {the joined-by-conductors check (signoff/signoff.tcl -step joined); Magic DRC and LVS pass it} \
+        -built yes -test tests/delivered.test
+    Fault F.joined_vdd_cut_one_buffer -source {statement of work, CI rules: a net opened in the layout; one item failing while the rest pass} \
+        -plants {the vdd rail of one buffer instance cut at its left edge, in the GDS (tests/cases/gds_damage/vdd_cut_one_buffer.py)} \
+        -check {the joined-by-conductors check: figure 1} \
+        -built yes -test tests/delivered.test
+    Fault F.guard_tie_erased -source {statement of work, use case 3; CI rules: a net opened in the layout} \
+        -plants {the metal1 tie from the stage nfet switch's guard ring to vss not drawn (tests/patches/guard_tie_erased.patch)} \
+        -check {the guard check (ring not tied by conductors to vss) and the joined-by-conductors check} \
+        -built yes -test tests/delivered.test
+    Fault F.guard_ring_open_buffer -source {statement of work, use case 3} \
+        -plants {a buffer device's guard ring opened on one side (tests/patches/guard_ring_open_buffer.patch)} \
+        -check {the guard check (ring not closed)} \
+        -built yes -test tests/delivered.test
+    Fault F.guard_ring_open_one_device -source {statement of work, use case 3; one item failing while the rest pass} \
+        -plants {one device's guard ring in one buffer instance opened on one side, in the GDS (tests/cases/gds_damage/ring_open_one_device.py)} \
+        -check {the guard check: figure 1} \
+        -built yes -test tests/delivered.test
+    Fault F.gds_via_deleted -source {statement of work, CI rules: a net opened in the layout; sign-off judges the GDS delivered} \
+        -plants {a via1 deleted in the GDS only, the .mag files untouched (tests/cases/gds_damage/via_deleted.py)} \
+        -check {LVS of the extraction of the delivered GDS} \
+        -built yes -test tests/delivered.test
+    Fault F.drc_nwell_removed -source {statement of work, CI rules: zero errors on the kit's full DRC deck} \
+        -plants {nwell removed under the bias pfet (tests/patches/nwell_removed_bias.patch)} \
+        -check {Magic drc(full) on the flattened delivered GDS} \
+        -built yes -test tests/delivered.test
+    Fault F.lvs_pin_label_moved -source {statement of work, CI rules: LVS with pins} \
+        -plants {a top-level pin label moved onto another net (tests/patches/pin_label_moved.patch)} \
+        -check {LVS} \
+        -built yes -test tests/delivered.test
+    Fault F.stale_figures -source {statement of work, CI rules: a check that can't run fails} \
+        -plants {a sign-off step that fails after a good run, its GDS changed} \
+        -check {the specification checker and the unmet list refuse the figures of the earlier GDS (exit 2)} \
+        -built yes -test tests/delivered.test
+
     # ---- CI rules: cases of the specification check ----
     Fault F.spec_check_cases -source {statement of work, CI rules: every gate has a case just past its limit} \
         -plants {figures just past each gating row's limit on each side, at one corner or tap while the rest pass; figures files with a line removed, a garbled number, a missing corner, a repeated line, no run line, empty or missing} \
@@ -86,7 +125,7 @@ namespace eval ::spec::faults {
         -check {the phase-step row after trim (UC2.phase_step_all) must fail} \
         -built no -row UC2.acc.trim_reversed
     Fault F.guard_ring_missing -source {statement of work, use case 3} \
-        -plants {the stage's nfet switch drawn without its guard ring (tests/patches/guard_ring_missing.patch), so every stage instance lacks one; single stages lacking a ring among good ones are covered by hand-made cells in tests/cases/guard} \
+        -plants {the stage's nfet switch drawn without its guard ring (tests/patches/guard_ring_missing.patch), so every stage instance lacks one; one device lacking a closed ring among good ones is F.guard_ring_open_one_device} \
         -check {the guard-ring layout check (signoff/signoff.tcl -step guard) must fail} \
-        -built yes -test tests/guard.test -row UC3.guard_ring_check
+        -built yes -test tests/delivered.test -row UC3.guard_ring_check
 }

@@ -134,14 +134,14 @@ namespace eval ::spec {
     # ---- Use case 3: other sizes ----
     Row UC3.n4 -kind binding -source {statement of work, use case 3} \
         -text {N = 4: compiler output DRC- and LVS-clean, datasheet figures match ngspice} -built no \
-        -note {DRC (Magic and KLayout) and LVS of N = 4 run in tests/compiler.test (compiler-uc3-4-*); the datasheet-against-ngspice part is not built}
+        -note {DRC (Magic and KLayout), LVS, the guard check and the joined-by-conductors check of the delivered GDS of N = 4 run in tests/compiler.test (compiler-uc3-4-*); the datasheet-against-ngspice part is not built}
     Row UC3.n16 -kind binding -source {statement of work, use case 3} \
         -text {N = 16: compiler output DRC- and LVS-clean, datasheet figures match ngspice} -built no \
-        -note {DRC (Magic and KLayout) and LVS of N = 16 run in tests/compiler.test (compiler-uc3-16-*); the datasheet-against-ngspice part is not built}
+        -note {DRC (Magic and KLayout), LVS, the guard check and the joined-by-conductors check of the delivered GDS of N = 16 run in tests/compiler.test (compiler-uc3-16-*); the datasheet-against-ngspice part is not built}
     Row UC3.guard_ring_check -kind binding -source {statement of work, use case 3} \
         -text {a layout check fails any stage that lacks its guard ring} \
-        -figure stages_without_guard_ring -unit count -max 0 -built yes \
-        -note {signoff/signoff.tcl -step guard: tap contacts on all four sides of every device of every stage instance}
+        -figure devices_without_guard_ring -unit count -max 0 -built yes \
+        -note {signoff/signoff.tcl -step guard on the delivered GDS: every transistor of every leaf (stage, buffer, bias) in a closed tap ring of its kind, tied by conductors to its rail (nfet p-tap to vss, pfet n-tap to vdd)}
 
     # ---- Use case 4: the model check (compared and printed, gates nothing) ----
     Row UC4.delay_relation -kind model -source {statement of work, use case 4} \
@@ -167,10 +167,10 @@ namespace eval ::spec {
 
     # ---- Sign-off of every layout (statement of work, CI rules) ----
     Row SO.drc_magic -kind signoff -source {statement of work, CI rules: zero errors on the kit's full DRC deck} \
-        -text {Magic drc(full) on the flattened top cell: error count} \
+        -text {Magic drc(full) on the flattened top cell read from the delivered GDS: error count} \
         -figure drc_magic_errors -unit count -max 0 -built yes
     Row SO.drc_klayout -kind signoff -source {statement of work, CI rules: zero errors on the kit's full DRC deck} \
-        -text {KLayout sky130A_mr.drc (feol, beol, offgrid) on the written GDS: item count} \
+        -text {KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) on the delivered GDS: item count} \
         -figure drc_klayout_items -unit count -max 0 -built yes
     Row SO.lvs -kind signoff -source {statement of work, CI rules: LVS with pins and device sizes} \
         -text {netgen with the kit's setup: Circuits match uniquely, no property errors} \
@@ -178,6 +178,10 @@ namespace eval ::spec {
     Row SO.pex -kind signoff -source {statement of work, CI rules: meets its figures after parasitic extraction} \
         -text {the figures of the derived rows are measured on the post-layout netlist, which holds every transistor of the schematic and no other: the difference of the two transistor counts} \
         -figure pex_transistor_mismatch -unit count -max 0 -built yes
+    Row SO.joined -kind signoff -source {statement of work, CI rules: LVS with pins, a net opened in the layout caught; issue "Sign-off holes"} \
+        -text {every net that the extraction joins through an nwell or the substrate is also one piece through diffusion, poly, local interconnect, metals, contacts and vias, and each top-level pin name lands on one conductor net: the count of nets joined only through a well or the substrate plus pin names split over several conductor nets} \
+        -figure nets_joined_through_well -unit count -max 0 -built yes \
+        -note {signoff/signoff.tcl -step joined (signoff/conductors.py in KLayout) on the delivered GDS}
 
     # ---- Design targets derived from binding rows (the spine: the 8-stage line) ----
     Row D.delay_fast_end -kind derived -source UC1.lock \

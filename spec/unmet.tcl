@@ -3,8 +3,11 @@
 # a row once met fails CI when missed; a row marked stretch is measured and printed, and gates
 # nothing".
 #
-#   tclsh spec/unmet.tcl ?-size N? ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?
+#   tclsh spec/unmet.tcl ?-size N? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?
 #
+# -gds names the delivered GDS of the build: a figures file whose '# build:' line names another
+# GDS, or that is older than the GDS, is not read (FIGURES NOT READ below), as one that is
+# missing or garbled.
 # Entries of the list (each an unindented line starting with its tag):
 #   NOT BUILT        every table row with built no (stretch and model rows say 'gates nothing');
 #                    planted faults of that row that are not built follow it, indented
@@ -12,8 +15,9 @@
 #                    reached (the worst of its given figures) and the '# run:' text of its file
 #   FAULT NOT BUILT  every planted fault (faults.tcl) not built and not shown under a row
 #   FAULT TEST NOT FOUND  a fault marked built whose test file is not in the tree
-#   FIGURES NOT READ a figures file given that is missing or cannot be parsed (the list is still
-#                    printed from the other files, and the exit status is 2)
+#   FIGURES NOT READ a figures file given that is missing, cannot be parsed, or is not of the
+#                    build of the GDS (the list is still printed from the other files, and the
+#                    exit status is 2)
 # Not entries: PRINTED lines of built stretch and model rows (they gate nothing) and the
 # RECORDED ROW MISSED lines. The list ends with 'unmet: N', N the number of entries.
 #
@@ -23,7 +27,7 @@
 # Exit status: 0 when the list was printed, whatever it holds; 1 when a row of the record is
 # now missed or missing from the figures; 2 when a figures file is missing or unparsed (the list
 # is printed all the same) or the list cannot be made (bad arguments, the record missing or
-# unparsed, a figure given in two files).
+# unparsed, a figure given in two files, no -gds or the GDS missing).
 
 set ::spec_unmet_dir [file dirname [file normalize [info script]]]
 source [file join $::spec_unmet_dir check.tcl]
@@ -191,7 +195,7 @@ proc ::spec::unmet::main {argv} {
     variable default_record
     variable root
     if {[catch {
-        set opts [::spec::check::parse_args $argv {-record} {-update-record}]
+        set opts [::spec::check::parse_args $argv {-record -gds} {-update-record}]
         set size [dict get $opts size]
         set paths [dict get $opts paths]
         if {[dict exists $opts record]} {
@@ -202,26 +206,36 @@ proc ::spec::unmet::main {argv} {
             set record_shown spec/met.txt
         }
         if {![llength $paths]} { ::spec::check::InputError arguments "no figures file given" }
+        if {![dict exists $opts gds]} { ::spec::check::InputError arguments "no -gds given: the figures cannot be tied to the build they judge" }
+        set gds [dict get $opts gds]
+        # a GDS that is missing does not stop the list either: no figures file can then be
+        # tied to the build, so every one is listed as not read
+        set gdserr ""
+        if {[catch {::spec::check::gds_hash $gds} gdshash]} { set gdserr $gdshash }
         # A figures file that is missing or cannot be parsed does not stop the list: its rows
         # show as unmet with no figure, the file is an entry of its own, and the exit is 2.
         set readable {}
         set unreadable {}
         set runs {}
         foreach p $paths {
-            if {[catch {::spec::check::parse_file $p $size} parsed]} {
-                lappend unreadable $p $parsed
+            if {[catch {
+                if {$gdserr ne ""} { error $gdserr }
+                set parsed [::spec::check::parse_file $p $size]
+                ::spec::check::check_build $parsed $gds $gdshash
+            } why]} {
+                lappend unreadable $p $why
                 lappend runs "$p (NOT READ)"
             } else {
                 lappend readable $p
                 lappend runs "$p (run: [dict get $parsed run])"
             }
         }
-        set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size] : [dict create]}]
+        set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size $gds] : [dict create]}]
         set record [read_record $record_path]
         set result [make_list $set $size [::spec::faults::entries] $record $root $unreadable]
     } msg]} {
         puts stderr "unmet: cannot make the list: $msg"
-        puts stderr "usage: tclsh spec/unmet.tcl ?-size N? ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?"
+        puts stderr "usage: tclsh spec/unmet.tcl ?-size N? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?"
         return 2
     }
     puts "unmet list: size $size; figures read: [join $runs {; }]; record: $record_shown ([llength $record] rows once met)"

@@ -174,9 +174,11 @@ foreach n {4 8 16} {
 
 # ---------------------------------------------------------------- use case 3: N = 4 and 16 signed off
 
-# Use case 3 (other sizes): for N = 4 and N = 16 the compiler output must be DRC- and LVS-clean.
-# Run here: Magic drc(full) on a flattened copy, the kit's KLayout deck, netgen LVS. The
-# datasheet-against-ngspice part of use case 3 is not tested here.
+# Use case 3 (other sizes): for N = 4 and N = 16 the compiler output must be DRC- and LVS-clean,
+# and a layout check fails any stage that lacks its guard ring. Run here on the delivered GDS:
+# Magic drc(full) on a flattened copy, the kit's KLayout deck, netgen LVS, the guard check and
+# the joined-by-conductors check. The datasheet-against-ngspice part of use case 3 is not
+# tested here.
 foreach n {4 16} {
     test compiler-uc3-$n-drc "use case 3, N = $n: Magic drc(full) passes (exit 0)" -body {
         lassign [signed $n drc] status out
@@ -191,6 +193,16 @@ foreach n {4 16} {
     test compiler-uc3-$n-lvs "use case 3, N = $n: netgen LVS is clean (exit 0)" -body {
         lassign [signed $n lvs] status out
         list $status [string match "*Circuits match uniquely. -> clean*" $out]
+    } -result {0 1}
+
+    test compiler-uc3-$n-guard "use case 3, N = $n: every transistor ([expr {4 * ($n + 2) + 2 * ($n + 1) + 2}]) in a closed guard ring tied to its rail (exit 0)" -body {
+        lassign [signed $n guard] status out
+        list $status [regexp -inline {\d+ transistors, \d+ without} $out]
+    } -result [list 0 [list "[expr {4 * ($n + 2) + 2 * ($n + 1) + 2}] transistors, 0 without"]]
+
+    test compiler-uc3-$n-joined "use case 3, N = $n: no net joined only through a well or the substrate (exit 0)" -body {
+        lassign [signed $n joined] status out
+        list $status [string match "*; 0 nets joined only through nwell or substrate, 0 pin names on more than one conductor net*" $out]
     } -result {0 1}
 }
 

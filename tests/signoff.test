@@ -102,6 +102,15 @@ proc ::sledtaps::signoff_test::absent {tools dirs} {
     join $dirs :
 }
 
+# The untouched line of 4 stages, built once from the repository. Result: its folder.
+proc ::sledtaps::signoff_test::line4 {} {
+    variable lines
+    if {![dict exists $lines line4]} {
+        dict set lines line4 [build "" 4 [file join [tempdir sledtaps-line4] sledtaps_line4]]
+    }
+    dict get $lines line4
+}
+
 # A copy of the untouched line, for damaging. Result: its folder.
 proc ::sledtaps::signoff_test::damaged {} { copy_design [base] }
 
@@ -249,46 +258,64 @@ test signoff-patch-1.4 {the built schematic netlist is the same from build to bu
 
 # ---------------------------------------------------------------- damaged or missing inputs of the steps
 
-# The top cell's .mag removed: every step that reads the layout fails.
-foreach s {drc klayout lvs pex} {
-    test signoff-input-no-top-mag-$s "the top cell's .mag removed: step $s exits 1, naming the missing layout" -body {
+# Every step judges the delivered GDS (issue "Sign-off holes"): the .mag files are the
+# compiler's intermediates. All .mag files removed: every step still runs on the GDS and passes.
+variable all_steps {drc klayout lvs pex guard joined}
+foreach s $all_steps {
+    test signoff-input-no-mag-$s "every .mag file removed: step $s judges the GDS and passes (exit 0)" -body {
         set d [damaged]
-        file delete [file join $d mag sledtaps_line8.mag]
-        lassign [step "" $s $d 8] status out
-        list $status [string match "*no layout*sledtaps_line8.mag*" $out]
-    } -result {1 1}
+        file delete -force [file join $d mag]
+        lindex [step "" $s $d 8] 0
+    } -result 0
 }
 
-# A leaf cell's .mag removed (Magic then loads the top cell with that cell unavailable): the
-# Magic steps must fail, not sign off a line without its stages.
-foreach s {drc lvs pex} {
-    test signoff-input-no-stage-mag-$s "sledtaps_stage.mag removed: step $s exits 1, never passes" -body {
+# The GDS removed, empty, cut in half, or not holding the top cell: every step exits 1 and
+# leaves no figures file (never a pass, a zero or a figure of an earlier run).
+foreach s $all_steps {
+    test signoff-input-no-gds-$s "the GDS removed: step $s exits 1, naming it, and leaves no $s.fig" -body {
         set d [damaged]
-        file delete [file join $d mag sledtaps_stage.mag]
+        file delete [file join $d sledtaps_line8.gds]
+        lassign [step "" $s $d 8] status out
+        list $status [string match "*missing GDS*sledtaps_line8.gds*" $out] [file exists [file join $d signoff $s.fig]]
+    } -result {1 1 0}
+
+    test signoff-input-empty-gds-$s "an empty GDS: step $s exits 1, never passes" -body {
+        set d [damaged]
+        write [file join $d sledtaps_line8.gds] ""
+        lassign [step "" $s $d 8] status out
+        list $status [file exists [file join $d signoff $s.fig]]
+    } -result {1 0}
+
+    test signoff-input-half-gds-$s "the GDS cut at half its length: step $s exits 1, never passes" -body {
+        set d [damaged]
+        set g [file join $d sledtaps_line8.gds]
+        set fh [open $g rb]; set bin [read $fh]; close $fh
+        set fh [open $g wb]; puts -nonewline $fh [string range $bin 0 [expr {[string length $bin] / 2}]]; close $fh
+        lassign [step "" $s $d 8] status out
+        list $status [file exists [file join $d signoff $s.fig]]
+    } -result {1 0}
+
+    test signoff-input-other-top-$s "a GDS of another size (the line of 4 under the name of the line of 8): step $s exits 1" -body {
+        set d [damaged]
+        file copy -force [file join [line4] sledtaps_line4.gds] [file join $d sledtaps_line8.gds]
         lindex [step "" $s $d 8] 0
     } -result 1
 }
 
-test signoff-input-no-stage-mag-stale-ext-lvs {sledtaps_stage.mag removed after an LVS run left its .ext in mag/: LVS exits 1, never passes} -body {
-    set d [damaged]
-    lassign [step "" lvs $d 8] first
-    file delete [file join $d mag sledtaps_stage.mag]
-    lassign [step "" lvs $d 8] status out
-    list $first $status
-} -result {0 1}
-
-test signoff-input-no-gds {the GDS removed: the KLayout step exits 1, naming it} -body {
-    set d [damaged]
-    file delete [file join $d sledtaps_line8.gds]
-    lassign [step "" klayout $d 8] status out
-    list $status [string match "*missing GDS*sledtaps_line8.gds*" $out]
-} -result {1 1}
-
-test signoff-input-empty-gds {an empty GDS: the KLayout step exits 1, never reads as 0 items} -body {
-    set d [damaged]
-    write [file join $d sledtaps_line8.gds] ""
-    lindex [step "" klayout $d 8] 0
-} -result 1
+# A step that fails after a good run leaves no figures file behind: its figures are deleted
+# before it runs.
+foreach s $all_steps {
+    test signoff-stale-$s "step $s passes, then the GDS is cut in half and step $s runs again: exit 1 and no $s.fig left" -body {
+        set d [damaged]
+        lassign [step "" $s $d 8] first
+        set had [file exists [file join $d signoff $s.fig]]
+        set g [file join $d sledtaps_line8.gds]
+        set fh [open $g rb]; set bin [read $fh]; close $fh
+        set fh [open $g wb]; puts -nonewline $fh [string range $bin 0 [expr {[string length $bin] / 2}]]; close $fh
+        lassign [step "" $s $d 8] status out
+        list $first $had $status [file exists [file join $d signoff $s.fig]]
+    } -result {0 1 1 0}
+}
 
 test signoff-input-empty-netlist {an empty schematic netlist: the LVS step exits 1, naming the empty file} -body {
     set d [damaged]
@@ -313,9 +340,9 @@ test signoff-input-netlist-without-top {a schematic netlist without the line's s
 } -result 1
 
 # Missing tools. magic and netgen: PATH=/usr/bin:/bin, after checking that those folders hold
-# neither. KLayout: PATH is an empty folder, since a klayout may be installed in /usr/bin (one
-# is on the machine where these tests were first run), and then /usr/bin:/bin would not leave
-# it out.
+# neither. KLayout: PATH is a folder holding only a link to sha256sum (which every step uses to
+# name the build it judges), since a klayout may be installed in /usr/bin (one is on the
+# machine where these tests were first run), and then /usr/bin:/bin would not leave it out.
 foreach s {drc lvs pex} {
     test signoff-input-no-magic-$s "magic not on PATH (PATH=/usr/bin:/bin): step $s exits 1, naming magic" -body {
         set path [absent {magic netgen} {/usr/bin /bin}]
@@ -324,18 +351,29 @@ foreach s {drc lvs pex} {
     } -result {1 1}
 }
 
+# A folder holding only a link to sha256sum, for a PATH without klayout. Result: the PATH.
+proc ::sledtaps::signoff_test::sha_only_path {} {
+    set bin [tempdir sledtaps-bin]
+    set sha [auto_execok sha256sum]
+    if {$sha eq ""} { error "sha256sum is not on this PATH: cannot make the folder" }
+    file link -symbolic [file join $bin sha256sum] [lindex $sha 0]
+    absent klayout [list $bin]
+}
+
 # Without the tool each step must exit 1 (never pass), and its message should name the tool
 # rather than only a report the tool never wrote.
-test signoff-input-no-klayout {klayout not on PATH (PATH an empty folder): the KLayout step exits 1} -body {
-    set path [absent klayout [list [tempdir sledtaps-emptypath]]]
-    lassign [step "" klayout [damaged] 8 -env [dict create PATH $path]] status out
-    list $status [string match "*: 0 items*" $out]
-} -result {1 0}
+foreach s {klayout guard joined} {
+    test signoff-input-no-klayout-$s "klayout not on PATH (PATH a folder with sha256sum only): step $s exits 1, naming klayout, no $s.fig" -body {
+        set d [damaged]
+        lassign [step "" $s $d 8 -env [dict create PATH [sha_only_path]]] status out
+        list $status [string match "*klayout is not on PATH*" $out] [file exists [file join $d signoff $s.fig]]
+    } -result {1 1 0}
+}
 
-test signoff-input-no-klayout-named {klayout not on PATH (PATH an empty folder): the KLayout step's message names klayout} -body {
-    set path [absent klayout [list [tempdir sledtaps-emptypath]]]
-    lassign [step "" klayout [damaged] 8 -env [dict create PATH $path]] status out
-    list $status [string match "*klayout is not on PATH*" $out]
+test signoff-input-no-sha256sum {sha256sum not on PATH (an empty folder): a step cannot name the build it judges and exits 1} -body {
+    set path [absent sha256sum [list [tempdir sledtaps-emptypath]]]
+    lassign [step "" lvs [damaged] 8 -env [dict create PATH $path]] status out
+    list $status [string match "*sha256sum is not on PATH*" $out]
 } -result {1 1}
 
 # A folder holding only a link to magic, for a PATH without netgen. Result: the PATH.
@@ -360,6 +398,11 @@ test signoff-input-no-netgen-named {netgen not on PATH (only magic linked into a
 test signoff-input-unknown-step {an unknown step exits 1} -body {
     lassign [step "" lvss [damaged] 8] status out
     list $status [string match "*unknown step 'lvss'*" $out]
+} -result {1 1}
+
+test signoff-input-unknown-option {an unknown option (-sise) exits 1 naming it, never goes on with size 8} -body {
+    lassign [run [file join $::sledtaps::testlib::root signoff signoff.tcl] -design [damaged] -sise 4 -step drc] status out
+    list $status [string match "*unknown option '-sise'*" $out]
 } -result {1 1}
 
 # ---------------------------------------------------------------- LVS report parser

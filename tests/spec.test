@@ -71,8 +71,8 @@ proc ::spec::test::near_limit {row side dir} {
 }
 
 # Run a script with tclsh. Arguments: script path, arguments. Result: list {exit-status output}
-# with stdout and stderr together.
-proc ::spec::test::run {script args} {
+# with stdout and stderr together. No file is changed: run_raw passes the arguments as given.
+proc ::spec::test::run_raw {script args} {
     set status 0
     if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
@@ -85,6 +85,50 @@ proc ::spec::test::run {script args} {
         }
     }
     list $status $out
+}
+
+# A stand-in for the GDS of a build, made once per test process: a small file of fixed bytes
+# in a temporary folder (the checker hashes it; it never reads it as a layout).
+# Result: its path.
+proc ::spec::test::test_gds {} {
+    variable test_gds
+    if {![info exists test_gds]} {
+        set test_gds [write [file join [tempdir] sledtaps_line8.gds] "stand-in for a GDS: spec.test\n"]
+        # made a second before the figures files that name it, so that none is older
+        file mtime $test_gds [expr {[clock seconds] - 60}]
+    }
+    return $test_gds
+}
+
+# A copy of a figures file tied to the stand-in GDS: its text with the line
+# '# build: gds sha256 <hash> sledtaps_line8.gds' appended at the end (so that line numbers
+# in messages are unchanged), in a folder of its own, under the same file name. An empty or
+# blank file is copied unchanged. Argument: path. Result: the copy's path.
+proc ::spec::test::tied_copy {path} {
+    set chan [open $path r]; set text [read $chan]; close $chan
+    if {[string trim $text] ne ""} {
+        append text "\n# build: [::spec::build::of_gds [test_gds]]\n"
+    }
+    write [file join [tempdir] [file tail $path]] $text
+}
+
+# Run the checker or the unmet list as the main job does: '-gds' with the stand-in GDS, and
+# every figures file of tests/cases/spec given replaced by a copy tied to it (tied_copy); a
+# record file (after -record) and a name that is no file are passed as given. Arguments:
+# script path, arguments. Result: as run_raw.
+proc ::spec::test::run {script args} {
+    variable cases
+    set out {}
+    set after_record 0
+    foreach a $args {
+        if {!$after_record && [file isfile $a] && [file dirname [file normalize $a]] eq $cases} {
+            lappend out [tied_copy $a]
+        } else {
+            lappend out $a
+        }
+        set after_record [expr {$a eq "-record"}]
+    }
+    run_raw $script -gds [test_gds] {*}$out
 }
 
 # A fresh directory under the system's temporary directory. Result: its path.
@@ -368,7 +412,7 @@ test spec-input-1.1 {no figures file at all cannot run} -body {
 test spec-input-1.2 {only the bench part: every sign-off row fails as missing} -body {
     lassign [::spec::test::run $::spec::test::check_script -size 8 [::spec::test::case pass_bench.txt]] status out
     list $status [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
-} -result {1 {{FAIL UC3.guard_ring_check - - missing <=0} {FAIL SO.drc_magic - - missing <=0} {FAIL SO.drc_klayout - - missing <=0} {FAIL SO.lvs - - missing >=1} {FAIL SO.pex - - missing <=0}}}
+} -result {1 {{FAIL UC3.guard_ring_check - - missing <=0} {FAIL SO.drc_magic - - missing <=0} {FAIL SO.drc_klayout - - missing <=0} {FAIL SO.lvs - - missing >=1} {FAIL SO.pex - - missing <=0} {FAIL SO.joined - - missing <=0}}}
 
 test spec-input-1.3 {an unknown option cannot run} -body {
     lassign [::spec::test::run $::spec::test::check_script -sise 8 [::spec::test::case pass_bench.txt]] status out
@@ -384,7 +428,102 @@ test spec-input-1.5 {parse_file returns the run text and one entry a figure line
     set p [::spec::check::parse_file [::spec::test::case pass_signoff.txt] 8]
     list [dict get $p run] [llength [dict get $p figures]] [dict get [lindex [dict get $p figures] 2] figure] \
         [dict get [lindex [dict get $p figures] 2] value] [dict get [lindex [dict get $p figures] 2] line]
-} -result {{fixed test input, sign-off part (no tool run)} 5 lvs_clean 1 6}
+} -result {{fixed test input, sign-off part (no tool run)} 6 lvs_clean 1 6}
+
+# ---------------------------------------------------------------- the build a figures file judged
+
+# Issue "Sign-off holes": the checker and the unmet list refuse figures that were not measured
+# on the GDS being signed off (another build, or older than the GDS), so figures that a failed
+# step left behind never count. Each case: a copy of the passing sign-off file changed one way.
+namespace eval ::spec::test {
+    # A copy of pass_signoff.txt with the given build text (or none when text is empty), written
+    # into a fresh folder. Result: its path.
+    proc with_build {text} {
+        set chan [open [case pass_signoff.txt] r]; set body [read $chan]; close $chan
+        if {$text ne ""} { append body "# build: $text\n" }
+        write [file join [tempdir] pass_signoff.txt] $body
+    }
+    variable other_hash [string repeat 0 64]
+}
+
+namespace eval ::spec::test {
+
+test spec-build-1.0 {check.tcl: both passing files tied to the GDS: exit 0 (the twin of the refusals below)} -body {
+    lindex [::spec::test::run_raw $::spec::test::check_script -size 8 -gds [::spec::test::test_gds] \
+        [::spec::test::with_build [::spec::build::of_gds [::spec::test::test_gds]]] \
+        [::spec::test::tied_copy [::spec::test::case pass_bench.txt]]] 0
+} -result 0
+
+test spec-build-1.1 {check.tcl without -gds cannot run} -body {
+    lassign [::spec::test::run_raw $::spec::test::check_script -size 8 \
+        [::spec::test::tied_copy [::spec::test::case pass_signoff.txt]] [::spec::test::tied_copy [::spec::test::case pass_bench.txt]]] status out
+    list $status [string match "*no -gds given*" $out]
+} -result {2 1}
+
+test spec-build-1.2 {check.tcl with -gds naming a missing file cannot run} -body {
+    lassign [::spec::test::run_raw $::spec::test::check_script -size 8 -gds [file join [::spec::test::tempdir] none.gds] \
+        [::spec::test::tied_copy [::spec::test::case pass_signoff.txt]] [::spec::test::tied_copy [::spec::test::case pass_bench.txt]]] status out
+    list $status [string match "*no file*none.gds*" $out]
+} -result {2 1}
+
+# file variants: build text given to with_build, the message expected
+variable build_cases {
+    no-line     {}                                               "*no '# build:' line naming the GDS*"
+    other-build {gds sha256 OTHER sledtaps_line8.gds}            "*made from another build*"
+    garbled     {gds sha256 12345 sledtaps_line8.gds}            "*is not 'gds sha256 <64 hex digits> <file>'*"
+    no-file     {gds sha256 SAME}                                "*is not 'gds sha256 <64 hex digits> <file>'*"
+}
+foreach {label text pattern} $build_cases {
+    test spec-build-check-$label "check.tcl on a sign-off file with build line '$label': cannot run (2)" -body {
+        set t [string map [list OTHER $other_hash SAME [::spec::build::sha256 [test_gds]]] $text]
+        lassign [run_raw $check_script -size 8 -gds [test_gds] [with_build $t] [tied_copy [case pass_bench.txt]]] status out
+        list $status [string match $pattern $out]
+    } -result {2 1}
+    test spec-build-unmet-$label "unmet.tcl on a sign-off file with build line '$label': FIGURES NOT READ, the list printed, exit 2" -body {
+        set t [string map [list OTHER $other_hash SAME [::spec::build::sha256 [test_gds]]] $text]
+        lassign [run_raw $unmet_script -size 8 -gds [test_gds] -record [case met_empty.txt] [with_build $t] [tied_copy [case pass_bench.txt]]] status out
+        list $status [llength [lsearch -all -regexp [split $out \n] {^FIGURES NOT READ .*pass_signoff.txt}]] \
+            [regexp -line {^unmet: \d+$} $out] [string match "*UNMET SO.lvs *no figure in the given files*" $out]
+    } -result {2 1 1 1}
+}
+
+test spec-build-1.3 {check.tcl on a sign-off file with two build lines: cannot run} -body {
+    set p [with_build [::spec::build::of_gds [test_gds]]]
+    set chan [open $p a]; puts $chan "# build: [::spec::build::of_gds [test_gds]]"; close $chan
+    lassign [run_raw $check_script -size 8 -gds [test_gds] $p [tied_copy [case pass_bench.txt]]] status out
+    list $status [string match "*second '# build:' line*" $out]
+} -result {2 1}
+
+test spec-build-1.4 {a figures file older than the GDS (the GDS rewritten after it): check.tcl cannot run, unmet.tcl lists it as not read} -body {
+    set gds [write [file join [tempdir] sledtaps_line8.gds] "stand-in for a GDS: spec-build-1.4\n"]
+    set p [with_build [::spec::build::of_gds $gds]]
+    file mtime $p [expr {[file mtime $gds] - 10}]
+    lassign [run_raw $check_script -size 8 -gds $gds $p] s1 o1
+    lassign [run_raw $unmet_script -size 8 -gds $gds -record [case met_empty.txt] $p] s2 o2
+    list $s1 [string match "*older than*" $o1] $s2 [string match "*FIGURES NOT READ *pass_signoff.txt*older than*" $o2]
+} -result {2 1 2 1}
+
+test spec-build-1.5 {the same file one second newer than the GDS passes the build check (the twin of 1.4)} -body {
+    set gds [write [file join [tempdir] sledtaps_line8.gds] "stand-in for a GDS: spec-build-1.5\n"]
+    set p [with_build [::spec::build::of_gds $gds]]
+    file mtime $gds [expr {[clock seconds] - 10}]
+    file mtime $p [expr {[file mtime $gds] + 1}]
+    ::spec::check::check_build [::spec::check::parse_file $p 8] $gds [::spec::build::sha256 $gds]
+} -result {}
+
+test spec-build-1.6 {unmet.tcl with -gds naming a missing file: every figures file listed as not read, the list printed, exit 2} -body {
+    lassign [run_raw $unmet_script -size 8 -gds [file join [tempdir] none.gds] -record [case met_empty.txt] \
+        [tied_copy [case pass_signoff.txt]] [tied_copy [case pass_bench.txt]]] status out
+    list $status [llength [lsearch -all -regexp [split $out \n] {^FIGURES NOT READ }]] [regexp -line {^unmet: \d+$} $out]
+} -result {2 2 1}
+
+test spec-build-1.7 {unmet.tcl without -gds cannot make the list} -body {
+    lassign [run_raw $unmet_script -size 8 -record [case met_empty.txt] \
+        [tied_copy [case pass_signoff.txt]] [tied_copy [case pass_bench.txt]]] status out
+    list $status [string match "*no -gds given*" $out]
+} -result {2 1}
+
+}
 
 test spec-input-1.6 {is_number: finite decimals only} -body {
     list [lmap v {3.21 1e-3 0 -2 +4 .5 7. 1E3} {::spec::check::is_number $v}] \
@@ -557,9 +696,9 @@ test spec-sow-1.6 {every binding row of the statement stays in the table} -body 
 
 # ---------------------------------------------------------------- the planted-fault list
 
-test spec-faults-1.0 {one entry per planted fault; built yes for the DRC, LVS, guard-ring and spec-check faults} -body {
+test spec-faults-1.0 {one entry per planted fault; built yes for the DRC, LVS, guard-ring, joined-by-conductors, stale-figures and spec-check faults} -body {
     lmap f [::spec::faults::entries] { list [dict get $f id] [dict get $f built] }
-} -result {{F.drc_spacing_cut yes} {F.lvs_w_past_tolerance yes} {F.lvs_l_past_tolerance yes} {F.lvs_ports_swapped yes} {F.lvs_net_opened yes} {F.lvs_nets_shorted yes} {F.spec_check_cases yes} {F.starving_nfet_missized no} {F.pfd_up_down_swapped no} {F.filter_cap_opened no} {F.trim_bits_reversed no} {F.guard_ring_missing yes}}
+} -result {{F.drc_spacing_cut yes} {F.lvs_w_past_tolerance yes} {F.lvs_l_past_tolerance yes} {F.lvs_ports_swapped yes} {F.lvs_net_opened yes} {F.lvs_nets_shorted yes} {F.joined_vdd_cut_leaf yes} {F.joined_vdd_cut_one_buffer yes} {F.guard_tie_erased yes} {F.guard_ring_open_buffer yes} {F.guard_ring_open_one_device yes} {F.gds_via_deleted yes} {F.drc_nwell_removed yes} {F.lvs_pin_label_moved yes} {F.stale_figures yes} {F.spec_check_cases yes} {F.starving_nfet_missized no} {F.pfd_up_down_swapped no} {F.filter_cap_opened no} {F.trim_bits_reversed no} {F.guard_ring_missing yes}}
 
 test spec-faults-1.1 {every fault names an existing row or none} -body {
     set bad {}

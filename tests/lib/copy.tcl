@@ -68,8 +68,9 @@ proc ::sledtaps::testlib::patched_paths {patchfile} {
 }
 
 # Apply a planted-fault patch by name to the folder dir with 'patch -p1', no fuzz, forward
-# only, no backup files. Fails (an error, never a skip) if patch exits non-zero, or if a file
-# the patch names is missing before or unchanged after. Result: patch's output.
+# only, no backup files. Fails (an error, never a skip) if patch exits non-zero or applies a
+# hunk at an offset, or if a file the patch names is missing before or unchanged after.
+# Result: patch's output.
 proc ::sledtaps::testlib::apply_patch {name dir} {
     set pf [patch_file $name]
     set before [dict create]
@@ -81,6 +82,8 @@ proc ::sledtaps::testlib::apply_patch {name dir} {
     if {[catch {exec patch -p1 --no-backup-if-mismatch --forward --fuzz=0 -d $dir -i $pf < /dev/null 2>@1} out]} {
         error "patch $name did not apply to $dir: $out"
     }
+    # a hunk that lands away from its line numbers has drifted from the file it was made for
+    if {[regexp -nocase {offset|fuzz} $out]} { error "patch $name applied only at an offset (regenerate it): $out" }
     dict for {p text} $before {
         set fh [open [file join $dir $p] r]; set now [read $fh]; close $fh
         if {$now eq $text} { error "patch $name: $p unchanged after patch ($out)" }

@@ -31,13 +31,20 @@ uses at most two per corner).
 | leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
 | compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
 | benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl`, runner `run.tcl`), the pre-layout corner sweep and the independent check deck |
-| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met) |
-| sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard` and the Magic side `magic_steps.tcl` |
-| tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
+| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256) |
+| sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard|joined`, each judging the GDS the compiler delivers; the Magic side `magic_steps.tcl` (reads the GDS into a fresh Magic); `conductors.py` (KLayout: guard rings and joins by conductors) with its parser `conductors.tcl`; `README.md` says what each step judges and why |
+| tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/` (listed in its README) and GDS damage scripts in `tests/cases/gds_damage/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
 
 Everything a build writes goes to `build/line<N>/` (not committed): `mag/`, the GDS, LEF,
 schematic netlist, `signoff/` (reports, the extracted and post-layout netlists, figures),
 `bench/` (run folders, figures), the Verilog model and the datasheet.
+
+Sign-off judges the GDS that is delivered, `build/line<N>/sledtaps_line<N>.gds`: Magic DRC, LVS
+and parasitic extraction read it into a fresh Magic (the `.mag` files are intermediates), and
+the KLayout deck, the guard check and the joined-by-conductors check read the same file. Every
+figures file names that GDS by its SHA-256 (`# build:` line); the checker and the unmet list
+take `-gds` and refuse figures of another build or older than the GDS, and each step deletes its
+figures before it runs (`signoff/README.md`).
 
 ## The design
 The line of N stages, cell `sledtaps_line<N>`, pins `in tap0 .. tap<N> vctrl vdd vss`: an

@@ -1,0 +1,57 @@
+# Sign-off of the delivered GDS
+
+`tclsh signoff/signoff.tcl -design DIR -size N -step STEP` judges `DIR/sledtaps_lineN.gds`, the
+file the compiler delivers. The `.mag` files in `DIR/mag/` are the compiler's intermediates: no
+step reads them (`tests/signoff.test`, `signoff-input-no-mag-*`, deletes them and every step
+still passes; `tests/delivered.test` damages the GDS alone and LVS fails).
+
+| step | tool | what it judges | figure (row of `spec/spec.tcl`) |
+|---|---|---|---|
+| `drc` | Magic 8.3 | `gds read` into a fresh Magic, a flattened copy, `drc(full)`: error tiles; the bounding box gives the area | `drc_magic_errors` (SO.drc_magic), `line_area_mm2` (D.line_area) |
+| `klayout` | KLayout | the kit's deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` and `floating_met` | `drc_klayout_items` (SO.drc_klayout) |
+| `lvs` | Magic, netgen | the hierarchy extracted from the GDS read into a fresh Magic, against the compiler's schematic, with the kit's netgen setup (pins and W/L within its 1 % tolerance) | `lvs_clean` (SO.lvs) |
+| `pex` | Magic | C-only extraction (coupling included, no resistance) of a flattened copy of the GDS; the post-layout netlist for the benches, its header carrying the build line | `pex_transistor_mismatch` (SO.pex) |
+| `guard` | KLayout (`conductors.py`) | every transistor in a closed tap ring of its kind, tied by conductors to its rail | `devices_without_guard_ring` (UC3.guard_ring_check) |
+| `joined` | KLayout (`conductors.py`) | every net joined by the extraction through a well or the substrate is one piece through conductors; every top-level pin name on one conductor net | `nets_joined_through_well` (SO.joined) |
+
+## No stale figures
+Each step deletes its figures file (`DIR/signoff/STEP.fig`) before anything else, so a step that
+cannot run leaves none. Each figures file carries `# build: gds sha256 <hash> <file>`, the
+SHA-256 of the GDS it judged (`spec/build.tcl`); the PEX step writes the same line into the
+post-layout netlist's header, and the bench runner copies it into `bench/figures.txt`. The
+checker (`spec/check.tcl -gds GDS`) and the unmet list (`spec/unmet.tcl -gds GDS`) refuse a
+figures file without that line, naming another GDS, or older than the GDS.
+
+## Joined by conductors, not by a well: how and why
+Magic's extraction treats the nwell and the substrate as nodes: two metal pieces that meet only
+through a well tap and the well come out as one net, and netgen then reports `Circuits match
+uniquely.` (*Layout sign-off on this machine*, "Joins through a well pass LVS"). On silicon
+such a net runs its current through the well. The check reads the GDS in KLayout
+(`signoff/conductors.py`, its Python API) and:
+
+1. extracts the connectivity of the flattened layout over conductors only: source/drain
+   diffusion (diffusion split by the gate poly), tap, poly (resistor bodies excluded), licon,
+   li1, mcon, metal1 to metal5 and their vias, the MiM top plate through via3. Wells and
+   substrate are not conductors;
+2. rebuilds the nets that Magic's extraction sees by joining, over those conductor nets, each
+   n-tap to its nwell and each p-tap to one substrate node (union-find);
+3. counts every such net made of more than one conductor piece, and every top-level pin name
+   whose labels land on more than one conductor net.
+
+Why this means, among those the issue named: a second Magic extraction with the wells taken out
+of the connectivity would need an edited copy of the kit's tech file, which the kit does not
+ship and which would have to follow every kit update; comparing metal-only components with the
+LVS nets needs a map between Magic's net names and geometry. KLayout reads the same GDS, its
+connectivity rules are the kit's GDS layers written out here in a few lines, and both the
+conductor nets and the well joins come from one extraction, so the two views cannot disagree
+about geometry. The same extraction gives the guard check its answer to "is this ring tied by
+metal to its rail": the ring's conductor net must be the net of the top-level `vss` (nfet) or
+`vdd` (pfet) label.
+
+A report that cannot be trusted (no device, no label, a summary that disagrees with its records,
+an unparsed line, no `end` line) is an error, and the step exits 1 with no figures. The guard
+step also refuses to judge when it finds another number of transistors than the schematic holds.
+
+## Figures of the untouched lines
+See the closing note of the issue that built this and the README's figures section, each naming
+its run.
