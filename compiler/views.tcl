@@ -20,6 +20,9 @@ namespace eval ::sledtaps::views {
 if {![namespace exists ::spec]} {
     source [file join $::sledtaps::views::dir .. spec spec.tcl]
 }
+if {![namespace exists ::spec::build]} {
+    source [file join $::sledtaps::views::dir .. spec build.tcl]
+}
 
 # Read a figures file ('# run: ...' first, then '<figure> <item> <corner_temp> <value>';
 # other lines starting with '#' are comments; '# missing: ...' lines are recorded). Returns a
@@ -171,8 +174,11 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
     lappend L "Figures measured by the benches of sled-taps (ngspice, kit $::spec::kit combined models), run:" ""
     lappend L "    $run" ""
     if {$postlayout} {
-        lappend L "Netlist: post-layout, from Magic's extraction of a flattened copy of the layout with"
-        lappend L "capacitance only (C-only, no resistance extraction), as the sign-off flow runs it."
+        lappend L "Netlist: post-layout, from Magic's extraction of a flattened copy of the delivered GDS"
+        lappend L "with capacitance only (C-only, no resistance extraction), as the sign-off flow runs it."
+        if {![catch {::spec::build::read_line $figfile #} build]} {
+            lappend L "Layout measured (the figures file's build line): $build."
+        }
     } else {
         lappend L "Netlist: **schematic** (the compiler's netlist, pre-layout): no layout parasitics are in"
         lappend L "these figures."
