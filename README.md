@@ -77,23 +77,27 @@ line: with 1.6 um the least high fraction at tap 8 was 0.18 (ff -40), with 1.3 u
 margin on both sides of the 0.25 .. 0.75 row.
 
 ## Figures of the 8-stage line (post-layout)
-From `make publish JOBS=4` at commit 5211b72 on 2026-12-17 (the datasheet and the checker's
+From `make publish JOBS=4` at commit 1a66564 on 2026-12-17 (the datasheet and the checker's
 verdict it wrote are committed in `views/line8/`): post-layout netlist from Magic's C-only
-extraction of a flattened copy (coupling capacitance included, no resistance), kit sky130A
-combined models, vdd 1.8 V, each tap loaded by one inverter of the buffer's devices.
+extraction of a flattened copy of the delivered GDS (coupling capacitance included, no
+resistance), kit sky130A combined models, vdd 1.8 V, each tap loaded by one inverter of the
+buffer's devices.
 
 | figure (row) | limit | tt 27 C | ss 125 C | ff 125 C | ff -40 C |
 |---|---|---|---|---|---|
-| line delay at vctrl 1.5 V, later edge (D.delay_fast_end) | <= 4 ns | 2.90 | 3.53 | 2.91 | 2.42 |
-| line delay at vctrl 0.7 V, earlier edge (D.delay_slow_end) | >= 10 ns | 26.4 | 23.1 | 17.6 | 33.4 |
+| line delay at vctrl 1.5 V, later edge (D.delay_fast_end) | <= 4 ns | 2.91 | 3.53 | 2.92 | 2.42 |
+| line delay at vctrl 0.7 V, earlier edge (D.delay_slow_end) | >= 10 ns | 26.5 | 23.1 | 17.7 | 33.5 |
 | line supply current at 250 MHz at the 4 ns point (D.line_current) | <= 250 uA | 186 | 197 | 202 | 183 |
 | tap 8 high time / T, farthest from 0.5 over 100 and 250 MHz (D.tap_high_time) | 0.25 .. 0.75 | 0.37 | 0.68 | 0.58 | 0.28 |
 | missing pulses, any tap (D.tap_pulses) | 0 | 0 | 0 | 0 | 0 |
 
-Layout: 116.2 um x 10.83 um = 0.00126 mm2 (D.line_area, limit 0.006 mm2); Magic drc(full) 0
-error tiles, KLayout deck (feol, beol, offgrid) 0 items, netgen LVS `Circuits match uniquely.`,
-guard rings on every device of all 10 stage instances. N = 4 and N = 16 also pass Magic DRC,
-the KLayout deck and LVS (`tests/compiler.test`).
+Sign-off of the same run, all on the delivered GDS: layout 102.000 um x 12.330 um = 0.001258
+mm2 (D.line_area, limit 0.006 mm2; the bounding box of the flattened top cell, as the DRC step
+prints it); Magic drc(full) 0 error tiles; KLayout deck (feol, beol, offgrid, floating_met) 0
+items; netgen LVS `Circuits match uniquely.`; 60 transistors, each in a closed guard ring of its
+kind tied by conductors to its rail; 44 conductor nets, none joined only through a well or the
+substrate. N = 4 and N = 16 also pass Magic DRC, the KLayout deck, LVS, the guard check (36 and
+108 transistors) and the joined check (`tests/compiler.test`, compiler-uc3-*).
 
 What these figures do not cover: mismatch (no Monte Carlo yet), jitter, the closed loop (the
 4 ns and 10 ns points are control voltages found by searching open-loop delays), sf/fs corners,
@@ -102,12 +106,11 @@ supply variation and resistance extraction. The high time drifts along the line 
 thin, and the pre-layout feasibility study found a duty-cycle loop necessary in the closed DLL.
 
 ## Times on this machine
-- Main job, `make signoff JOBS=4` from a fresh build, 8 cores: 1 min 45 s (work tree of commit
-  a74e8fb with the next commit's fixes, 2026-12-17); `make publish JOBS=4` at 5211b72: 1 min 14 s.
-- `bash .ci/run` on a fresh clone of commit 28446ad with an empty HOME, held to 2 cores
-  (`taskset -c 0,1`, so `JOBS=2`): 461 s, 649 tests passed, 0 failed; the bench runner's part
-  was 144 s. The same run of commit a5a5c43 on all 8 cores (`JOBS=8`): 374 s, 649 passed, 0
-  failed; bench runner 59 s.
+- Main job, `make publish JOBS=4` at commit 1a66564, 8 cores: 1 min 38 s (the bench runner's
+  part about 75 s).
+- `bash .ci/run` on a fresh clone of commit f880888 with an empty HOME, held to 2 cores
+  (`taskset -c 0,1`, so `JOBS=2`): 677 s, 746 tests passed, 0 failed; the bench runner's part
+  was 122 s.
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
