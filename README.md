@@ -20,10 +20,16 @@ Icarus Verilog and Verilator, and the kit under `$PDK_ROOT`, come with the machi
     make test           # the main job, then every test, then the unmet list
 
 `bash .ci/run` installs what the tests use (`apt-get update`, then make, patch, tcl, tcllib,
-git), fails with the tool's name if an EDA tool is missing, and runs `make test` with an empty
-HOME. `make signoff N=4` or `N=16` builds and signs off the other sizes; `JOBS=` sets how many
-ngspice runs go in parallel (one thread each; `.ci/run` passes the core count, and the runner
-uses at most two per corner).
+git, coreutils), fails with the tool's name if an EDA tool or sha256sum is missing, and runs
+`make test` with an empty HOME. `JOBS=` sets how many ngspice runs go in parallel (one thread
+each; `.ci/run` passes the core count, and the runner uses at most two per corner).
+
+The other sizes (N = 4, 16): their layouts are built and pass the layout sign-off steps (DRC,
+KLayout deck, LVS, guard rings, joins by conductors) in `tests/compiler.test`. The main job's
+post-layout bench holds a line to the 8-stage line's frequency points, which the 16-stage line
+(no 4 ns point) and the 4-stage line (pulses lost at 100 MHz) do not reach, so `make signoff`
+with `N=4` or `N=16` stops at the bench today; their benches and datasheets are not built (rows
+UC3.n4 and UC3.n16 on the unmet list).
 
 ## Flow and folders
 | stage | folder | what |
