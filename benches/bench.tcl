@@ -972,13 +972,7 @@ proc ::sledtaps::bench::relpath {path} {
 proc ::sledtaps::bench::run_line {cmdline netlist} {
     variable root
     set rel [relpath $netlist]
-    set commit unknown
-    if {![catch {exec git -C $root rev-parse --short HEAD} c]} {
-        set commit $c
-        if {![catch {exec git -C $root status --porcelain --untracked-files=no} st] && $st ne ""} {
-            append commit " (work tree differs from it)"
-        }
-    }
+    set commit [::spec::build::commit_text $root]
     set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
     set head "# run: $cmdline; netlist $rel; commit $commit; date $date"
     if {![catch {::spec::build::read_line $netlist *} build]} { append head "\n# build: $build" }

@@ -14,7 +14,7 @@
 
 namespace eval ::sledtaps::signoff {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # the steps, in the order the main job runs them, and the figures file each writes
+    # the steps, in the order the main job runs them; step S writes <design>/signoff/S.fig
     variable steps {drc klayout lvs pex guard joined}
 }
 source [file join $::sledtaps::signoff::root compiler sledtaps.tcl]
@@ -55,7 +55,7 @@ proc ::sledtaps::signoff::magic_step {step top gds work} {
     set ::env(SLEDTAPS_STEP) $step
     variable root
     set log [file join $work magic_$step.txt]
-    catch {exec $magic -dnull -noconsole -rcfile $rc [file join $root signoff magic_steps.tcl] \
+    catch {exec {*}$magic -dnull -noconsole -rcfile $rc [file join $root signoff magic_steps.tcl] \
                < /dev/null > $log 2>@1}
     if {![file exists [file join $work $step.done]]} {
         error "sign-off: Magic step $step did not finish:\n[string range [slurp $log] end-1500 end]"
@@ -179,13 +179,7 @@ proc ::sledtaps::signoff::write_figures {path run build figures} {
 # Text naming this run: command, commit (marked when the work tree differs from it), date.
 proc ::sledtaps::signoff::run_text {step design} {
     variable root
-    set commit unknown
-    if {![catch {exec git -C $root rev-parse --short HEAD} c]} {
-        set commit $c
-        if {![catch {exec git -C $root status --porcelain --untracked-files=no} st] && $st ne ""} {
-            append commit " (work tree differs from it)"
-        }
-    }
+    set commit [::spec::build::commit_text $root]
     set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
     return "tclsh signoff/signoff.tcl -design [file tail $design] -step $step; commit $commit; $date"
 }

@@ -26,6 +26,17 @@ proc ::spec::build::sha256 {path} {
     return $hex
 }
 
+# The commit a run was made from, for '# run:' lines. Argument: the repository root. Result:
+# the short hash, followed by ' (work tree differs from it)' when tracked files are changed,
+# or 'unknown' outside a git checkout.
+proc ::spec::build::commit_text {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { return unknown }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} st] && $st ne ""} {
+        append commit " (work tree differs from it)"
+    }
+    return $commit
+}
+
 # The build line of a GDS, without the comment mark. Argument: path of the GDS.
 # Result: 'gds sha256 <hex> <file name>'.
 proc ::spec::build::of_gds {path} {
