@@ -1,17 +1,29 @@
 # sled-taps: build, sign off and test a delay line.
 #   make signoff        the main job: build the N-stage line (default N = 8) and sign off the
 #                       GDS it delivers (DRC, LVS, parasitic extraction, guard rings, joins by
-#                       conductors, post-layout bench, specification check, datasheet and
-#                       Verilog from the measured figures, the unmet list)
-#   make test           the main job, then every test (tests/*.test), then the unmet list;
-#                       exits non-zero if any gate or test failed
+#                       conductors, post-layout bench at every point of the specification and
+#                       the Monte Carlo, specification check, datasheet and Verilog from the
+#                       measured figures, the unmet list)
+#   make test           the main job in its short form (FORM=short: the short points and the
+#                       short Monte Carlo of spec/spec.tcl), then every test (tests/*.test),
+#                       then the unmet list; exits non-zero if any gate or test failed
 #   make unmet          print the unmet list for the figures in build/lineN
 #   make publish        the main job, then copy datasheet, Verilog, LEF and the checker's
 #                       verdict into views/lineN (committed)
-# Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2).
+# Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2),
+# FORM (full or short; default full: the bench, the checker and the unmet list judge the
+# specification's points of that form).
 
 N ?= 8
 JOBS ?= 2
+FORM ?= full
+ifeq ($(FORM),short)
+SHORT_FLAG := -short
+else ifeq ($(FORM),full)
+SHORT_FLAG :=
+else
+$(error FORM must be full or short, not '$(FORM)')
+endif
 D := build/line$(N)
 TOP := sledtaps_line$(N)
 SOURCES := $(wildcard cells/*) $(wildcard compiler/*.tcl) spec/spec.tcl
@@ -41,10 +53,10 @@ joined: compile
 	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step joined
 
 bench: pex
-	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS)
+	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS) $(SHORT_FLAG)
 
 check: drc klayout lvs pex guard joined bench
-	tclsh spec/check.tcl -size $(N) -gds $(GDS) $(FIGS)
+	tclsh spec/check.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)
 
 views: check
 	tclsh compiler/write_views.tcl -size $(N) -design $(D)
@@ -55,14 +67,14 @@ publish: views
 	cp $(D)/$(TOP)_datasheet.md $(D)/$(TOP).v $(D)/$(TOP).lef $(D)/check.txt views/line$(N)/
 
 unmet:
-	tclsh spec/unmet.tcl -size $(N) -gds $(GDS) $(FIGS)
+	tclsh spec/unmet.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)
 
 test:
 	@status=0; \
-	$(MAKE) --no-print-directory signoff N=$(N) JOBS=$(JOBS) || status=1; \
+	$(MAKE) --no-print-directory signoff N=$(N) JOBS=$(JOBS) FORM=short || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	echo; echo "==== unmet list ===="; \
-	$(MAKE) --no-print-directory unmet N=$(N) || status=1; \
+	$(MAKE) --no-print-directory unmet N=$(N) FORM=short || status=1; \
 	exit $$status
 
 clean:

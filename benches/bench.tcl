@@ -1,10 +1,13 @@
 # sled-taps benches: ngspice decks and control scripts written from Tcl, run with ngspice -b.
 # Namespace ::sledtaps::bench. Pure Tcl 8.6 (tclsh or Magic); needs ngspice and timeout on
-# PATH and the kit's combined model library under $PDK_ROOT.
+# PATH and the kit's combined model library under $PDK_ROOT. This file: helpers, the netlist
+# reader, the pulse-train bench with the duty loop settled, the lock search, the scheduler;
+# campaign.tcl (the points, figures files) and mc.tcl (Monte Carlo reductions) are sourced
+# at its end.
 #
-# Every bench here takes the netlist under test (the compiler's schematic netlist or the one
-# Magic extracts), the name of the line's subcircuit, the line size N, a corner_temp such as
-# ss_125 (section of the kit's combined library, underscore, temperature in C) and a run
+# Every bench takes the netlist under test (the compiler's schematic netlist or the one Magic
+# extracts), the name of the line's subcircuit, the line size N, a point such as ss_125 or
+# sf_mm_-40 (section of the kit's combined library, underscore, temperature in C) and a run
 # folder. It writes a deck (and, once per run folder, a .spiceinit and the expanded library
 # section saved with .libsave) into that folder and runs ngspice -b there, one thread.
 #
@@ -13,6 +16,13 @@
 # tap0..tapN, vctrl, vdd, vss must be there; a substrate pin (VSUBS, VSUB, SUB) goes to vss;
 # any other extra pin (an internal net the extraction made a port) gets a node of its own,
 # which is what it is inside the subcircuit.
+#
+# The line holds a duty-cycle loop whose state is the voltage of one node, vlp (a low-passed
+# copy of the last tap, time constant about 1 us). Every deck sets it with .ic (vlp_node finds
+# it in the netlist), and a measurement counts only once the loop has settled: a run is
+# repeated from the state it ended at until vlp moves by at most vlp_rate_tolerance per ns
+# over the judged periods (settle_loop). Each run returns its final vlp, where the next run at the same
+# point starts.
 #
 # Test conditions shared by every bench: vdd = the specification's supply, every tap loaded
 # by one inverter of the buffer's devices and sizes (read from the buffer's leaf schematic),
@@ -28,9 +38,9 @@
 # never a zero. Each run is bounded by its fixed tstop and maximum step (time points).
 #
 # Sequencing: a bench proc called from plain code runs ngspice synchronously in the run folder
-# it is given. Called inside a task of the scheduler at the end of this file (a coroutine),
-# with run folder "" it takes a free worker folder, starts ngspice in the background and
-# yields until it ends, so that several benches run side by side (benches/run.tcl).
+# it is given. Called inside a task of the scheduler (a coroutine), with run folder "" it
+# takes a free worker folder, starts ngspice in the background and yields until it ends, so
+# that several benches run side by side (benches/run.tcl).
 
 package require Tcl 8.6
 
@@ -44,6 +54,23 @@ namespace eval ::sledtaps::bench {
     variable substrate_pins {vsubs vsub sub}
     # sentinel a failed meas leaves behind
     variable sentinel -999
+    # the duty loop counts as settled when its state vlp moves by at most this rate (V per ns)
+    # between the first and the last judged period of a run: 2 mV per 100 ns. vlp low-passes
+    # the last tap's copy with a time constant tau of about 1 us, so its rate is (D - vlp/vdd)
+    # vdd / tau: the rate bounds how far the high fraction D still is from the state's, here
+    # by about 1 % of T (benches/README.md, 'Lengths and settling')
+    variable vlp_rate_tolerance 2e-5
+    # ... and every tap's high fraction varies by at most this (of T) over the judged periods:
+    # the loop has faster states than vlp (the pfet bias vp above all), which ring after a
+    # change of vctrl while vlp barely moves (tt 27 C, 100 MHz, 0.8 V: 0.52 to 0.50 over three
+    # periods with vlp within 0.2 mV)
+    variable high_spread_tolerance 0.004
+    # ... or two runs in a row agree: every tap's mean high fraction within this (of T) and the
+    # line delays within this (relative), so what is measured no longer moves (runs_agree)
+    variable agree_high 0.002
+    variable agree_delay 0.001
+    # runs of one settled train at most (the first plus repeats from where it ended)
+    variable settle_repeats 6
     # patterns in an ngspice log that make a run a failure, whatever its exit status
     variable fail_patterns {
         {timestep too small} {singular} {simulation(s) aborted} {circuit not parsed}
@@ -87,12 +114,22 @@ proc ::sledtaps::bench::line_pins {n} {
     return [concat $p {vctrl vdd vss}]
 }
 
-# corner_temp (e.g. ss_125, tt_-40) -> {section temperature}
-proc ::sledtaps::bench::corner_parse {ct} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(-?[0-9]+)$} $ct -> sec temp]} {
-        error "bad corner_temp '$ct' (want e.g. tt_27, ss_125, ff_-40)"
+# A point: a process corner of the kit's combined library and a temperature in C, written
+# <corner>_<temp> (tt_27, sf_-40), or <corner>_mm_<temp> (sf_mm_-40) for the corner's
+# mismatch section (the Monte Carlo). Returns {section temperature}, the section e.g. sf or
+# sf_mm. Fails on anything else.
+proc ::sledtaps::bench::point_parse {point} {
+    if {![regexp {^(tt|ss|ff|sf|fs)(_mm)?_(-?[0-9]+)$} $point -> corner mm temp]} {
+        error "bad point '$point' (want e.g. tt_27, sf_-40, sf_mm_-40)"
     }
-    return [list $sec $temp]
+    return [list $corner$mm $temp]
+}
+
+# The point without its mismatch part: sf_mm_-40 -> sf_-40 (the nominal point of a Monte
+# Carlo point); a point without one is returned as it is.
+proc ::sledtaps::bench::nominal_point {point} {
+    point_parse $point
+    return [regsub {_mm_} $point _]
 }
 
 # The kit's combined model library (kit defaults to the specification's).
@@ -197,18 +234,30 @@ proc ::sledtaps::bench::tran_line {maxstep_ps tstop_ns} {
     return "tran $ms [ns $tstop_ns] 0 $ms"
 }
 
-# Deck lines common to every bench: title, models, netlist, temperature, supplies, the line
-# and the tap loads. vctrl in V.
-proc ::sledtaps::bench::deck_head {title netlist cell n corner vctrl} {
-    lassign [corner_parse $corner] sec temp
+# Deck lines common to every bench: title, models, netlist, temperature, supplies, the line,
+# the tap loads. Arguments: title, netlist, cell, N, point, vctrl (V), ic (a dict node -> V
+# for .ic lines, e.g. the duty loop's state), seed ("" or the .option seed of a Monte Carlo
+# sample: the _mm sections draw their mismatch from it).
+proc ::sledtaps::bench::deck_head {title netlist cell n point vctrl {ic {}} {seed ""}} {
+    lassign [point_parse $point] sec temp
     set nets [instance_nets [subckt_pins $netlist $cell] $n]
     lassign [buffer_devices] pdev ndev
     set vdd $::spec::vdd
     set L [list "* $title" "* written by benches/bench.tcl" \
-        ".include lib_$sec.lib" ".include [file normalize $netlist]" ".temp $temp" \
-        "Vdd vdd 0 $vdd" "Vddl vddl 0 $vdd" "Vss vss 0 0" "Vctrl vctrl 0 [format %.6g $vctrl]" \
-        "Xdut [join $nets { }] $cell" \
-        "* each tap loaded by one inverter of the buffer's devices, supplied by Vddl"]
+        ".include lib_$sec.lib" ".include [file normalize $netlist]" ".temp $temp"]
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed]} { error "seed must be a whole number, got '$seed'" }
+        lappend L ".option seed=$seed"
+    }
+    lappend L "Vdd vdd 0 $vdd" "Vddl vddl 0 $vdd" "Vss vss 0 0" "Vctrl vctrl 0 [format %.6g $vctrl]" \
+        "Xdut [join $nets { }] $cell"
+    dict for {node v} $ic { lappend L ".ic v($node)=[format %.6g $v]" }
+    # with an .ic, ngspice's first direct Newton iteration of the operating point ran off to a
+    # spurious solution (the duty cell's node between its two xhigh_po resistors at -1.3e15 V:
+    # the body resistance grows with the voltage across it, so a floating node solves it);
+    # starting from gmin stepping instead (noopiter) found the right one (tt 27 C, 2026-12-17)
+    if {[dict size $ic]} { lappend L ".options noopiter" }
+    lappend L "* each tap loaded by one inverter of the buffer's devices, supplied by Vddl"
     for {set k 0} {$k <= $n} {incr k} {
         lappend L "XLP$k ld$k tap$k vddl vddl [lindex $pdev 0] [lindex $pdev 1]"
         lappend L "XLN$k ld$k tap$k vss vss [lindex $ndev 0] [lindex $ndev 1]"
@@ -258,10 +307,10 @@ proc ::sledtaps::bench::check_tools {} {
 
 # Write deck text as <name>.sp in the run folder and run it. rundir "" inside a scheduler task
 # takes a worker folder. Returns dict {dir rc cpu name}.
-proc ::sledtaps::bench::run_deck {rundir name corner kit decklines} {
+proc ::sledtaps::bench::run_deck {rundir name point kit decklines} {
     variable timeout_s
     check_tools
-    lassign [corner_parse $corner] sec temp
+    lassign [point_parse $point] sec temp
     set lib [lib_file $kit]
     set sched [expr {$rundir eq "" && [info coroutine] ne ""}]
     if {$rundir eq "" && !$sched} { error "run_deck: no run folder given outside a scheduler task" }
@@ -361,224 +410,164 @@ proc ::sledtaps::bench::next_name {tag} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Bench (a): edge delay.
-#
-# edge_delay netlist cell n corner rundir vctrl ?options?
-#   One rising input edge at 0.2 ns and one falling edge a window later, vctrl fixed; tstop
-#   one more window. Measures in -> tapK rising and falling delays (ns) for K = 0..N at vdd/2.
-#   Options:
-#     -window ns    spacing of the two edges (default 20); must exceed in -> tapN
-#     -maxstep ps   maximum time step (default: window/5000, at least 4)
-#     -strict 0|1   1 (default): every tap must be measured, else error (one retry with a
-#                   window 3 times as long when only late taps are missing); 0: missing taps
-#                   are left out (used by the lock search: 'slower than the window')
-#     -kit name     kit (default the specification's)
-#   Returns a dict: vctrl, window, rise {tapK ns ..}, fall {tapK ns ..}, line_rise and
-#   line_fall (tap0 -> tapN, absent if not measured), cpu, runs.
-proc ::sledtaps::bench::edge_delay {netlist cell n corner rundir vctrl args} {
-    set o [dict merge [dict create -window 20 -maxstep "" -strict 1 -kit "" -retries 1] $args]
-    set window [dict get $o -window]
-    set cpu 0; set runs 0
-    for {set attempt 0} {1} {incr attempt} {
-        set r [EdgeOnce $netlist $cell $n $corner $rundir $vctrl $window $o]
-        set cpu [expr {$cpu + [dict get $r cpu]}]; incr runs
-        dict set r cpu $cpu; dict set r runs $runs
-        if {![dict get $o -strict] || [dict get $r complete]} { break }
-        set msg "edge delay $corner vctrl=$vctrl window=${window}ns: not measured: [dict get $r missing] (run [dict get $r run])"
-        if {$attempt >= [dict get $o -retries] || ![dict get $r late_only]} { error $msg }
-        set window [expr {3.0 * $window}]
-    }
-    return $r
-}
+# The duty loop's state node
 
-proc ::sledtaps::bench::EdgeOnce {netlist cell n corner rundir vctrl window o} {
-    set strict [dict get $o -strict]
-    set maxstep [dict get $o -maxstep]
-    if {$maxstep eq ""} { set maxstep [expr {max(4.0, 1000.0 * $window / 5000.0)}] }
-    set tr 0.2; set edge 0.1
-    set tf [expr {$tr + $window}]
-    set tstop [expr {$tf + $window}]
-    set vdd $::spec::vdd; set vh [expr {$vdd / 2.0}]
-    set name [next_name ${corner}_edge]
-    set res $name.res
-    set L [deck_head "edge-delay bench: $cell $corner vctrl=$vctrl window=${window}ns" \
-               $netlist $cell $n $corner $vctrl]
-    lappend L "Vin in 0 PWL(0 0 [ns $tr] 0 [ns [expr {$tr+$edge}]] $vdd [ns $tf] $vdd [ns [expr {$tf+$edge}]] 0)"
-    lappend L .control [tran_line $maxstep $tstop] "echo \"run 1\" > $res"
-    set keys {}
-    for {set k 0} {$k <= $n} {incr k} {
-        foreach dir {rise fall} {
-            set key ${dir}_tap$k
-            lappend keys $key
-            lappend L {*}[meas_lines $key "trig v(in) val=$vh $dir=1 targ v(tap$k) val=$vh $dir=1" $res]
+# Subcircuits of a SPICE netlist: a dict, lower-case name -> {pins {..} lines {{token ..} ..}};
+# continuation lines joined, comment lines and inline comments ('$', ';') dropped. Fails when
+# the file is not readable.
+proc ::sledtaps::bench::read_subckts {netlist} {
+    if {![file readable $netlist]} { error "netlist not readable: $netlist" }
+    set fh [open $netlist r]; set text [read $fh]; close $fh
+    set joined {}
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "*"} { continue }
+        regsub {\s[$;].*$} $t "" t
+        if {[string index $t 0] eq "+" && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $t 1 end]"
+        } else {
+            lappend joined $t
         }
     }
-    set need [expr {$strict ? $keys : {rise_tap0 fall_tap0}}]
-    foreach key $need { lappend L "if $key = $::sledtaps::bench::sentinel" "  quit 3" end }
-    lappend L "quit 0" .endc .end
-    set run [run_deck $rundir $name $corner [dict get $o -kit] $L]
-    # a run problem other than a missed measurement (exit 3, judged below) is an error
-    set problem [run_problem $run 1]
-    if {$problem ne ""} { error "edge delay $corner vctrl=$vctrl: $problem" }
-    set vals [read_results [file join [dict get $run dir] $res]]
-    if {![dict exists $vals run]} { error "edge delay $corner vctrl=$vctrl: empty result file" }
-    set r [dict create vctrl $vctrl window $window rise {} fall {} cpu [dict get $run cpu] \
-               run [file join [dict get $run dir] $name] rc [dict get $run rc]]
-    set missing {}
-    for {set k 0} {$k <= $n} {incr k} {
-        foreach dir {rise fall} {
-            if {[dict exists $vals ${dir}_tap$k]} {
-                dict set r $dir tap$k [expr {1e9 * [dict get $vals ${dir}_tap$k]}]
-            } else {
-                lappend missing ${dir}_tap$k
+    set subs [dict create]; set cur ""
+    foreach line $joined {
+        set toks [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $toks 0]] {
+            .subckt {
+                set cur [string tolower [lindex $toks 1]]
+                set pins {}
+                foreach t [lrange $toks 2 end] {
+                    if {[string match -nocase params:* $t] || [string first = $t] >= 0} { break }
+                    lappend pins [string tolower $t]
+                }
+                dict set subs $cur [dict create pins $pins lines {}]
+            }
+            .ends { set cur "" }
+            default {
+                if {$cur ne ""} { dict with subs $cur { lappend lines $toks } }
             }
         }
     }
-    foreach dir {rise fall} {
-        if {[dict exists $r $dir tap0] && [dict exists $r $dir tap$n]} {
-            dict set r line_$dir [expr {[dict get $r $dir tap$n] - [dict get $r $dir tap0]}]
-        }
-    }
-    # 'late only': the missing taps are a tail (the edge had not reached them yet)
-    set late_only [expr {[llength $missing] > 0}]
-    foreach dir {rise fall} {
-        set gap 0
-        for {set k 0} {$k <= $n} {incr k} {
-            if {![dict exists $r $dir tap$k]} { set gap 1 } elseif {$gap} { set late_only 0 }
-        }
-    }
-    dict set r missing $missing
-    dict set r late_only $late_only
-    dict set r complete [expr {[llength $missing] == 0}]
-    return $r
+    return $subs
 }
 
-# Line delay of an edge-delay result for a judgement: 'later' or 'earlier' of rise and fall.
-proc ::sledtaps::bench::line_delay {r which} {
-    foreach dir {rise fall} {
-        if {![dict exists $r line_$dir]} { error "line delay ($dir) not measured at vctrl=[dict get $r vctrl]" }
+# The node, as named from the bench's top level, of the duty loop's state (the low-passed
+# copy of the last tap, vlp) in the line under test. Searched in subcircuit 'cell' of the
+# netlist and, below it, in every subcircuit it instances that the netlist defines: every net
+# whose name ends in 'vlp' (case-insensitive) that is not a pin of the subcircuit it appears
+# in. So the compiler's schematic netlist gives xdut.xduty.vlp (net vlp of sledtaps_duty,
+# instanced as XDUTY) and a flattened extracted netlist xdut.<its net ending in vlp>. A pin
+# of the line itself ending in 'vlp' is its top-level node nc_<pin>. Arguments: netlist,
+# cell. Fails when the cell is missing or when no net, or more than one, matches.
+proc ::sledtaps::bench::vlp_node {netlist cell} {
+    set subs [read_subckts $netlist]
+    set c [string tolower $cell]
+    if {![dict exists $subs $c]} { error "netlist $netlist has no .subckt $cell" }
+    set found {}
+    foreach p [dict get $subs $c pins] { if {[string match *vlp $p]} { lappend found nc_$p } }
+    lappend found {*}[VlpNets $subs $c xdut. 0]
+    if {[llength $found] == 0} {
+        error "duty loop state: no net whose name ends in 'vlp' in $cell of $netlist"
     }
-    return [$which [dict get $r line_rise] [dict get $r line_fall]]
+    if {[llength $found] > 1} {
+        error "duty loop state: [llength $found] nets whose names end in 'vlp' in $cell of $netlist ([join $found {, }]); want one"
+    }
+    return [lindex $found 0]
 }
 
-# ---------------------------------------------------------------------------------------
-# Bench (b): lock point.
-#
-# lock_search netlist cell n corner rundir period_ns lo hi ?options?
-#   The vctrl at which the later-edge line delay (tap0 -> tapN) equals period_ns. lo and hi
-#   are edge-delay results (bench a) at the bottom and top of the control range; the lock
-#   point must lie between them (else error). Regula falsi with the Illinois rule on
-#   g(v) = 1/d(v) - 1/T, one edge-delay run per step (window 2.5 T; a run whose edge has not
-#   reached tapN within it counts as slower than T). Stops when |d - T| <= tol * T; more than
-#   -maxruns runs is an error.
-#   Options: -tol (default 0.002), -maxruns (default 10), -kit, -maxstep ps (default T/1000).
-#   Returns the dict of the edge-delay run that met the tolerance, plus 'runs' (count),
-#   'search_cpu' and 'trace' (list of {vctrl later_delay_ns}).
-proc ::sledtaps::bench::lock_search {netlist cell n corner rundir period lo hi args} {
-    set o [dict merge [dict create -tol 0.002 -maxruns 10 -kit "" -maxstep ""] $args]
-    set tol [dict get $o -tol]
-    set maxstep [dict get $o -maxstep]
-    if {$maxstep eq ""} { set maxstep [expr {1000.0 * $period / 1000.0}] }
-    set vlo [dict get $lo vctrl]; set vhi [dict get $hi vctrl]
-    set dlo [line_delay $lo later]; set dhi [line_delay $hi later]
-    if {!($dhi < $period && $dlo > $period)} {
-        error "no lock point for T=${period}ns in vctrl $vlo..$vhi at $corner: later-edge delay $dlo ns at $vlo V, $dhi ns at $vhi V"
-    }
-    set glo [expr {1.0/$dlo - 1.0/$period}]; set ghi [expr {1.0/$dhi - 1.0/$period}]
-    set side 0; set trace {}; set cpu 0
-    for {set i 1} {$i <= [dict get $o -maxruns]} {incr i} {
-        set v [expr {($vlo * $ghi - $vhi * $glo) / ($ghi - $glo)}]
-        # keep the step inside the bracket (never on an end)
-        set span [expr {$vhi - $vlo}]
-        set v [expr {min(max($v, $vlo + 0.01 * $span), $vhi - 0.01 * $span)}]
-        set v [expr {round($v * 1e6) / 1e6}]
-        set r [edge_delay $netlist $cell $n $corner $rundir $v -window [expr {2.5 * $period}] \
-                   -maxstep $maxstep -strict 0 -kit [dict get $o -kit]]
-        set cpu [expr {$cpu + [dict get $r cpu]}]
-        if {[dict exists $r line_rise] && [dict exists $r line_fall]} {
-            set d [line_delay $r later]
-            set g [expr {1.0/$d - 1.0/$period}]
-        } else {
-            set d inf
-            set g [expr {-1.0/$period}]
+proc ::sledtaps::bench::VlpNets {subs name prefix depth} {
+    if {$depth > 20} { error "duty loop state: subcircuits nested more than 20 deep at $name" }
+    set pins [dict get $subs $name pins]
+    set nets {}; set out {}
+    foreach toks [dict get $subs $name lines] {
+        set inst [string tolower [lindex $toks 0]]
+        if {[string index $inst 0] eq "."} { continue }
+        set nodes {}
+        foreach t [lrange $toks 1 end] {
+            if {[string match -nocase params:* $t] || [string first = $t] >= 0} { break }
+            lappend nodes [string tolower $t]
         }
-        lappend trace [list $v $d]
-        if {$d ne "inf" && abs($d - $period) <= $tol * $period && [dict get $r complete]} {
-            dict set r runs $i; dict set r search_cpu $cpu; dict set r trace $trace
-            return $r
+        if {[string index $inst 0] eq "x" && [dict exists $subs [lindex $nodes end]]} {
+            lappend out {*}[VlpNets $subs [lindex $nodes end] $prefix$inst. [expr {$depth + 1}]]
         }
-        if {$g < 0} {
-            set vlo $v; set glo $g
-            if {$side == -1} { set ghi [expr {$ghi / 2.0}] }
-            set side -1
-        } else {
-            set vhi $v; set ghi $g
-            if {$side == 1} { set glo [expr {$glo / 2.0}] }
-            set side 1
+        foreach t $nodes {
+            if {[string match *vlp $t] && $t ni $pins && $t ni $nets} { lappend nets $t }
         }
     }
-    error "lock search T=${period}ns at $corner: no run within [expr {100*$tol}] % after [dict get $o -maxruns] runs (trace: $trace)"
+    foreach net $nets { lappend out $prefix$net }
+    return $out
 }
 
 # ---------------------------------------------------------------------------------------
-# Bench (c): pulse train.
+# The bench: pulse-train runs with the duty loop's state set.
 #
-# pulse_train netlist cell n corner rundir period_ns vctrl tapdelay ?options?
-#   A 50 % square wave of period T on 'in' from 1 ns on, vctrl fixed (the lock point).
-#   tapdelay is a dict tapK -> expected rising delay in -> tapK in ns (from the lock run);
-#   it places each tap's counting window. After -settle periods, over -cycles periods:
-#     - rising edges of 'in' in [a, a + M T), a = 1 ns + settle T - T/4;
-#     - rising edges of tapK in the same window shifted by its delay; missing = in - tapK
-#       (more edges at a tap than at 'in' is an error: the window is then not one pulse per
-#       period);
-#     - high fraction of tapK in each period-long piece of its window (time above vdd/2 / T);
-#     - average current of the line's vdd over tapN's window (M whole periods), uA, positive.
-#   Options: -settle (default 2), -cycles (default 8), -maxstep ps (default T/1000), -kit.
-#   Returns a dict: missing {tapK n ..}, high {tapK {f1 f2 ..} ..}, in_edges, current_ua, cpu.
-proc ::sledtaps::bench::pulse_train {netlist cell n corner rundir period vctrl tapdelay args} {
-    set o [dict merge [dict create -settle 2 -cycles 8 -maxstep "" -kit ""] $args]
+# train_once netlist cell n point rundir period_ns vctrl vlp0 ?options?
+#   One ngspice run. The duty loop's state node (vlp_node) starts at vlp0 V (.ic); 'in'
+#   carries a 50 % square wave of period T from t0 = 1 ns, vctrl is fixed. After -settle S
+#   periods, -judge M periods are judged; the run goes on -tail_ns more so that the judged
+#   pulses reach tapN. Measured: every rising and falling crossing of in and of each tap at
+#   vdd/2 (one 'meas ... when' per crossing) and each signal's final level; the average of
+#   v(vlp) over the first and the last judged period (vlp_start, vlp_end) and over the run's
+#   last period (vlp_final, where the next run at the point starts); the average current of
+#   the line's vdd over the M judged periods.
+#   Options: -settle (periods, default 20), -judge (default 8), -tail_ns (default 1.5 T),
+#     -maxstep ps (default T/1000 ps), -kit, -seed ("" or the Monte Carlo sample's seed),
+#     -vlp_node (default: found in the netlist).
+#   Returns the dict of train_analysis plus vctrl, period, vlp0, vlp_start, vlp_end,
+#   vlp_final, drift (vlp_end - vlp_start, V), current_ua, cpu, run (deck path without .sp).
+proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp0 args} {
     set T $period
-    set S [dict get $o -settle]; set M [dict get $o -cycles]
+    set o [dict merge [dict create -settle 20 -judge 8 -tail_ns [expr {1.5 * $T}] -maxstep "" \
+                           -kit "" -seed "" -vlp_node ""] $args]
+    set S [dict get $o -settle]; set M [dict get $o -judge]
+    foreach {k v} [list -settle $S -judge $M] {
+        if {![string is integer -strict $v] || $v < 1} { error "train run: $k must be a whole number of at least 1, got '$v'" }
+    }
     set maxstep [dict get $o -maxstep]
     if {$maxstep eq ""} { set maxstep [expr {1000.0 * $T / 1000.0}] }
-    for {set k 0} {$k <= $n} {incr k} {
-        if {![dict exists $tapdelay tap$k]} { error "pulse train: no expected delay for tap$k" }
-    }
-    set dmax [tcl::mathfunc::max {*}[dict values $tapdelay]]
+    set node [dict get $o -vlp_node]
+    if {$node eq ""} { set node [vlp_node $netlist $cell] }
     set t0 1.0; set edge 0.05
     set a [expr {$t0 + $S * $T - $T / 4.0}]
-    set tstop [expr {$a + $dmax + $M * $T + $T / 2.0}]
+    set tstop [expr {$t0 + ($S + $M) * $T + [dict get $o -tail_ns]}]
     # edge lists long enough for every period of the run plus two
     set K [expr {int(ceil(($tstop - $t0) / $T)) + 2}]
     set vdd $::spec::vdd; set vh [expr {$vdd / 2.0}]
-    set name [next_name [format %s_pulse_%gns $corner $T]]
+    set name [next_name [format %s_train_%gns $point $T]]
     set res $name.res
-    set L [deck_head "pulse-train bench: $cell $corner T=${T}ns vctrl=$vctrl" $netlist $cell $n $corner $vctrl]
+    set seed [dict get $o -seed]
+    set L [deck_head "pulse-train bench: $cell $point T=${T}ns vctrl=$vctrl vlp0=$vlp0[expr {$seed ne "" ? " seed=$seed" : ""}]" \
+               $netlist $cell $n $point $vctrl [dict create $node $vlp0] $seed]
     set pw [expr {$T / 2.0 - $edge}]
     lappend L "Vin in 0 PULSE(0 $vdd [ns $t0] [ns $edge] [ns $edge] [ns $pw] [ns $T])"
     lappend L .control [tran_line $maxstep $tstop] "echo \"run 1\" > $res"
-    set ia [expr {$a + [dict get $tapdelay tap$n]}]
-    set ib [expr {$ia + $M * $T}]
-    lappend L {*}[meas_lines iavg "avg i(Vdd) from=[ns $ia] to=[ns $ib]" $res]
-    lappend L "if iavg = $::sledtaps::bench::sentinel" "  quit 3" end
+    set b [expr {$a + $M * $T}]
+    set required {iavg vlp_start vlp_end vlp_final}
+    lappend L {*}[meas_lines iavg "avg i(Vdd) from=[ns $a] to=[ns $b]" $res]
+    lappend L {*}[meas_lines vlp_start "avg v($node) from=[ns $a] to=[ns [expr {$a + $T}]]" $res]
+    lappend L {*}[meas_lines vlp_end "avg v($node) from=[ns [expr {$b - $T}]] to=[ns $b]" $res]
+    lappend L {*}[meas_lines vlp_final "avg v($node) from=[ns [expr {$tstop - $T}]] to=[ns $tstop]" $res]
     set sigs [list in]
     for {set k 0} {$k <= $n} {incr k} { lappend sigs tap$k }
     foreach s $sigs {
         lappend L {*}[meas_lines lv_$s "find v($s) at=[ns [expr {$tstop - 0.001}]]" $res]
-        lappend L "if lv_$s = $::sledtaps::bench::sentinel" "  quit 3" end
+        lappend required lv_$s
         for {set j 1} {$j <= $K} {incr j} {
             lappend L {*}[meas_lines cr_${s}_$j "when v($s)=$vh rise=$j" $res]
             lappend L {*}[meas_lines cf_${s}_$j "when v($s)=$vh fall=$j" $res]
         }
     }
+    foreach key $required { lappend L "if $key = $::sledtaps::bench::sentinel" "  quit 3" end }
     lappend L "quit 0" .endc .end
-    set run [run_deck $rundir $name $corner [dict get $o -kit] $L]
+    set run [run_deck $rundir $name $point [dict get $o -kit] $L]
+    set what "pulse train $point T=${T}ns vctrl=$vctrl[expr {$seed ne "" ? " seed $seed" : ""}]"
     set problem [run_problem $run]
-    if {$problem ne ""} { error "pulse train $corner T=${T}ns: $problem" }
+    if {$problem ne ""} { error "$what: $problem (run [file join [dict get $run dir] $name])" }
     set vals [read_results [file join [dict get $run dir] $res]]
-    if {![dict exists $vals iavg]} { error "pulse train $corner T=${T}ns: no supply current" }
-    set out [dict create cpu [dict get $run cpu] run [file join [dict get $run dir] $name] \
-                 current_ua [expr {-1e6 * [dict get $vals iavg]}] vctrl $vctrl period $T]
+    foreach key [concat run $required] {
+        if {![dict exists $vals $key]} { error "$what: result $key missing" }
+    }
+    set edges [dict create]
     foreach s $sigs {
         set ups {}; set downs {}
         for {set j 1} {$j <= $K} {incr j} {
@@ -586,32 +575,108 @@ proc ::sledtaps::bench::pulse_train {netlist cell n corner rundir period vctrl t
             if {[dict exists $vals cf_${s}_$j]} { lappend downs [expr {1e9 * [dict get $vals cf_${s}_$j]}] }
         }
         if {[llength $ups] >= $K || [llength $downs] >= $K} {
-            error "pulse train $corner T=${T}ns: $s has $K or more edges (list truncated)"
+            error "$what: $s has $K or more edges (list truncated)"
         }
-        if {![dict exists $vals lv_$s]} { error "pulse train $corner T=${T}ns: no final level of $s" }
-        set shift [expr {$s eq "in" ? 0.0 : [dict get $tapdelay $s]}]
-        set wa [expr {$a + $shift}]
-        set count 0
-        foreach t $ups { if {$t >= $wa && $t < $wa + $M * $T} { incr count } }
-        if {$s eq "in"} {
-            if {$count != $M} { error "pulse train $corner T=${T}ns: $count input edges in the window, expected $M" }
-            dict set out in_edges $count
-            continue
-        }
+        dict set edges $s [list $ups $downs [dict get $vals lv_$s]]
+    }
+    if {[catch {train_analysis $edges $n $T $t0 $S $M $vh} r]} { error "$what: $r" }
+    return [dict merge $r [dict create vctrl $vctrl period $T vlp0 $vlp0 \
+        vlp_start [dict get $vals vlp_start] vlp_end [dict get $vals vlp_end] \
+        vlp_final [dict get $vals vlp_final] \
+        drift [expr {[dict get $vals vlp_end] - [dict get $vals vlp_start]}] \
+        current_ua [expr {-1e6 * [dict get $vals iavg]}] cpu [dict get $run cpu] \
+        run [file join [dict get $run dir] $name] point $point]]
+}
+
+# train_analysis edges n T t0 S M vh
+#   The figures of one pulse-train run from its crossings. edges: a dict signal (in, tap0 ..
+#   tapN) -> {ups downs final}: rising and falling crossing times (ns, ascending) and the final
+#   level (V). The judged input pulses are numbers S+1 .. S+M (the (S+1)-th rising edge of
+#   'in' at t0 + S T).
+#   - 'in': its rising edges in [a, a + M T), a = t0 + S T - T/4, must be M.
+#   - Per tap, a window of M periods from a plus the tap's phase (its first rising edge at
+#     or after the (S+1)-th input edge, less that edge, modulo T; 0 if it has none), so that
+#     every edge of a periodic tap lies a quarter period inside its period-long piece:
+#     missing = M - rising edges in the window (more than M is an error); high fraction of
+#     each piece = time above vh / T.
+#   - Delays along the chain: for each judged input edge (rising, then falling), the first
+#     edge of tap0 after it, the first edge of tap1 after that one, and so on to tapN; the
+#     delays in -> tapK are averaged over the judged edges. They stand only when every step
+#     of every chain is below T/2 (a stage-buffer pair is far faster than that: a step of a
+#     period or more is a pulse lost on the way), else 'delay_problem' says why. A pulse
+#     lost while the run settled does not disturb them.
+#   Result: a dict of in_edges, missing {tapK n}, high {tapK {f ..}}, and when they stand
+#   rise {tapK ns}, fall {tapK ns}, line_rise, line_fall (tap0 -> tapN, ns), steps_ps
+#   {tapK ps} (rising, tap(k-1) -> tapK, k = 1..N).
+proc ::sledtaps::bench::train_analysis {edges n T t0 S M vh} {
+    foreach s [concat in [lseq_taps $n]] {
+        if {![dict exists $edges $s]} { error "no crossings of $s" }
+    }
+    set a [expr {$t0 + $S * $T - $T / 4.0}]
+    set b [expr {$a + $M * $T}]
+    lassign [dict get $edges in] in_ups in_downs
+    set count 0
+    foreach t $in_ups { if {$t >= $a && $t < $b} { incr count } }
+    if {$count != $M} { error "$count input edges in the judged window, expected $M" }
+    set tin [lindex $in_ups $S]
+    set out [dict create in_edges $count missing {} high {} rise {} fall {} delay_problem {}]
+    foreach s [lseq_taps $n] {
+        lassign [dict get $edges $s] ups downs final
+        set phase 0.0
+        foreach t $ups { if {$t >= $tin} { set phase [expr {fmod($t - $tin, $T)}]; break } }
+        set wa [expr {$a + $phase}]
+        set c 0
+        foreach t $ups { if {$t >= $wa && $t < $wa + $M * $T} { incr c } }
+        if {$c > $M} { error "$s has $c rising edges in a window holding $M of the input" }
         set highs {}
         for {set j 0} {$j < $M} {incr j} {
-            set h [high_time $ups $downs [dict get $vals lv_$s] $vh \
-                       [expr {$wa + $j * $T}] [expr {$wa + ($j + 1) * $T}]]
+            set h [high_time $ups $downs $final $vh [expr {$wa + $j * $T}] [expr {$wa + ($j + 1) * $T}]]
             lappend highs [expr {$h / $T}]
         }
-        dict set out edges $s $count
-        dict set out missing $s [expr {$M - $count}]
+        dict set out missing $s [expr {$M - $c}]
         dict set out high $s $highs
-        if {$count > $M} {
-            error "pulse train $corner T=${T}ns: $s has $count rising edges in a window holding $M of the input"
+    }
+    # delays along the chain: for each judged input edge, the first edge of tap0 after it,
+    # the first edge of tap1 after that, and so on; rising (index 0 of a signal's lists),
+    # then falling
+    foreach dir {rise fall} idx {0 1} {
+        set in_list [lindex [dict get $edges in] $idx]
+        set ok 1; set delay [dict create]; set steps [dict create]
+        for {set j $S} {$j < $S + $M && $ok} {incr j} {
+            set tin [lindex $in_list $j]
+            set prev $tin
+            foreach s [lseq_taps $n] {
+                set next ""
+                foreach t [lindex [dict get $edges $s] $idx] { if {$t > $prev} { set next $t; break } }
+                if {$next eq ""} {
+                    dict lappend out delay_problem "$dir edge [expr {$j + 1}] of in: no edge of $s after [format %.4g $prev] ns"
+                    set ok 0; break
+                }
+                set step [expr {$next - $prev}]
+                if {$step >= $T / 2.0} {
+                    dict lappend out delay_problem "$dir edge [expr {$j + 1}] of in: step to $s of [format %.4g $step] ns is not below T/2 (a pulse lost)"
+                    set ok 0; break
+                }
+                dict set delay $s [expr {([dict exists $delay $s] ? [dict get $delay $s] : 0.0) + $next - $tin}]
+                dict set steps $s [expr {([dict exists $steps $s] ? [dict get $steps $s] : 0.0) + $step}]
+                set prev $next
+            }
+        }
+        if {!$ok} { continue }
+        dict for {s v} $delay { dict set out $dir $s [expr {$v / $M}] }
+        dict set out line_$dir [expr {[dict get $out $dir tap$n] - [dict get $out $dir tap0]}]
+        if {$dir eq "rise"} {
+            dict for {s v} [dict remove $steps tap0] { dict set out steps_ps $s [expr {1000.0 * $v / $M}] }
         }
     }
     return $out
+}
+
+# tap0 .. tapN as a list
+proc ::sledtaps::bench::lseq_taps {n} {
+    set l {}
+    for {set k 0} {$k <= $n} {incr k} { lappend l tap$k }
+    return $l
 }
 
 # Time (ns) a signal spends above threshold within [ta, tb), from its lists of rising and
@@ -638,6 +703,227 @@ proc ::sledtaps::bench::high_time {ups downs final vh ta tb} {
     }
     if {$level} { set high [expr {$high + $tb - $t}] }
     return $high
+}
+
+# settle_loop run_once vlp0 tolerance repeats
+#   Settles the duty loop: runs {*}run_once vlp i scale (a command prefix that makes run
+#   number i, from state vlp, settling 'scale' times its usual length, and returns its dict,
+#   as train_once does) from vlp0, at most 'repeats' runs in all, until a run's state moves by at most tolerance (V) between its first and last
+#   judged period (|drift|) and no tap's high fraction varies by more than
+#   high_spread_tolerance over them. The next run starts where the drift would be zero as far as the
+#   runs so far tell (next_state): the loop relaxes with a time constant up to its low-pass one
+#   (about 1 us), far longer than a run, so merely continuing from where a run ended would take
+#   many runs; and a run starting from an .ic on vlp alone first gets a kick of a few mV (the
+#   other nodes of the low-pass start from the operating point, not from where a pulse train
+#   holds them), which the drift in the judged periods includes.
+#   A run that lost a pulse (a tap's missing count above 0) or whose delays do not stand is
+#   returned as it is, unsettled, for its caller to judge (a lock step slower than T).
+#   Result: the last run's dict plus settle_runs, cpu (all runs), settle_trace {{vlp0 drift}
+#   ..}, settled (1, or 0 for such a returned run). Error when 'repeats' runs all drifted.
+proc ::sledtaps::bench::settle_loop {run_once vlp0 tolerance repeats} {
+    set trace {}; set cpu 0.0; set vlp $vlp0; set runs {}; set scale 1
+    for {set i 1} {$i <= $repeats} {incr i} {
+        set r [{*}$run_once $vlp $i $scale]
+        set cpu [expr {$cpu + [dict get $r cpu]}]
+        lappend trace [list [format %.6g $vlp] [format %.4g [dict get $r drift]]]
+        dict set r settle_runs $i; dict set r cpu $cpu; dict set r settle_trace $trace
+        dict set r settled 0
+        set lost [expr {[worst_count [dict values [dict get $r missing]]] > 0 || [dict get $r delay_problem] ne ""}]
+        if {$lost} { return $r }
+        set ringing [expr {[high_spread $r] > $::sledtaps::bench::high_spread_tolerance}]
+        if {abs([dict get $r drift]) <= $tolerance && !$ringing} {
+            dict set r settled 1; return $r
+        }
+        # where the loop is at the end of its range (at the top of the control range the pair
+        # is fully steered), vlp creeps on with the filter's own 1 us while nothing measured
+        # depends on it any more: two runs in a row whose figures agree count as settled
+        if {!$ringing && [info exists prev] && [runs_agree $prev $r]} {
+            dict set r settled 1; dict set r settled_by agreement; return $r
+        }
+        set prev $r
+        # still ringing: the loop's faster states (they start from the operating point, only
+        # vlp is set) need longer; a repeat from the same state with the same settling would
+        # give the same run (tt 27 C, 100 MHz, 0.8 V: ringing after 120 ns, not after 400 ns)
+        if {$ringing} { set scale [expr {min(2 * $scale, 8)}] }
+        lappend runs [list $vlp [dict get $r drift] [dict get $r vlp_final]]
+        set vlp [next_state $runs]
+    }
+    error "duty loop not settled after $repeats runs (|drift| > [format %.3g [expr {1000.0 * $tolerance}]] mV, or a high fraction varying by more than $::sledtaps::bench::high_spread_tolerance; trace {vlp0 drift}: $trace)"
+}
+
+# Whether two runs of one train (the second started where the first ended) measured the same:
+# every tap's mean high fraction within agree_high of T, and the rising and falling line delays
+# (where both runs have them) within agree_delay of each other (relative).
+proc ::sledtaps::bench::runs_agree {a b} {
+    variable agree_high; variable agree_delay
+    dict for {tap h} [dict get $b high] {
+        if {![dict exists $a high $tap]} { return 0 }
+        set ha [dict get $a high $tap]
+        set ma [expr {[tcl::mathop::+ {*}$ha] / double([llength $ha])}]
+        set mb [expr {[tcl::mathop::+ {*}$h] / double([llength $h])}]
+        if {abs($ma - $mb) > $agree_high} { return 0 }
+    }
+    foreach k {line_rise line_fall} {
+        if {[dict exists $a $k] != [dict exists $b $k]} { return 0 }
+        if {[dict exists $a $k] && abs([dict get $a $k] - [dict get $b $k]) > $agree_delay * abs([dict get $b $k])} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The largest spread (greatest less least) of any tap's high fractions over a run's judged
+# periods.
+proc ::sledtaps::bench::high_spread {run} {
+    set worst 0.0
+    dict for {tap h} [dict get $run high] {
+        set sp [expr {[tcl::mathfunc::max {*}$h] - [tcl::mathfunc::min {*}$h]}]
+        if {$sp > $worst} { set worst $sp }
+    }
+    return $worst
+}
+
+# The state the next settling run starts from. Argument: the runs so far, each {start drift
+# final} (V). The last run's final state; but when the last two runs drifted the same way and
+# the second by more than half as much as the first (a slow, monotone relaxation), the secant
+# step on their drifts to where the drift is zero, at most 3 times the last run's own move
+# beyond its final state and within the supply range (with 10 times, a lock step at sf -40 C,
+# 250 MHz jumped 110 mV past its state and took 5 runs). Where the loop rings (drifts of either
+# sign, or shrinking fast) the secant would overshoot, so the runs simply continue.
+proc ::sledtaps::bench::next_state {runs} {
+    lassign [lindex $runs end] v1 g1 f1
+    if {[llength $runs] < 2} { return $f1 }
+    lassign [lindex $runs end-1] v0 g0
+    if {$g0 * $g1 <= 0 || abs($g1) <= 0.5 * abs($g0) || abs($g1 - $g0) < 1e-7 || abs($v1 - $v0) < 1e-7} {
+        return $f1
+    }
+    set v [expr {$v1 - $g1 * ($v1 - $v0) / ($g1 - $g0)}]
+    set reach [expr {3.0 * abs($f1 - $v1)}]
+    set v [expr {min(max($v, $f1 - $reach), $f1 + $reach)}]
+    return [expr {min(max($v, 0.0), $::spec::vdd)}]
+}
+
+# settled_train netlist cell n point rundir period vctrl vlp0 ?options?
+#   A train run (train_once, same options; at least 2 judged periods) repeated by settle_loop
+#   until the duty loop's state moves by at most rate x (M - 1) T between the first and the
+#   last judged period. Options beyond train_once's: -rate V/ns (default: the namespace's
+#   vlp_rate_tolerance), -repeats (default settle_repeats), -settle_first (periods of settling
+#   of the first run, when it starts from a state far from this vctrl's; default -settle).
+#   A repeat after a run whose high fractions still rang settles twice as long (settle_loop,
+#   TrainFrom). Result: settle_loop's.
+proc ::sledtaps::bench::settled_train {netlist cell n point rundir period vctrl vlp0 args} {
+    variable vlp_rate_tolerance; variable settle_repeats
+    set o [dict merge [dict create -rate $vlp_rate_tolerance -repeats $settle_repeats -judge 8 -settle 20] $args]
+    set M [dict get $o -judge]
+    if {![string is integer -strict $M] || $M < 2} { error "settled train: -judge must be at least 2, got '$M'" }
+    set tol [expr {[dict get $o -rate] * ($M - 1) * $period}]
+    set rep [dict get $o -repeats]
+    set first [expr {[dict exists $o -settle_first] ? [dict get $o -settle_first] : ""}]
+    set o [dict remove $o -rate -repeats -settle_first]
+    if {![dict exists $o -vlp_node] || [dict get $o -vlp_node] eq ""} {
+        dict set o -vlp_node [vlp_node $netlist $cell]
+    }
+    set once [list ::sledtaps::bench::TrainFrom [list $netlist $cell $n $point $rundir $period $vctrl] $o $first]
+    if {[catch {settle_loop $once $vlp0 $tol $rep} r opts]} {
+        # a run's own error names its run; the loop's says where it did not settle
+        if {[string match "duty loop not settled*" $r]} { error "pulse train $point T=${period}ns vctrl=$vctrl: $r" }
+        return -options $opts $r
+    }
+    return $r
+}
+
+# Run number i of settled_train: train_once from state vlp, settling -settle periods times
+# scale (settle_loop doubles it after a run whose high fractions still rang); the first run
+# settles settle_first periods instead when that is not "".
+proc ::sledtaps::bench::TrainFrom {fixed opts settle_first vlp i scale} {
+    lassign $fixed netlist cell n point rundir period vctrl
+    if {$i == 1 && $settle_first ne ""} {
+        dict set opts -settle $settle_first
+    } else {
+        dict set opts -settle [expr {int($scale * [dict get $opts -settle])}]
+    }
+    return [train_once $netlist $cell $n $point $rundir $period $vctrl $vlp {*}$opts]
+}
+
+# Line delay of a train result for a judgement: 'later' or 'earlier' of rise and fall. Fails
+# when either does not stand (a pulse lost).
+proc ::sledtaps::bench::line_delay {r which} {
+    foreach dir {rise fall} {
+        if {![dict exists $r line_$dir]} {
+            error "line delay ($dir) not measured at vctrl=[dict get $r vctrl] T=[dict get $r period]ns: [dict get $r delay_problem]"
+        }
+    }
+    return [$which [dict get $r line_rise] [dict get $r line_fall]]
+}
+
+# ---------------------------------------------------------------------------------------
+# Lock point.
+#
+# lock_search netlist cell n point rundir period_ns fast slow vlp0 ?options?
+#   The vctrl at which the rising line delay tap0 -> tapN (the edge a phase detector compares)
+#   equals period_ns. fast, slow: settled train results at the top and the bottom of the
+#   control range; their rising line delays must bracket T (else error: no lock point in the
+#   range). Regula falsi with the Illinois rule on g(v) = 1/d(v) - 1/T; each step a settled
+#   train run at T (settled_train), started from the vlp the previous step ended at (the first
+#   from vlp0); a step without a rising line delay (a pulse lost) counts as slower than T.
+#   Stops at the first settled run with |d - T| <= tol T, which is the result (its figures are
+#   the frequency's); more than -maxruns steps is an error.
+#   Options: -start V (the first step there instead of the secant), -tol (0.002), -maxruns
+#   (10), -settle_first (periods of settling of the first step's first run: the state comes
+#   from another vctrl), and settled_train's (-settle -judge -kit -seed -maxstep -vlp_node
+#   -rate -repeats).
+#   Returns the lock run's dict plus runs (steps), search_cpu, trace {{vctrl d_rise} ..}.
+proc ::sledtaps::bench::lock_search {netlist cell n point rundir period fast slow vlp0 args} {
+    set o [dict merge [dict create -start "" -tol 0.002 -maxruns 10 -settle_first ""] $args]
+    set tol [dict get $o -tol]; set maxruns [dict get $o -maxruns]; set start [dict get $o -start]
+    set first_opt [expr {[dict get $o -settle_first] eq "" ? {} : [list -settle_first [dict get $o -settle_first]]}]
+    set topts [dict remove $o -start -tol -maxruns -settle_first]
+    set vlo [dict get $slow vctrl]; set vhi [dict get $fast vctrl]
+    foreach {r end} [list $slow bottom $fast top] {
+        if {![dict exists $r line_rise]} { error "lock search T=${period}ns at $point: no rising line delay at the $end of the range" }
+    }
+    set dlo [dict get $slow line_rise]; set dhi [dict get $fast line_rise]
+    if {!($dhi < $period && $dlo > $period)} {
+        error "no lock point for T=${period}ns in vctrl $vlo..$vhi at $point: rising line delay $dlo ns at $vlo V, $dhi ns at $vhi V"
+    }
+    set glo [expr {1.0/$dlo - 1.0/$period}]; set ghi [expr {1.0/$dhi - 1.0/$period}]
+    set side 0; set trace {}; set cpu 0.0; set vlp $vlp0
+    for {set i 1} {$i <= $maxruns} {incr i} {
+        if {$i == 1 && $start ne ""} {
+            set v $start
+        } else {
+            set v [expr {($vlo * $ghi - $vhi * $glo) / ($ghi - $glo)}]
+        }
+        # keep the step inside the bracket (never on an end)
+        set span [expr {$vhi - $vlo}]
+        set v [expr {min(max($v, $vlo + 0.01 * $span), $vhi - 0.01 * $span)}]
+        set v [expr {round($v * 1e6) / 1e6}]
+        set r [settled_train $netlist $cell $n $point $rundir $period $v $vlp {*}$topts {*}[expr {$i == 1 ? $first_opt : {}}]]
+        set cpu [expr {$cpu + [dict get $r cpu]}]
+        set vlp [dict get $r vlp_final]
+        if {[dict exists $r line_rise] && [dict get $r settled]} {
+            set d [dict get $r line_rise]
+            set g [expr {1.0/$d - 1.0/$period}]
+        } else {
+            set d inf
+            set g [expr {-1.0/$period}]
+        }
+        lappend trace [list $v $d]
+        if {$d ne "inf" && abs($d - $period) <= $tol * $period} {
+            dict set r runs $i; dict set r search_cpu $cpu; dict set r trace $trace
+            return $r
+        }
+        if {$g < 0} {
+            set vlo $v; set glo $g
+            if {$side == -1} { set ghi [expr {$ghi / 2.0}] }
+            set side -1
+        } else {
+            set vhi $v; set ghi $g
+            if {$side == 1} { set glo [expr {$glo / 2.0}] }
+            set side 1
+        }
+    }
+    error "lock search T=${period}ns at $point: no run within [expr {100*$tol}] % after $maxruns runs (trace {vctrl rising delay}: $trace)"
 }
 
 # ---------------------------------------------------------------------------------------
@@ -768,276 +1054,5 @@ proc ::sledtaps::bench::sched::future_get {key} {
     return $value
 }
 
-# ---------------------------------------------------------------------------------------
-# The whole set of benches over corners, and the figures files (benches/run.tcl is the CLI).
-
-# Figures of the specification's derived rows that these benches measure: figure key -> row.
-proc ::sledtaps::bench::figure_rows {} {
-    set want {
-        line_delay_at_vctrl_max_ns D.delay_fast_end
-        line_delay_at_vctrl_min_ns D.delay_slow_end
-        tap_missing_pulses D.tap_pulses
-        tap_high_fraction D.tap_high_time
-        line_supply_current_ua D.line_current
-    }
-    dict for {fig id} $want {
-        if {[dict get [::spec::row $id] figure] ne $fig} {
-            error "spec row $id does not carry figure $fig"
-        }
-    }
-    return $want
-}
-
-# Options of a full run, with their defaults.
-proc ::sledtaps::bench::run_defaults {} {
-    return [dict create -netlist "" -cell "" -size $::spec::default_size -out "" -jobs 2 \
-                -corners $::spec::signoff_corners -short 0 -kit "" \
-                -window_max 20 -window_min 150 -freqs_mhz {250 100}]
-}
-
-# The number of worker folders for a run. Arguments: the -jobs value asked for (a whole number
-# of at least 1, any size: `make JOBS=$(nproc)` passes the core count), the number of ngspice
-# runs that can ever run side by side. Result: the smaller of the two, so no idle folder is
-# made. Fails on anything but a whole number of at least 1.
-proc ::sledtaps::bench::worker_count {jobs side_by_side} {
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "-jobs must be a whole number of at least 1, got '$jobs'"
-    }
-    return [expr {max(1, min($jobs, $side_by_side))}]
-}
-
-# Run every bench over the corners with J workers. Returns a dict:
-#   results: corner -> {hi <edge> lo <edge> lock<f> <lock> pulse<f> <pulse>} (what finished)
-#   errors:  list of {task message}
-proc ::sledtaps::bench::run_all {opts} {
-    set o [dict merge [run_defaults] $opts]
-    foreach k {-netlist -cell -out} {
-        if {[dict get $o $k] eq ""} { error "missing option $k" }
-    }
-    set n [dict get $o -size]
-    if {![string is integer -strict $n] || $n < 1} { error "bad -size '$n'" }
-    # per corner, the two range-end runs go first, then one lock-and-pulse task per frequency
-    set per_corner [expr {max(2, [llength [dict get $o -freqs_mhz]])}]
-    set jobs [worker_count [dict get $o -jobs] [expr {$per_corner * [llength [dict get $o -corners]]}]]
-    check_tools
-    lib_file [dict get $o -kit]
-    foreach c [dict get $o -corners] { corner_parse $c }
-    # the netlist must hold the subcircuit with every pin before anything runs
-    instance_nets [subckt_pins [dict get $o -netlist] [dict get $o -cell]] $n
-    figure_rows
-    set out [file normalize [dict get $o -out]]
-    file mkdir $out
-    sched::init [file join $out work] $jobs
-    variable R
-    array unset R
-    array set R {}
-    set common [list [file normalize [dict get $o -netlist]] [dict get $o -cell] $n]
-    foreach c [dict get $o -corners] {
-        set kit [dict get $o -kit]
-        sched::spawn "$c edge delay at vctrl_max" [list ::sledtaps::bench::Task hi $c $common $o \
-            [list ::sledtaps::bench::edge_delay {*}$common $c "" $::spec::vctrl_max \
-                 -window [dict get $o -window_max] -kit $kit]]
-        sched::spawn "$c edge delay at vctrl_min" [list ::sledtaps::bench::Task lo $c $common $o \
-            [list ::sledtaps::bench::edge_delay {*}$common $c "" $::spec::vctrl_min \
-                 -window [dict get $o -window_min] -kit $kit]]
-        foreach f [dict get $o -freqs_mhz] {
-            sched::spawn "$c lock and pulse train at $f MHz" \
-                [list ::sledtaps::bench::FreqTask $c $f $common $o]
-        }
-    }
-    set errors [sched::wait_all]
-    set res [dict create]
-    foreach key [array names R] {
-        lassign [split $key ,] c what
-        dict set res $c $what $R($key)
-    }
-    return [dict create results $res errors $errors]
-}
-
-proc ::sledtaps::bench::Task {what c common o script} {
-    variable R
-    set R($c,$what) [sched::future_run $c/$what $script]
-}
-
-proc ::sledtaps::bench::FreqTask {c f common o} {
-    variable R
-    set T [expr {1000.0 / $f}]
-    set lo [sched::future_get $c/lo]
-    set hi [sched::future_get $c/hi]
-    set kit [dict get $o -kit]
-    set L [lock_search {*}$common $c "" $T $lo $hi -kit $kit]
-    set R($c,lock$f) $L
-    set cycles [expr {[dict get $o -short] ? ($f >= 200 ? 3 : 2) : ($f >= 200 ? 8 : 5)}]
-    set R($c,pulse$f) [pulse_train {*}$common $c "" $T [dict get $L vctrl] [dict get $L rise] \
-                           -cycles $cycles -kit $kit]
-}
-
-# Figures of one corner from the results of run_all: a list of {figure item value}; pieces
-# that did not finish are listed in 'missing' (a list of {figure item}). f1 f2: the two
-# frequencies (MHz) of the pulse trains, f1 the one the supply current is taken at.
-proc ::sledtaps::bench::corner_figures {cres n {freqs {250 100}}} {
-    set figs {}; set missing {}
-    if {[dict exists $cres hi]} {
-        lappend figs [list line_delay_at_vctrl_max_ns - [line_delay [dict get $cres hi] later]]
-    } else { lappend missing {line_delay_at_vctrl_max_ns -} }
-    if {[dict exists $cres lo]} {
-        lappend figs [list line_delay_at_vctrl_min_ns - [line_delay [dict get $cres lo] earlier]]
-    } else { lappend missing {line_delay_at_vctrl_min_ns -} }
-    set have 1
-    foreach f $freqs { if {![dict exists $cres pulse$f]} { set have 0 } }
-    for {set k 0} {$k <= $n} {incr k} {
-        if {!$have} {
-            lappend missing [list tap_missing_pulses tap$k] [list tap_high_fraction tap$k]
-            continue
-        }
-        set miss {}; set highs {}
-        foreach f $freqs {
-            set p [dict get $cres pulse$f]
-            if {![dict exists $p missing tap$k] || ![dict exists $p high tap$k]} {
-                error "pulse train at $f MHz has no result for tap$k"
-            }
-            lappend miss [dict get $p missing tap$k]
-            lappend highs {*}[dict get $p high tap$k]
-        }
-        lappend figs [list tap_missing_pulses tap$k [worst_count $miss]]
-        lappend figs [list tap_high_fraction tap$k [farthest_from_half $highs]]
-    }
-    set f1 [lindex $freqs 0]
-    if {[dict exists $cres pulse$f1]} {
-        lappend figs [list line_supply_current_ua - [dict get $cres pulse$f1 current_ua]]
-    } else { lappend missing {line_supply_current_ua -} }
-    return [list $figs $missing]
-}
-
-# Informative figures of one corner (extra.txt): a list of {figure item value}.
-proc ::sledtaps::bench::corner_extras {cres n {freqs {250 100}}} {
-    set x {}
-    set cpu 0
-    foreach {what tag} {hi vctrl_max lo vctrl_min} {
-        if {![dict exists $cres $what]} { continue }
-        set r [dict get $cres $what]
-        set cpu [expr {$cpu + [dict get $r cpu]}]
-        lappend x [list vctrl_v_at_$tag - [dict get $r vctrl]]
-        foreach dir {rise fall} {
-            lappend x [list line_delay_${dir}_at_${tag}_ns - [dict get $r line_$dir]]
-            for {set k 0} {$k <= $n} {incr k} {
-                lappend x [list in_to_tap_${dir}_at_${tag}_ns tap$k [dict get $r $dir tap$k]]
-            }
-        }
-    }
-    foreach f $freqs {
-        if {[dict exists $cres lock$f]} {
-            set L [dict get $cres lock$f]
-            set cpu [expr {$cpu + [dict get $L search_cpu]}]
-            lappend x [list lock_vctrl_v f${f}mhz [dict get $L vctrl]]
-            lappend x [list lock_search_runs f${f}mhz [dict get $L runs]]
-            foreach dir {rise fall} {
-                lappend x [list lock_line_delay_${dir}_ns f${f}mhz [dict get $L line_$dir]]
-                for {set k 0} {$k <= $n} {incr k} {
-                    lappend x [list lock${f}_in_to_tap_${dir}_ns tap$k [dict get $L $dir tap$k]]
-                }
-            }
-        }
-        if {[dict exists $cres pulse$f]} {
-            set p [dict get $cres pulse$f]
-            set cpu [expr {$cpu + [dict get $p cpu]}]
-            lappend x [list line_supply_current_f${f}mhz_ua - [dict get $p current_ua]]
-            lappend x [list input_rising_edges_f${f}mhz - [dict get $p in_edges]]
-            for {set k 0} {$k <= $n} {incr k} {
-                set h [dict get $p high tap$k]
-                lappend x [list tap_missing_pulses_f${f}mhz tap$k [dict get $p missing tap$k]]
-                lappend x [list tap_high_fraction_min_f${f}mhz tap$k [tcl::mathfunc::min {*}$h]]
-                lappend x [list tap_high_fraction_max_f${f}mhz tap$k [tcl::mathfunc::max {*}$h]]
-            }
-        }
-    }
-    lappend x [list cpu_s - $cpu]
-    return $x
-}
-
-# The '# run:' line: command, netlist (relative to the repository, or its file name when
-# outside it), commit, date.
-proc ::sledtaps::bench::relpath {path} {
-    variable root
-    set p [file normalize $path]
-    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
-    return "(outside the repository) [file tail $p]"
-}
-
-# The head of a figures file: the '# run:' line and, when the netlist carries one in its header
-# ('* build: ...', written by the sign-off's PEX step), the '# build:' line naming the GDS the
-# netlist was extracted from (spec/build.tcl). A netlist without it gives figures that the
-# checker refuses to tie to a build. Arguments: command line, netlist. Result: the lines,
-# joined by newlines.
-proc ::sledtaps::bench::run_line {cmdline netlist} {
-    variable root
-    set rel [relpath $netlist]
-    set commit [::spec::build::commit_text $root]
-    set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]
-    set head "# run: $cmdline; netlist $rel; commit $commit; date $date"
-    if {![catch {::spec::build::read_line $netlist *} build]} { append head "\n# build: $build" }
-    return $head
-}
-
-# Write figures.txt and extra.txt into dir. Returns the list of missing {figure item corner}.
-proc ::sledtaps::bench::write_figures {dir runline results corners n {freqs {250 100}}} {
-    set fig [list $runline]; set ext [list $runline]
-    set allmissing {}
-    foreach c $corners {
-        set cres [expr {[dict exists $results $c] ? [dict get $results $c] : {}}]
-        lassign [corner_figures $cres $n $freqs] figs missing
-        foreach f $figs {
-            lassign $f name item value
-            lappend fig "$name $item $c [format %.6g $value]"
-        }
-        foreach m $missing {
-            lappend fig "# missing: [lindex $m 0] [lindex $m 1] $c"
-            lappend allmissing [list {*}$m $c]
-        }
-        foreach f [corner_extras $cres $n $freqs] {
-            lassign $f name item value
-            lappend ext "$name $item $c [format %.6g $value]"
-        }
-    }
-    set fh [open [file join $dir figures.txt] w]; puts $fh [join $fig \n]; close $fh
-    set fh [open [file join $dir extra.txt] w]; puts $fh [join $ext \n]; close $fh
-    return $allmissing
-}
-
-# Check a written figures file against the specification: every figure of figure_rows, for
-# every item the row asks (one, or tap0..tapN) and every corner, present once with a number;
-# the first line '# run: ...'. Independent of the code that wrote the file. Returns the list
-# of problems (empty when complete).
-proc ::sledtaps::bench::check_figures_file {path corners n} {
-    set problems {}
-    if {![file readable $path]} { return [list "figures file missing: $path"] }
-    set fh [open $path r]; set lines [split [string trimright [read $fh]] \n]; close $fh
-    if {![string match "# run: *" [lindex $lines 0]]} { lappend problems "first line is not '# run: ...'" }
-    set have [dict create]
-    foreach line [lrange $lines 1 end] {
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "#"} { continue }
-        set toks [regexp -all -inline {\S+} $t]
-        if {[llength $toks] != 4 || ![string is double -strict [lindex $toks 3]]} {
-            lappend problems "unparsed line '$t'"; continue
-        }
-        set key [lrange $toks 0 2]
-        if {[dict exists $have $key]} { lappend problems "given twice: $key" }
-        dict set have $key [lindex $toks 3]
-    }
-    dict for {fig id} [figure_rows] {
-        set items [dict get [::spec::row $id] items]
-        if {$items eq "taps"} {
-            set list {}
-            for {set k 0} {$k <= $n} {incr k} { lappend list tap$k }
-        } else {
-            set list -
-        }
-        foreach c $corners {
-            foreach it $list {
-                if {![dict exists $have [list $fig $it $c]]} { lappend problems "missing: $fig $it $c" }
-            }
-        }
-    }
-    return $problems
-}
+source [file join $::sledtaps::bench::dir campaign.tcl]
+source [file join $::sledtaps::bench::dir mc.tcl]

@@ -8,7 +8,7 @@
 # strips and its guard-ring strip. Placing a device moves that geometry to where it sits.
 
 namespace eval ::sledtaps::draw {
-    namespace export um device place rect via1 pin
+    namespace export um device place rect via1 via2 via3 pin net_label snake mim put_cell
 }
 
 # Internal units from micrometres (0.005 um each), rounded to the grid.
@@ -85,7 +85,9 @@ proc ::sledtaps::draw::device {dev params} {
     foreach c [Clusters [dict get $layers metal1]] {
         lassign $c x1 y1 x2 y2
         if {[Touch $c $pc]} { dict set geo gate $c; continue }
-        if {$y1 >= $dy2 || $y2 <= $dy1} { dict set geo ring $c; continue }
+        # the ring strip lies beside the diffusion: above or below it (ring metal on the top or
+        # bottom side) or left or right of it (ring metal on a side)
+        if {$y1 >= $dy2 || $y2 <= $dy1 || $x2 <= $dx1 || $x1 >= $dx2} { dict set geo ring $c; continue }
         if {$x2 <= 0} { dict set geo left $c } else { dict set geo right $c }
     }
     foreach k {gate left right} {
@@ -160,4 +162,143 @@ proc ::sledtaps::draw::pin {name layer x1 y1 x2 y2 index class use} {
     port $name use $use
     select clear
     units {*}$saved
+}
+
+# A metal2-metal3 via centred at x y: via2 0.28 um square, a metal2 pad 0.37 um by 0.28 um and
+# a metal3 pad 0.5 um square (metal3's minimum area at a via stack is 0.24 um2).
+proc ::sledtaps::draw::via2 {x y} {
+    set h [um 0.14]
+    rect via2 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    set l [um 0.185]
+    rect metal2 [expr {$x-$l}] [expr {$y-$h}] [expr {$x+$l}] [expr {$y+$h}]
+    set m [um 0.25]
+    rect metal3 [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]
+}
+
+# A metal3-metal4 via centred at x y: via3 0.32 um square, metal3 and metal4 pads 0.5 um square.
+proc ::sledtaps::draw::via3 {x y} {
+    set h [um 0.16]
+    rect via3 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    set m [um 0.25]
+    rect metal3 [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]
+    rect metal4 [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]
+}
+
+# A label that names a net without making it a pin: text name on layer over a 0.1 um square
+# centred at x y (internal units), which must lie on paint of that layer.
+proc ::sledtaps::draw::net_label {name layer x y} {
+    set saved [units]; units internal
+    box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+    units microns
+    magic::label $name FreeSans 0.1 0 0 0 c $layer
+    units {*}$saved
+}
+
+# Length (um) that Magic's extraction gives the one resistor of a device cell: the cell is
+# extracted alone in the current folder and the files this writes are deleted again.
+proc ::sledtaps::draw::ExtractedLength {cell} {
+    set here [cellname list self]
+    load $cell
+    extract do local
+    extract all
+    ext2spice lvs
+    set tmp $cell.length.spice
+    ext2spice -o $tmp
+    set fh [open $tmp r]; set text [read $fh]; close $fh
+    file delete -force $tmp $cell.ext
+    if {$here ne "" && $here ne $cell} { load $here }
+    if {![regexp -line {sky130_fd_pr__res_\S+\s.*\ml=([0-9.]+)} $text -> length]} {
+        error "extraction of $cell gave no resistor with a length:\n$text"
+    }
+    return $length
+}
+
+# A kit poly resistor folded as a snake of nx segments (nx even: both ends at the bottom) that
+# Magic's extraction sees as one device of length L (um). The bends count in the extracted
+# length, so the segment length is found from a first cell with L/nx per segment: its extracted
+# length gives the bends' share, the second cell takes it off; the second cell must extract
+# within 0.1 % of L, or this fails. Saves the cell in the current folder and returns its
+# geometry: cell, bbox (its pwell, the guard ring's outline), ends (the two end contacts, left
+# first, each {x1 y1 x2 y2}), ring (the ring's metal1 side strip), l (segment length, um).
+#   dev     kit resistor, e.g. sky130_fd_pr__res_xhigh_po_0p35
+#   L nx    length wanted (um) and number of segments
+#   params  further generator parameters (guard ring and its metal sides)
+proc ::sledtaps::draw::snake {dev L nx params} {
+    if {$nx % 2} { error "snake $dev: nx $nx is odd (the ends would not be on one side)" }
+    set grid 0.005
+    set seg [expr {round($L / $nx / $grid) * $grid}]
+    set saved [units]
+    foreach try {first second} {
+        units internal
+        set cell [magic::gencell_makecell sky130::$dev l $seg nx $nx snake 1 {*}$params]
+        units {*}$saved
+        set got [ExtractedLength $cell]
+        if {$try eq "first"} {
+            set seg [expr {round(($seg + ($L - $got) / $nx) / $grid) * $grid}]
+            cellname delete $cell
+        }
+    }
+    if {abs($got - $L) > 0.001 * $L} {
+        error "snake $dev: segments of $seg um extract as $got um, not $L um"
+    }
+    set here [cellname list self]
+    load $cell
+    select top cell; expand
+    save $cell
+    if {$here ne "" && $here ne $cell} { load $here }
+    set layers [ReadMag $cell.mag]
+    set ends [lsort -integer -index 0 [Clusters [dict get $layers xpolycontact]]]
+    if {[llength $ends] != 2} { error "snake $dev: [llength $ends] end contacts in $cell.mag" }
+    set rings [Clusters [dict get $layers metal1]]
+    if {[llength $rings] != 1} { error "snake $dev: [llength $rings] metal1 ring strips in $cell.mag" }
+    return [dict create cell $cell bbox [Bbox [dict get $layers pwell]] ends $ends \
+                ring [lindex $rings 0] l $seg]
+}
+
+# A kit MiM capacitor of w x l um. Saves the cell in the current folder and returns its
+# geometry: cell, bbox (its metal3 bottom plate), capm (the capacitor's outline), top (the
+# metal4 of its top plate).
+proc ::sledtaps::draw::mim {dev w l} {
+    set saved [units]; units internal
+    set cell [magic::gencell_makecell sky130::$dev w $w l $l]
+    units {*}$saved
+    set here [cellname list self]
+    load $cell
+    select top cell; expand
+    save $cell
+    if {$here ne "" && $here ne $cell} { load $here }
+    set layers [ReadMag $cell.mag]
+    set capm [Bbox [dict get $layers mimcap]]
+    set top ""
+    foreach c [Clusters [dict get $layers metal4]] { if {[Touch $c $capm]} { set top $c } }
+    if {$top eq ""} { error "mim $dev: no metal4 top plate in $cell.mag" }
+    return [dict create cell $cell bbox [Bbox [dict get $layers metal3]] capm $capm top $top]
+}
+
+# Move the rectangles (and lists of rectangles) named by keys of a geometry dict by dx dy.
+proc ::sledtaps::draw::Moved {geo keys dx dy} {
+    foreach k $keys {
+        if {![dict exists $geo $k]} continue
+        set v [dict get $geo $k]
+        if {[llength [lindex $v 0]] == 1} { set v [list $v]; set one 1 } else { set one 0 }
+        set out {}
+        foreach r $v {
+            lassign $r a b c d
+            lappend out [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+        dict set geo $k [expr {$one ? [lindex $out 0] : $out}]
+    }
+    return $geo
+}
+
+# Place any generated cell (a dict from device, snake or mim) with its origin at x y under
+# instance name inst; returns its geometry moved to where it sits.
+proc ::sledtaps::draw::put_cell {geo inst x y} {
+    set saved [units]; units internal
+    box values $x $y $x $y
+    getcell [dict get $geo cell] child 0 0 parent $x $y
+    identify $inst
+    units {*}$saved
+    dict set geo inst $inst
+    return [Moved $geo {bbox diff gate left right ring ends capm top} $x $y]
 }

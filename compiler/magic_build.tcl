@@ -16,7 +16,7 @@ if {[catch {
     cd [file join $out mag]
     set frame [::sledtaps::cells::frame_setup]
     set widths {}
-    foreach leaf {stage buffer bias} {
+    foreach leaf {stage buffer bias duty} {
         lappend widths $leaf [::sledtaps::cells::draw_$leaf]
         save sledtaps_$leaf
     }

@@ -5,9 +5,13 @@
 #   - an input-conditioning pair (stage + buffer) turns the reference 'in' into tap0, so the
 #     first line stage sees an edge shaped like every other;
 #   - N line pairs (stage + buffer) give tap1 .. tap<N>;
-#   - a load stage after tap<N> gives the last buffer the load every other buffer has;
+#   - a load stage after tap<N> gives the last buffer the load every other buffer has, and a
+#     load buffer after it gives the load stage the load every other stage has; the load
+#     buffer's output 'sense' is a rail-to-rail copy of the last tap, one pair later;
 #   - the bias cell derives the pfet starving gate vp from vctrl; vctrl drives the nfet
-#     starving gates directly.
+#     starving gates directly;
+#   - the duty cell (the duty-cycle loop) low-passes 'sense' and moves vp so that the taps'
+#     high time stays near half a period (cells/duty.spice).
 
 namespace eval ::sledtaps::netlist {
     namespace export line_subckt write_line leaf_files pins
@@ -18,7 +22,8 @@ namespace eval ::sledtaps::netlist {
 proc ::sledtaps::netlist::leaf_files {} {
     variable cells_dir
     return [list [file join $cells_dir stage.spice] [file join $cells_dir buffer.spice] \
-                 [file join $cells_dir bias.spice]]
+                 [file join $cells_dir bias.spice] \
+                 [file join $cells_dir duty.spice]]
 }
 
 # Pin names of the line of size N, in subcircuit order.
@@ -40,8 +45,10 @@ proc ::sledtaps::netlist::plan {n} {
         lappend plan [list XS$k sledtaps_stage [list $prev s$k vp vctrl vdd vss]]
         lappend plan [list XU$k sledtaps_buffer [list s$k tap$k vdd vss]]
     }
-    # load stage: its output node sload has nothing else on it
+    # load stage and load buffer; the buffer's output 'sense' feeds the duty cell
     lappend plan [list XSLOAD sledtaps_stage [list tap$n sload vp vctrl vdd vss]]
+    lappend plan [list XULOAD sledtaps_buffer {sload sense vdd vss}]
+    lappend plan [list XDUTY sledtaps_duty {sense vctrl vp vdd vss}]
     return $plan
 }
 

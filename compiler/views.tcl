@@ -3,7 +3,8 @@
 #
 #   ::sledtaps::views::datasheet N figfile extrafile checkoutput outpath
 #       markdown datasheet of sledtaps_line<N> from the benches' figures.txt and extra.txt
-#       (benches/run.tcl) and the specification checker's output (included as it is)
+#       (benches/run.tcl) and the specification checker's output (included as it is), for
+#       the points of the figures file's form (full or short)
 #   ::sledtaps::views::verilog N extrafile outpath
 #       behavioural Verilog model sledtaps_line<N> with the tt 27 C delays at the 250 MHz
 #       lock point
@@ -25,21 +26,28 @@ if {![namespace exists ::spec::build]} {
 }
 
 # Read a figures file ('# run: ...' first, then '<figure> <item> <corner_temp> <value>';
-# other lines starting with '#' are comments; '# missing: ...' lines are recorded). Returns a
-# dict: run <the run line>, data {figure {item {corner value}}}, missing {lines}.
+# other lines starting with '#' are comments; '# missing: ...' lines are recorded, and the
+# '# form: ...' line, at most one). Returns a dict: run <the run line>, data
+# {figure {item {corner value}}}, missing {lines}, form <full, short, or empty when none>.
 proc ::sledtaps::views::read_figures {path} {
     if {![file readable $path]} { error "figures file not readable: $path" }
     set fh [open $path r]; set text [read $fh]; close $fh
     set lines [split [string trimright $text] \n]
     set first [lindex $lines 0]
     if {![string match "# run: *" $first]} { error "$path: first line is not '# run: ...'" }
-    set data [dict create]; set missing {}
+    set data [dict create]; set missing {}; set form ""
     set no 1
     foreach line [lrange $lines 1 end] {
         incr no
         set t [string trim $line]
         if {$t eq ""} { continue }
         if {[string match "# missing:*" $t]} { lappend missing [string range $t 11 end]; continue }
+        if {[regexp {^#\s*form:(.*)$} $t -> f]} {
+            if {$form ne ""} { error "$path line $no: second '# form:' line" }
+            set form [string trim $f]
+            if {$form eq ""} { error "$path line $no: '# form:' line without a form" }
+            continue
+        }
         if {[string index $t 0] eq "#"} { continue }
         set toks [regexp -all -inline {\S+} $t]
         if {[llength $toks] != 4 || ![string is double -strict [lindex $toks 3]]} {
@@ -49,7 +57,7 @@ proc ::sledtaps::views::read_figures {path} {
         if {[dict exists $data $fig $item $corner]} { error "$path line $no: $fig $item $corner given twice" }
         dict set data $fig $item $corner $value
     }
-    return [dict create run [string range $first 7 end] data $data missing $missing]
+    return [dict create run [string range $first 7 end] data $data missing $missing form $form]
 }
 
 # One value; error when absent.
@@ -150,16 +158,60 @@ proc ::sledtaps::views::limit_text {row} {
 
 proc ::sledtaps::views::fmt {v} { return [format %.5g $v] }
 
+# The least, the greatest or the farthest from a centre of values given per item.
+# Arguments: a dict item -> value (non-empty), sense: least | greatest | farthest, and for
+# farthest the centre. Result: {value item}, the first item in dict order among equal values.
+proc ::sledtaps::views::extreme {values sense {centre 0.5}} {
+    if {[dict size $values] == 0} { error "extreme: no values" }
+    set best ""; set at ""
+    dict for {item v} $values {
+        switch -- $sense {
+            least    { set better [expr {$best eq "" || $v < $best}] }
+            greatest { set better [expr {$best eq "" || $v > $best}] }
+            farthest { set better [expr {$best eq "" || abs($v - $centre) > abs($best - $centre)}] }
+            default  { error "extreme: unknown sense '$sense'" }
+        }
+        if {$better} { set best $v; set at $item }
+    }
+    return [list $best $at]
+}
+
+# A figure of every tap at one point, as a dict tapK -> value. Arguments: figures (from
+# read_figures), figure, point, size. Fails naming the first tap missing.
+proc ::sledtaps::views::per_tap {figs figure point n} {
+    set out [dict create]
+    for {set k 0} {$k <= $n} {incr k} { dict set out tap$k [fig $figs $figure tap$k $point] }
+    return $out
+}
+
+# The points a datasheet reports, by form: {signoff-points mc-points}, the Monte Carlo points
+# as {point freq_mhz}. Argument: form. Result: the two lists.
+proc ::sledtaps::views::form_points {form} {
+    set points [expr {[::spec::check_form $form] eq "full" ? $::spec::signoff_corners : $::spec::short_points}]
+    list $points [::spec::form_mc_points $form]
+}
+
+# The markdown datasheet of sledtaps_line<N>. Arguments: size N, the bench's figures.txt and
+# extra.txt, the checker's output (included as it is), the output path. The form (full or
+# short) is the figures file's '# form:' line; the datasheet reports the points of that form
+# and says which points and samples it does not cover. Result: the output path. Fails on a
+# missing file, figure or form line, a missing tap of a per-tap figure, or an empty checker
+# output.
 proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
     set figs [read_figures $figfile]
     set x [read_figures $extrafile]
     if {[llength [dict get $figs missing]]} {
         error "$figfile lists missing figures: [join [dict get $figs missing] {; }]"
     }
+    set form [dict get $figs form]
+    if {$form eq ""} { error "$figfile has no '# form:' line: the datasheet cannot say which points it covers" }
+    ::spec::check_form $form
     if {![file readable $checkoutput]} { error "checker output not readable: $checkoutput" }
     set fh [open $checkoutput r]; set check [string trimright [read $fh]]; close $fh
     if {$check eq ""} { error "checker output is empty: $checkoutput" }
-    set corners $::spec::signoff_corners
+    lassign [form_points $form] corners mcpoints
+    set samples [::spec::form_mc_samples $form]
+    set seeds [::spec::form_mc_seeds $form]
     set run [dict get $figs run]
     set m sledtaps_line$n
     # which netlist the figures were measured on, from the run line
@@ -170,7 +222,8 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
     set L {}
     lappend L "# $m datasheet" ""
     lappend L "$n-stage current-starved delay line of sled-taps: $n equally spaced phases of the input,"
-    lappend L "for a delay-locked loop that sets vctrl so that tap0 -> tap$n spans one period." ""
+    lappend L "for a delay-locked loop that sets vctrl so that tap0 -> tap$n spans one period; a duty-cycle"
+    lappend L "loop inside the line holds the taps' high time near half a period." ""
     lappend L "Figures measured by the benches of sled-taps (ngspice, kit $::spec::kit combined models), run:" ""
     lappend L "    $run" ""
     if {$postlayout} {
@@ -184,6 +237,13 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
         lappend L "these figures."
     }
     lappend L ""
+    if {$form eq "full"} {
+        lappend L "Form: **full** (the main job): every point of the specification and the Monte Carlo with $samples samples at each Monte Carlo point." ""
+    } else {
+        set others {}
+        foreach p $::spec::signoff_corners { if {$p ni $corners} { lappend others $p } }
+        lappend L "Form: **short** (CI): the points [join $corners {, }] and the Monte Carlo with $samples samples at [join [::spec::mc_point_names $mcpoints] {, }] only. Not in these figures, judged by the main job only: the points [join $others {, }] and the Monte Carlo with [::spec::form_mc_samples full] samples at [join [::spec::mc_point_names [::spec::form_mc_points full]] {, }]." ""
+    }
     lappend L "## Pins" ""
     lappend L "| pin | direction | what it is |" "|---|---|---|"
     lappend L "| in | input | reference clock; the input-conditioning pair (starved stage + buffer) makes tap0 from it |"
@@ -198,68 +258,111 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
     lappend L "| vdd | supply | $::spec::vdd V |"
     lappend L "| vss | ground | 0 V |" ""
     lappend L "## Operating conditions of the figures" ""
-    lappend L "- Supply $::spec::vdd V; sign-off corners (process_temperature in C): [join $corners {, }]."
+    lappend L "- Supply $::spec::vdd V; points (process_temperature in C): [join $corners {, }]."
     lappend L "- Each tap loaded by one inverter of the buffer leaf's devices (its supply apart, so the supply current is the line's alone); edges judged at vdd/2."
+    lappend L "- Every figure is taken from pulse trains run after the duty-cycle loop has settled (how long, and how settledness is checked: the benches' README)."
     lappend L "- Line delay: tap0 -> tap$n. At vctrl = $::spec::vctrl_max V the later of the rising and falling delays is given, at $::spec::vctrl_min V the earlier."
-    lappend L "- Pulse trains: 50 % square wave at 250 MHz and 100 MHz, vctrl at that frequency's lock point (the later-edge line delay equals one period, within 0.2 %); edges counted and high time per period taken after 2 periods of settling."
+    lappend L "- High fraction: a tap's high time per period over the period, at 250 MHz and 100 MHz with vctrl at that frequency's lock point, over every counted period."
     lappend L "- Supply current: average of the line's vdd current at 250 MHz at the lock point." ""
-    lappend L "## Figures of the specification's derived rows" ""
-    set hdr "| figure | row | limit |"; set sep "|---|---|---|"
-    foreach c $corners { append hdr " $c |"; append sep "---|" }
-    lappend L $hdr $sep
-    foreach {fg id} {line_delay_at_vctrl_max_ns D.delay_fast_end line_delay_at_vctrl_min_ns D.delay_slow_end
-                     line_supply_current_ua D.line_current} {
+
+    lappend L "## Figures of the specification's derived rows, per point" ""
+    set lim {}
+    foreach id {D.delay_fast_end D.delay_slow_end D.line_current D.tap_high_time D.tap_pulses} {
         set row [::spec::row $id]
-        set line "| $fg | $id | [limit_text $row] |"
-        foreach c $corners { append line " [fmt [fig $figs $fg - $c]] |" }
+        lappend lim "[dict get $row figure] [limit_text $row] (row $id)"
+    }
+    lappend L "Limits: [join $lim {; }]." ""
+    lappend L "Least and greatest high fraction: over every tap, both frequencies and every counted period (informative figures). Farthest from 0.5: the row's figure, the worst tap. Missing pulses: the most of any tap over both frequencies." ""
+    lappend L "| point | line delay at $::spec::vctrl_max V (ns) | line delay at $::spec::vctrl_min V (ns) | current (uA) | least high fraction | greatest high fraction | high fraction farthest from 0.5 | most missing pulses |"
+    lappend L "|---|---|---|---|---|---|---|---|"
+    foreach c $corners {
+        lassign [extreme [per_tap $x tap_high_fraction_least $c $n] least] lv lt
+        lassign [extreme [per_tap $x tap_high_fraction_greatest $c $n] greatest] gv gt
+        lassign [extreme [per_tap $figs tap_high_fraction $c $n] farthest 0.5] fv ft
+        lassign [extreme [per_tap $figs tap_missing_pulses $c $n] greatest] mv mt
+        lappend L "| $c | [fmt [fig $figs line_delay_at_vctrl_max_ns - $c]] | [fmt [fig $figs line_delay_at_vctrl_min_ns - $c]] | [fmt [fig $figs line_supply_current_ua - $c]] | [fmt $lv] ($lt) | [fmt $gv] ($gt) | [fmt $fv] ($ft) | [fmt $mv] ($mt) |"
+    }
+    lappend L ""
+    lappend L "High fraction per tap (the value farthest from 0.5 over both frequencies and every counted period; row D.tap_high_time):" ""
+    set hdr "| point |"; set sep "|---|"
+    for {set k 0} {$k <= $n} {incr k} { append hdr " tap$k |"; append sep "---|" }
+    lappend L $hdr $sep
+    foreach c $corners {
+        set line "| $c |"
+        dict for {tap v} [per_tap $figs tap_high_fraction $c $n] { append line " [fmt $v] |" }
         lappend L $line
     }
     lappend L ""
-    lappend L "Per tap (missing pulses: the most over 250 and 100 MHz; high fraction: the value farthest from 0.5 over both frequencies and every counted period):" ""
-    set hdr "| tap |"; set sep "|---|"
-    foreach c $corners { append hdr " missing pulses $c | high fraction $c |"; append sep "---|---|" }
-    lappend L "Limits: tap_missing_pulses [limit_text [::spec::row D.tap_pulses]] (row D.tap_pulses); tap_high_fraction [limit_text [::spec::row D.tap_high_time]] (row D.tap_high_time)." ""
-    lappend L $hdr $sep
-    for {set k 0} {$k <= $n} {incr k} {
-        set line "| tap$k |"
-        foreach c $corners {
-            append line " [fmt [fig $figs tap_missing_pulses tap$k $c]] | [fmt [fig $figs tap_high_fraction tap$k $c]] |"
+
+    lappend L "## Monte Carlo (mismatch)" ""
+    lappend L "Each sample: the kit's mismatch section of the point's corner at the point's temperature, a fixed seed (seeds [lindex $seeds 0] to [lindex $seeds end], one per sample), the line locked at the point's frequency. Figures over every sample, every tap and every counted period."
+    set lim {}
+    foreach id {D.mc_tap_high_time D.mc_tap_pulses D.mc_samples} {
+        set row [::spec::row_in_form [::spec::row $id] $form]
+        lappend lim "[dict get $row figure] [limit_text $row] (row $id)"
+    }
+    lappend L "Limits: [join $lim {; }]." ""
+    lappend L "| point | frequency (MHz) | samples measured | high fraction farthest from 0.5 | most missing pulses |"
+    lappend L "|---|---|---|---|---|"
+    foreach p $mcpoints {
+        lassign $p pt freq
+        lappend L "| $pt | $freq | [fmt [fig $figs mc_samples_measured - $pt]] | [fmt [fig $figs mc_tap_high_fraction - $pt]] | [fmt [fig $figs mc_tap_missing_pulses - $pt]] |"
+    }
+    set mcx {}
+    foreach p $mcpoints {
+        set pt [lindex $p 0]
+        dict for {f items} [dict get $x data] {
+            if {![string match mc_* $f]} continue
+            dict for {item byp} $items {
+                if {[dict exists $byp $pt]} { lappend mcx "| $f | $item | $pt | [fmt [dict get $byp $pt]] |" }
+            }
         }
-        lappend L $line
     }
     lappend L ""
+    if {[llength $mcx]} {
+        lappend L "Informative figures of the same samples (the benches' informative file, as written):" ""
+        lappend L "| figure | item | point | value |" "|---|---|---|---|"
+        lappend L {*}$mcx
+    } else {
+        lappend L "The benches' informative file holds no Monte Carlo figure (no line starting 'mc_') at these points."
+    }
+    lappend L ""
+
     lappend L "## More figures of the same run (informative)" ""
-    set hdr "| figure | unit |"; set sep "|---|---|"
-    foreach c $corners { append hdr " $c |"; append sep "---|" }
-    lappend L $hdr $sep
-    foreach {fg item unit} {
+    set cols {
         line_delay_rise_at_vctrl_max_ns - ns line_delay_fall_at_vctrl_max_ns - ns
         line_delay_rise_at_vctrl_min_ns - ns line_delay_fall_at_vctrl_min_ns - ns
         lock_vctrl_v f250mhz V lock_line_delay_rise_ns f250mhz ns lock_line_delay_fall_ns f250mhz ns
         lock_vctrl_v f100mhz V lock_line_delay_rise_ns f100mhz ns lock_line_delay_fall_ns f100mhz ns
         line_supply_current_f100mhz_ua - uA
-    } {
-        set line "| $fg [expr {$item eq "-" ? "" : "($item)"}] | $unit |"
-        foreach c $corners { append line " [fmt [fig $x $fg $item $c]] |" }
+    }
+    set hdr "| point |"; set sep "|---|"
+    foreach {fg item unit} $cols {
+        append hdr " $fg[expr {$item eq "-" ? "" : " ($item)"}] ($unit) |"; append sep "---|"
+    }
+    append hdr " in -> tap0 rise / fall at the 250 MHz lock point (ns) |"; append sep "---|"
+    lappend L $hdr $sep
+    foreach c $corners {
+        set line "| $c |"
+        foreach {fg item unit} $cols { append line " [fmt [fig $x $fg $item $c]] |" }
+        append line " [fmt [fig $x lock250_in_to_tap_rise_ns tap0 $c]] / [fmt [fig $x lock250_in_to_tap_fall_ns tap0 $c]] |"
         lappend L $line
     }
-    set line "| in -> tap0 rise / fall at the 250 MHz lock point | ns |"
-    foreach c $corners {
-        append line " [fmt [fig $x lock250_in_to_tap_rise_ns tap0 $c]] / [fmt [fig $x lock250_in_to_tap_fall_ns tap0 $c]] |"
-    }
-    lappend L $line ""
+    lappend L ""
     lappend L "## Verdict of the specification checker" "" "The checker's output, as it was written:" "" "```" $check "```" ""
     lappend L "## Not run for these figures" ""
-    foreach t {
-        "Monte Carlo (mismatch) of the line: the phase-step row is not measured."
-        "Jitter: no noise sources in these benches."
-        "Lock: no closed loop (phase detector, charge pump, loop filter are not built); the 'lock point' is a control voltage found by searching open-loop delays."
-        "Corners sf and fs, and temperatures other than those of the sign-off corners above (which corners bound which row, from the pre-layout sweep: the benches' README, section 'Bounding corners')."
-        "Supply variation (only vdd = 1.8 V)."
-        "Resistance extraction (the post-layout netlist, when used, has capacitances only)."
+    set notrun {}
+    if {$form eq "short"} {
+        lappend notrun "The points and Monte Carlo samples of the full form named under 'Form' above: the main job runs them."
+    }
+    lappend notrun \
+        "The phase-step row under mismatch: the Monte Carlo here judges high time and pulses only; trim loads and the trim controller are not built." \
+        "Jitter: no noise sources in these benches." \
+        "Lock: no closed loop (phase detector, charge pump, loop filter are not built); the 'lock point' is a control voltage found by searching the line's delay with the delay-locked loop open (the line's own duty-cycle loop is closed)." \
+        "Supply variation (only vdd = 1.8 V)." \
+        "Resistance extraction (the post-layout netlist, when used, has capacitances only)." \
         "Benches of N = 4 and N = 16 lines (their DRC and LVS run in tests/compiler.test)."
-        "Trim loads and the trim controller (not built)."
-    } { lappend L "- $t" }
+    foreach t $notrun { lappend L "- $t" }
     set fh [open $outpath w]; puts $fh [join $L \n]; close $fh
     return $outpath
 }

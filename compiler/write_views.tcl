@@ -1,8 +1,10 @@
 # sled-taps compiler: write the views that come from measured figures, after sign-off:
-#   tclsh compiler/write_views.tcl -size N -design DIR
+#   tclsh compiler/write_views.tcl -size N -design DIR ?-form full|short?
 # Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl) and the sign-off figures
 # DIR/signoff/{drc,klayout,lvs,pex,guard,joined}.fig, each tied to DIR/sledtaps_lineN.gds,
-# runs the specification check on them for the datasheet (its output kept in DIR/check.txt), and
+# runs the specification check on them in the form of the figures (-form, default the form
+# named by the '# form:' line of figures.txt; a -form that differs from that line is an error)
+# for the datasheet (its output kept in DIR/check.txt), and
 # writes DIR/sledtaps_lineN_datasheet.md and DIR/sledtaps_lineN.v (compiler/views.tcl). Exits 1 when a
 # view cannot be written (a missing file or figure); a failing check is written into the
 # datasheet as it is.
@@ -12,16 +14,21 @@ source [file join $here sledtaps.tcl]
 source [file join $here views.tcl]
 
 if {[catch {
-    set opts [::sledtaps::parse_args $argv [dict create size $::spec::default_size design ""]]
+    set opts [::sledtaps::parse_args $argv [dict create size $::spec::default_size design "" form ""]]
     set n [::sledtaps::validate_size [dict get $opts size]]
     set design [dict get $opts design]
     if {$design eq ""} { set design [file join $::sledtaps::root build line$n] }
     set top [::sledtaps::top_cell $n]
     set figs [file join $design bench figures.txt]
     set extra [file join $design bench extra.txt]
+    set file_form [dict get [::sledtaps::views::read_figures $figs] form]
+    if {$file_form eq ""} { error "$figs has no '# form:' line" }
+    set form [dict get $opts form]
+    if {$form eq ""} { set form $file_form }
+    if {$form ne $file_form} { error "-form $form, but $figs holds figures of the $file_form form" }
     set signoff_figs {}
     foreach s {drc klayout lvs pex guard joined} { lappend signoff_figs [file join $design signoff $s.fig] }
-    catch {exec [info nameofexecutable] [file join $::sledtaps::root spec check.tcl] -size $n \
+    catch {exec [info nameofexecutable] [file join $::sledtaps::root spec check.tcl] -size $n -form $form \
                -gds [file join $design $top.gds] {*}$signoff_figs $figs 2>@1} check_output
     set check_file [file join $design check.txt]
     set fh [open $check_file w]; puts $fh $check_output; close $fh

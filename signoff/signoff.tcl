@@ -134,8 +134,18 @@ proc ::sledtaps::signoff::parse_lvs {path} {
     return [dict create clean $clean final [lindex [split $final \n] 0]]
 }
 
-# Transistors of a subcircuit of a hierarchical SPICE netlist, counting through its
-# subcircuit instances. Fails on a missing subcircuit.
+# The kit device model (a word sky130_fd_pr__..., lower case) named on a device line, or "".
+proc ::sledtaps::signoff::KitModel {line} {
+    foreach w [regexp -all -inline {\S+} $line] {
+        if {[string first = $w] >= 0} break
+        if {[string match -nocase sky130_fd_pr__* $w]} { return [string tolower $w] }
+    }
+    return ""
+}
+
+# Kit devices of a subcircuit of a hierarchical SPICE netlist by model (transistors, poly
+# resistors, MiM capacitors, each model a kind), counting through its subcircuit instances.
+# Result: a dict model -> count. Fails on a missing subcircuit.
 proc ::sledtaps::signoff::schematic_devices {path cell} {
     set body [dict create]; set cur ""
     foreach l [split [slurp $path] \n] {
@@ -148,22 +158,50 @@ proc ::sledtaps::signoff::schematic_devices {path cell} {
 proc ::sledtaps::signoff::CountIn {body cell depth} {
     if {![dict exists $body $cell]} { error "sign-off: no subcircuit $cell in the schematic" }
     if {$depth > 20} { error "sign-off: subcircuits nest too deep at $cell" }
-    set n 0
+    set n [dict create]
     foreach l [dict get $body $cell] {
+        set model [KitModel $l]
+        if {$model ne ""} { dict incr n $model; continue }
         set words [regexp -all -inline {\S+} [lindex [split $l =] 0]]
-        if {[regexp -nocase {sky130_fd_pr__[np]fet_01v8} $l]} { incr n; continue }
-        incr n [CountIn $body [lindex $words end] [expr {$depth + 1}]]
+        dict for {m k} [CountIn $body [lindex $words end] [expr {$depth + 1}]] { dict incr n $m $k }
     }
     return $n
 }
 
-# Count the transistors (X lines naming a kit fet) of a flat SPICE netlist.
-proc ::sledtaps::signoff::count_devices {path} {
+# The transistors (models sky130_fd_pr__nfet_01v8, _pfet_01v8) of a dict model -> count.
+proc ::sledtaps::signoff::transistors {counts} {
     set n 0
+    dict for {m k} $counts { if {[regexp {^sky130_fd_pr__[np]fet_01v8$} $m]} { incr n $k } }
+    return $n
+}
+
+# Kit devices (X lines naming a sky130_fd_pr__ model) of a flat SPICE netlist by model.
+# Result: a dict model -> count.
+proc ::sledtaps::signoff::count_devices {path} {
+    set n [dict create]
     foreach l [split [slurp $path] \n] {
-        if {[regexp -nocase {^X\S*\s.*\msky130_fd_pr__[np]fet_01v8\M} $l]} { incr n }
+        if {![regexp -nocase {^X} $l]} continue
+        set model [KitModel $l]
+        if {$model ne ""} { dict incr n $model }
     }
     return $n
+}
+
+# Devices one dict model -> count has more or fewer than another, summed over every model
+# either names.
+proc ::sledtaps::signoff::count_mismatch {a b} {
+    set off 0
+    foreach m [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set x [expr {[dict exists $a $m] ? [dict get $a $m] : 0}]
+        set y [expr {[dict exists $b $m] ? [dict get $b $m] : 0}]
+        incr off [expr {abs($x - $y)}]
+    }
+    return $off
+}
+
+# Counts as text: "model count, ..." with the sky130_fd_pr__ prefix left off.
+proc ::sledtaps::signoff::counts_text {counts} {
+    join [lmap m [lsort [dict keys $counts]] { string cat [string map {sky130_fd_pr__ {}} $m] " " [dict get $counts $m] }] ", "
 }
 
 # Write a figures file: a '# run:' line, a '# build:' line, then one line per figure
@@ -264,6 +302,10 @@ proc ::sledtaps::signoff::Steplvs {top gds design work n run build} {
 
 # C-only extraction of a flattened copy of the GDS's top cell. The post-layout netlist carries
 # the build line in its header ('* build: ...'), which the bench runner copies into its figures.
+# Its kit devices are counted by model (transistors, poly resistors, MiM capacitors) against the
+# schematic's; the figure pex_device_mismatch is the number of devices of any model that
+# the post-layout netlist has more or fewer than the schematic (the row's figure name predates
+# the resistors and capacitors).
 proc ::sledtaps::signoff::Steppex {top gds design work n run build} {
     set path [file join $work ${top}_pex.spice]
     file delete -force $path
@@ -274,12 +316,13 @@ proc ::sledtaps::signoff::Steppex {top gds design work n run build} {
     puts $fh "* build: $build"
     puts -nonewline $fh $text
     close $fh
-    set nlay [count_devices $path]
+    set lay [count_devices $path]
     set want [schematic_devices [file join $design $top.spice] $top]
-    write_figures [file join $work pex.fig] "$run; Magic C-only extraction (coupling included, no resistance) of a flattened copy" $build \
-        [list [list pex_transistor_mismatch - - [expr {abs($nlay - $want)}]]]
-    puts "Magic C-only parasitic extraction of $top read from [file tail $gds]: $nlay transistors in $path, the schematic has $want"
-    return [expr {$nlay == $want && $nlay > 0}]
+    set off [count_mismatch $lay $want]
+    write_figures [file join $work pex.fig] "$run; Magic C-only extraction (coupling included, no resistance) of a flattened copy; kit devices counted by model" $build \
+        [list [list pex_device_mismatch - - $off]]
+    puts "Magic C-only parasitic extraction of $top read from [file tail $gds]: [transistors $lay] transistors in $path, the schematic has [transistors $want]; devices by model: post-layout [counts_text $lay]; schematic [counts_text $want]; $off off"
+    return [expr {$off == 0 && [transistors $lay] > 0}]
 }
 
 # Guard rings (statement of work, use case 3): every transistor the GDS holds must sit in a
@@ -293,7 +336,7 @@ proc ::sledtaps::signoff::Stepguard {top gds design work n run build} {
         if {[dict get $d ring] ne "closed" || [dict get $d tie] ne "tied"} { lappend bad $d }
     }
     set found [llength [dict get $r devices]]
-    set want [schematic_devices [file join $design $top.spice] $top]
+    set want [transistors [schematic_devices [file join $design $top.spice] $top]]
     if {$found != $want} {
         error "sign-off: the guard check found $found transistors in [file tail $gds], the schematic has $want: it cannot judge every device"
     }

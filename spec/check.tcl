@@ -3,17 +3,26 @@
 # statement of work* ask ("a script holds each measured figure against the specification
 # table").
 #
-#   tclsh spec/check.tcl ?-size N? -gds GDS FIGFILE ?FIGFILE ...?
+#   tclsh spec/check.tcl ?-size N? ?-form full|short? -gds GDS FIGFILE ?FIGFILE ...?
 #
-# A figures file holds one figure a line, '<figure> <item> <corner_temp> <value>', comments
+# A figures file holds one figure a line, '<figure> <item> <point> <value>' (point: a
+# corner_temp name such as sf_-40, a Monte Carlo point such as sf_mm_-40, or '-'), comments
 # starting with '#', exactly one line '# run: <text>' naming the run that made it and exactly
 # one line '# build: gds sha256 <hex> <file>' naming the GDS it was measured on (spec/build.tcl).
 # -gds names the delivered GDS of the build being checked: a figures file made from another
 # GDS, or older than it, is refused (the check cannot run: exit 2), so figures left by an
 # earlier run never count.
-# Output: one line 'PASS|FAIL id item corner value limit' per required figure of a gating row,
-# NOT BUILT lines for rows with built no, PRINTED lines for figures of stretch and model rows
-# (they gate nothing), one WORST line per gating row, then a summary.
+# -form (default full) names the form judged (spec.tcl, 'Points and forms'): the full form
+# needs a figure at every point of every row and the full Monte Carlo sample count; the short
+# form (CI) needs the short form's points and sample count, and says which points it left to
+# the main job. A file holding a figure at a point must carry one line '# form: full' or
+# '# form: short' equal to -form; one without that line, with another form, or with the line
+# twice is refused (exit 2). A file of figures without points (the sign-off steps' files) may
+# omit the line; when it has one, it must be the form judged.
+# Output: a FORM line naming the points judged, one line 'PASS|FAIL id item point value
+# limit' per required figure of a gating row, NOT BUILT lines for rows with built no, MAIN JOB
+# ONLY lines for rows with no point in the short form, PRINTED lines for figures of stretch and
+# model rows (they gate nothing), one WORST line per gating row, then a summary.
 # Exit status: 0 when every gating row passes, 1 when a gating figure fails or is missing,
 # 2 when the check cannot run (bad arguments, no -gds, a file missing, unreadable, empty,
 # without its run or build line, of another build or older than the GDS, with an unparsed line
@@ -68,10 +77,11 @@ proc ::spec::check::items_of {row size} {
     }
 }
 
-# Corner-temperature names a row is judged at. Argument: row dict. Result: the row's
-# ::spec::corner_pairs, or {-} for a row without corners.
+# Corner-temperature names (points) a row is judged at. Argument: row dict (as the table
+# holds it, or as ::spec::row_in_form cut it to a form). Result: the row's points
+# (::spec::pairs_of), or {-} for a row without corners.
 proc ::spec::check::corners_of {row} {
-    set pairs [::spec::corner_pairs [dict get $row id]]
+    set pairs [::spec::pairs_of $row]
     if {[llength $pairs] == 0} { return [list -] }
     return $pairs
 }
@@ -214,13 +224,35 @@ proc ::spec::check::Pick {row values sense} {
     return $pick
 }
 
+# The figure of a row over the samples of a Monte Carlo: the worst value (worst_for) over the
+# values of every sample. Arguments: row dict, list of samples, each a non-empty list of
+# values (e.g. every tap's high fraction in every counted period of that sample). Result: one
+# of the values. Fails on no samples, a sample without values (a sample is never dropped) or a
+# value that is not a finite decimal number.
+proc ::spec::check::reduce_samples {row samples} {
+    if {[llength $samples] == 0} { error "reduce_samples: no samples" }
+    set values {}
+    set i 0
+    foreach sample $samples {
+        if {[llength $sample] == 0} { error "reduce_samples: sample $i has no values" }
+        foreach v $sample {
+            if {![is_number $v]} { error "reduce_samples: sample $i: '$v' is not a finite decimal number" }
+            lappend values $v
+        }
+        incr i
+    }
+    worst_for $row $values
+}
+
 # ---------------------------------------------------------------- figures files
 
 # Parse one figures file. Arguments: path, size.
 # Result: dict with keys 'file', 'run' (the run text), 'build' (the text of its '# build:'
-# line, empty when it has none) and 'figures' (a list of dicts with figure item corner value
-# line). Fails (errorcode SPEC INPUT, message naming file and line) on a missing, unreadable or
-# empty file, a missing or repeated run line, a repeated build line, a line with the
+# line, empty when it has none), 'form' (full or short from its '# form:' line, empty when it
+# has none) and 'figures' (a list of dicts with figure item corner value line). Fails
+# (errorcode SPEC INPUT, message naming file and line) on a missing, unreadable or
+# empty file, a missing or repeated run line, a repeated build or form line, a form line
+# naming no form of the specification, a line with the
 # wrong field count, a value that is not a finite decimal number, or a figure, item or
 # corner that no row of the table names at this size.
 proc ::spec::check::parse_file {path size} {
@@ -240,6 +272,8 @@ proc ::spec::check::parse_file {path size} {
     set runline 0
     set build ""
     set buildline 0
+    set form ""
+    set formline 0
     set figures {}
     set lineno 0
     foreach line [split $text \n] {
@@ -258,6 +292,13 @@ proc ::spec::check::parse_file {path size} {
                 set build [string trim $buildtext]
                 if {$build eq ""} { InputError $where "'# build:' line without text" }
                 set buildline $lineno
+            } elseif {[regexp {^#\s*form:(.*)$} $trimmed -> formtext]} {
+                if {$formline} { InputError $where "second '# form:' line (the first is line $formline)" }
+                set form [string trim $formtext]
+                if {$form ni $::spec::forms} {
+                    InputError $where "'# form:' line names '$form', not one of the specification's forms ($::spec::forms)"
+                }
+                set formline $lineno
             }
             continue
         }
@@ -278,7 +319,7 @@ proc ::spec::check::parse_file {path size} {
     }
     if {!$runline} { InputError $path "no '# run:' line naming the run that made the figures" }
     if {[llength $figures] == 0} { InputError $path "holds no figures" }
-    return [dict create file $path run $run build $build figures $figures]
+    return [dict create file $path run $run build $build form $form figures $figures]
 }
 
 # Check that a parsed figures file was measured on the build of a GDS. Arguments: result of
@@ -292,6 +333,23 @@ proc ::spec::check::check_build {parsed gds gdshash} {
     }
 }
 
+# Check that a parsed figures file is of the form judged. Arguments: result of parse_file,
+# form. Result: nothing; fails (errorcode SPEC INPUT) when the file holds a figure at a point
+# and has no '# form:' line, or when its form line names another form.
+proc ::spec::check::check_form_of_file {parsed form} {
+    set path [dict get $parsed file]
+    set has [dict get $parsed form]
+    if {$has eq ""} {
+        foreach f [dict get $parsed figures] {
+            if {[dict get $f corner] ne "-"} {
+                InputError $path "no '# form:' line, but figures at points (line [dict get $f line]): the form judged is '$form'"
+            }
+        }
+        return
+    }
+    if {$has ne $form} { InputError $path "figures of the $has form, but the $form form is judged (-form $form)" }
+}
+
 # The SHA-256 of the GDS named by -gds. Argument: path. Result: the hash; fails (errorcode SPEC
 # INPUT) on an empty path, a missing or empty file.
 proc ::spec::check::gds_hash {gds} {
@@ -300,19 +358,22 @@ proc ::spec::check::gds_hash {gds} {
     return $hash
 }
 
-# Parse several figures files into one set. Arguments: list of paths, size, and optionally the
+# Parse several figures files into one set. Arguments: list of paths, size, optionally the
 # path of the GDS the figures must have been measured on (then every file must pass
-# check_build against it; with no GDS given the build lines are not compared).
+# check_build against it; with no GDS given, "", the build lines are not compared), and the
+# form judged (default full; every file must pass check_form_of_file).
 # Result: dict 'figure item corner' -> dict value file line run. Fails as parse_file does,
-# on an empty list of paths, a file of another build or older than the GDS, and on a figure
-# key given twice (in one file or across files).
-proc ::spec::check::parse_files {paths size {gds ""}} {
+# on an empty list of paths, a file of another build or older than the GDS, a file of another
+# form or without its form line, and on a figure key given twice (in one file or across files).
+proc ::spec::check::parse_files {paths size {gds ""} {form full}} {
+    ::spec::check_form $form
     if {[llength $paths] == 0} { InputError arguments "no figures file given" }
     if {$gds ne ""} { set gdshash [gds_hash $gds] }
     set set [dict create]
     foreach path $paths {
         set parsed [parse_file $path $size]
         if {$gds ne ""} { check_build $parsed $gds $gdshash }
+        check_form_of_file $parsed $form
         foreach f [dict get $parsed figures] {
             set key [list [dict get $f figure] [dict get $f item] [dict get $f corner]]
             if {[dict exists $set $key]} {
@@ -384,22 +445,40 @@ proc ::spec::check::row_summary {row results} {
         missing $missing failed $failed total [llength $results]
 }
 
-# Judge a whole figure set against the table. Arguments: figure set, size.
+# Check a form argument. Argument: form. Result: the form; fails (errorcode SPEC INPUT) unless
+# it is one of the specification's forms.
+proc ::spec::check::check_form_arg {form} {
+    if {[catch {::spec::check_form $form} msg]} { InputError -form $msg }
+    return $form
+}
+
+# Judge a whole figure set against the table. Arguments: figure set, size, form (default
+# full): each row is judged as ::spec::row_in_form cuts it to the form.
 # Result: dict with
-#   gating   list of {row results summary} for every gating row, in table order
+#   gating   list of {row results summary} for every gating row judged, in table order (the
+#            row as the form judges it)
 #   notbuilt list of row dicts with built no (stretch and model rows included)
+#   mainonly list of row dicts of gating rows with no point in the form (short form only)
 #   printed  list of {row results} for stretch and model rows that name a figure present
 #   passed failed (counts of gating figures), verdict (PASS only if every gating row passes)
+#   form     the form judged
 # Fails on a gating row that cannot be judged (no figure or no limit).
-proc ::spec::check::judge_set {set size} {
+proc ::spec::check::judge_set {set size {form full}} {
     check_size $size
+    check_form_arg $form
     set gating {}
     set notbuilt {}
+    set mainonly {}
     set printed {}
     set passed 0
     set failed 0
-    foreach row [::spec::rows] {
-        if {[dict get $row built] ne "yes"} { lappend notbuilt $row }
+    foreach full_row [::spec::rows] {
+        if {[dict get $full_row built] ne "yes"} { lappend notbuilt $full_row }
+        set row [::spec::row_in_form $full_row $form]
+        if {$row eq ""} {
+            if {[is_gating $full_row]} { lappend mainonly $full_row }
+            continue
+        }
         if {[is_gating $row]} {
             CheckRow $row
             set results [judge_row $row $set $size]
@@ -418,16 +497,33 @@ proc ::spec::check::judge_set {set size} {
             if {[llength $present]} { lappend printed [list $row $present] }
         }
     }
-    dict create gating $gating notbuilt $notbuilt printed $printed passed $passed failed $failed \
-        verdict [expr {$failed == 0 ? "PASS" : "FAIL"}]
+    dict create gating $gating notbuilt $notbuilt mainonly $mainonly printed $printed \
+        passed $passed failed $failed verdict [expr {$failed == 0 ? "PASS" : "FAIL"}] form $form
 }
 
 # ---------------------------------------------------------------- report and command line
 
+# What a form judges and leaves to the main job, as lines starting 'FORM'. Argument: form.
+# Result: list of lines.
+proc ::spec::check::form_lines {form} {
+    set points [expr {[::spec::check_form $form] eq "full" ? $::spec::signoff_corners : $::spec::short_points}]
+    set mc {}
+    foreach p [::spec::form_mc_points $form] { lappend mc "[lindex $p 0] at [lindex $p 1] MHz" }
+    set seeds [::spec::form_mc_seeds $form]
+    set lines [list "FORM $form: points judged: [join $points {, }]; Monte Carlo: [join $mc {, }], [::spec::form_mc_samples $form] samples each (seeds [lindex $seeds 0] to [lindex $seeds end])"]
+    if {$form eq "full"} { return $lines }
+    set others {}
+    foreach p $::spec::signoff_corners { if {$p ni $points} { lappend others $p } }
+    set full_mc {}
+    foreach p [::spec::form_mc_points full] { lappend full_mc "[lindex $p 0] at [lindex $p 1] MHz" }
+    lappend lines "FORM $form: not judged here, judged by the main job only (make signoff, full form): points [join $others {, }]; the Monte Carlo with [::spec::form_mc_samples full] samples each at [join $full_mc {, }]"
+    return $lines
+}
+
 # Report of a judged set, as lines. Arguments: result of judge_set, size, list of paths.
 # Result: list of lines (the last one 'check: PASS' or 'check: FAIL').
 proc ::spec::check::report {judged size paths} {
-    set lines {}
+    set lines [form_lines [dict get $judged form]]
     foreach g [dict get $judged gating] {
         lassign $g row results
         foreach r $results {
@@ -437,6 +533,9 @@ proc ::spec::check::report {judged size paths} {
     }
     foreach row [dict get $judged notbuilt] {
         lappend lines "NOT BUILT [dict get $row id] \[[dict get $row kind]\] [dict get $row text] -- [note_of $row]"
+    }
+    foreach row [dict get $judged mainonly] {
+        lappend lines "MAIN JOB ONLY [dict get $row id] \[[dict get $row kind]\]: no point of the [dict get $judged form] form; judged by the main job only (full form)"
     }
     foreach p [dict get $judged printed] {
         lassign $p row results
@@ -458,8 +557,8 @@ proc ::spec::check::report {judged size paths} {
             [dict get $summary failed] [dict get $summary total]]
     }
     set nrows [llength [dict get $judged gating]]
-    lappend lines [format "check: size %s, %d gating rows, %d figures PASS, %d FAIL (missing counted as FAIL); %d rows not built; files: %s" \
-        $size $nrows [dict get $judged passed] [dict get $judged failed] \
+    lappend lines [format "check: size %s, form %s, %d gating rows, %d figures PASS, %d FAIL (missing counted as FAIL); %d rows not built; files: %s" \
+        $size [dict get $judged form] $nrows [dict get $judged passed] [dict get $judged failed] \
         [llength [dict get $judged notbuilt]] [join $paths {, }]]
     lappend lines "check: [dict get $judged verdict]"
     return $lines
@@ -467,13 +566,14 @@ proc ::spec::check::report {judged size paths} {
 
 # Parse command-line arguments. Arguments: argv; valued, a list of further options that
 # take a value (e.g. -record); flags, a list of further options without a value.
-# Result: dict with size, paths, and one key per option given (its name without '-'; 1 for a
-# flag). Fails on an unknown option, an option without its value, or a size not in the table.
+# Result: dict with size, form (default full), paths, and one key per option given (its name
+# without '-'; 1 for a flag). Fails on an unknown option, an option without its value, a size
+# not in the table or a form that is not one of the specification's forms.
 proc ::spec::check::parse_args {argv {valued {}} {flags {}}} {
-    set opts [dict create size $::spec::default_size paths {}]
+    set opts [dict create size $::spec::default_size form full paths {}]
     while {[llength $argv]} {
         set argv [lassign $argv a]
-        if {$a eq "-size" || $a in $valued} {
+        if {$a in {-size -form} || $a in $valued} {
             if {![llength $argv]} { InputError arguments "$a needs a value" }
             set argv [lassign $argv v]
             dict set opts [string range $a 1 end] $v
@@ -486,6 +586,7 @@ proc ::spec::check::parse_args {argv {valued {}} {flags {}}} {
         }
     }
     check_size [dict get $opts size]
+    check_form_arg [dict get $opts form]
     return $opts
 }
 
@@ -498,10 +599,11 @@ proc ::spec::check::main {argv} {
         set size [dict get $opts size]
         set paths [dict get $opts paths]
         if {![dict exists $opts gds]} { InputError arguments "no -gds given: the figures cannot be tied to the build they judge" }
-        set judged [judge_set [parse_files $paths $size [dict get $opts gds]] $size]
+        set form [dict get $opts form]
+        set judged [judge_set [parse_files $paths $size [dict get $opts gds] $form] $size $form]
     } msg]} {
         puts stderr "check: cannot run: $msg"
-        puts stderr "usage: tclsh spec/check.tcl ?-size N? -gds GDS FIGFILE ?FIGFILE ...?"
+        puts stderr "usage: tclsh spec/check.tcl ?-size N? ?-form full|short? -gds GDS FIGFILE ?FIGFILE ...?"
         return 2
     }
     puts [join [report $judged $size $paths] \n]

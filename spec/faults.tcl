@@ -103,8 +103,8 @@ namespace eval ::spec::faults {
 
     # ---- CI rules: cases of the specification check ----
     Fault F.spec_check_cases -source {statement of work, CI rules: every gate has a case just past its limit} \
-        -plants {figures just past each gating row's limit on each side, at one corner or tap while the rest pass; figures files with a line removed, a garbled number, a missing corner, a repeated line, no run line, empty or missing} \
-        -check {the specification check (spec/check.tcl) and the unmet list (spec/unmet.tcl)} \
+        -plants {figures just past each gating row's limit on each side, at one point or tap while the rest pass (in both forms for the Monte Carlo sample count); figures files with a line removed, a garbled number, a missing point or Monte Carlo point, a repeated line, no run line, no or another form line, a sample count one short, empty or missing} \
+        -check {the specification check (spec/check.tcl) and the unmet list (spec/unmet.tcl), in the full and the short form} \
         -built yes -test tests/spec.test
 
     # ---- Use cases 1 to 3, acceptance: not built ----

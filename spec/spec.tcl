@@ -17,11 +17,23 @@
 #   unit      unit of the figure
 #   min max   limits (inclusive; '-' for no limit on that side)
 #   corners   process corners the row is judged at (the checker needs every listed
-#             corner/temperature pair; '-' where none applies)
-#   temps     temperatures in C, paired with corners by position when 'pairs' is given
+#             corner/temperature pair; '-' where none applies); with temps '-', the point
+#             names themselves (e.g. sf_mm_-40)
+#   temps     temperatures in C: paired with corners by position when both lists have the
+#             same length (more than one), else every corner at every temperature
 #   items     what one figure is taken per: '-' (one figure) or 'taps' (tap0..tapN)
 #   built     what of the design exists to measure it: yes | no
 #   note      how the limit was derived or what is not yet built
+#   form_limit  '-', or 'mc_samples': min and max are the Monte Carlo sample count of the form
+#             judged (mc_samples in the full form, as the row states; mc_short_samples in the
+#             short form)
+#
+# Points and forms. A point is a corner-temperature name, '<corner>_<temp>' (sf_-40), or for a
+# Monte Carlo point '<corner>_mm_<temp>' (the kit's mismatch section of that corner). The main
+# job ('make signoff') runs the full form: every point of every row and mc_samples samples at
+# each of mc_points. CI runs the short form: the rows' points that are in short_points, and
+# mc_short_samples samples at each of mc_short_points; the rest is judged by the main job only.
+# Every row keeps its full list of points; the short form judges the subset (form_points).
 
 namespace eval ::spec {
     variable rows [list]
@@ -37,11 +49,43 @@ namespace eval ::spec {
     variable default_size 8
     variable kit sky130A
 
-    # Corner-temperature pairs that the post-layout bench signs off at: typical, the two
-    # extremes that bound the line's delay range (ss 125 C the longest delay at the top of the
-    # control range, ff 125 C the shortest at the bottom), and ff -40 C, where the high time
-    # drifts furthest below T/2 along the line. Why: benches/README.md, 'Bounding corners'.
-    variable signoff_corners {tt_27 ss_125 ff_125 ff_-40}
+    # Points of the line's derived rows (issue "duty-cycle drift": the high time drifts with
+    # the skew between nfet and pfet and with temperature, so every process corner of the
+    # kit's combined library, the statement's tt, ss and ff and the skewed sf and fs, is
+    # judged at the statement's two extreme temperatures and at 27 C). 15 points.
+    variable point_corners {tt ss ff sf fs}
+    variable point_temps {-40 27 125}
+
+    # The points the post-layout bench runs in the full form (benches/run.tcl reads this
+    # name): every pair of point_corners and point_temps, typical first.
+    variable signoff_corners {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125
+                              sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125}
+
+    # The points of the short form (CI). Set before any run of the 15 points, from what was
+    # known then; to be replaced by the points that bound each row in the full run:
+    #   tt_27   typical;
+    #   ss_125  the longest line delay at the top of the control range (D.delay_fast_end) and,
+    #           before the duty loop, the greatest high fraction (benches/README.md, 'Bounding
+    #           corners');
+    #   ff_125  the shortest line delay at the bottom of the control range (D.delay_slow_end)
+    #           and the highest line current (D.line_current) in the pre-layout sweep;
+    #   sf_-40, fs_125  a skewed corner at each extreme temperature, where the issue saw pulses
+    #           swallowed; also the nominal points of the two Monte Carlo points below.
+    variable short_points {tt_27 ss_125 fs_125 sf_-40 ff_125}
+
+    # Monte Carlo of the extracted line (rows D.mc_*): points {point freq_mhz}, the point named
+    # '<corner>_mm_<temp>' (the kit's mismatch section of that corner), the line locked at that
+    # frequency. Full form: mc_samples samples at each of mc_points; short form:
+    # mc_short_samples at each of mc_short_points. Sample i (0-based) has seed mc_first_seed + i,
+    # so seeds run mc_first_seed .. mc_first_seed + count - 1 in either form.
+    variable mc_points {{sf_mm_-40 100} {fs_mm_125 250}}
+    variable mc_samples 40
+    variable mc_short_points {{sf_mm_-40 100}}
+    variable mc_short_samples 8
+    variable mc_first_seed 1
+
+    # The two forms a figures file can be of ('# form: full' or '# form: short' in its head).
+    variable forms {full short}
 
     # Control range of the line (the loop filter node, driving the nfet starving gates).
     # Derived: the top end leaves 0.3 V across a charge pump's pfet current source below VDD;
@@ -73,7 +117,15 @@ proc ::spec::Record {what id fields existing args} {
 # a field left out takes '-'. Returns nothing; fails on an unknown field or a repeated id.
 proc ::spec::Row {id args} {
     variable rows
-    lappend rows [Record "spec row" $id {kind source text figure unit min max corners temps items built note} $rows {*}$args]
+    set rec [Record "spec row" $id {kind source text figure unit min max corners temps items built note form_limit} $rows {*}$args]
+    if {[dict get $rec form_limit] ni {- mc_samples}} { error "spec row $id: form_limit must be '-' or 'mc_samples'" }
+    lappend rows $rec
+}
+
+# The point names of a list of Monte Carlo points. Argument: list of {point freq_mhz}.
+# Result: list of point names, in order.
+proc ::spec::mc_point_names {points} {
+    lmap p $points { lindex $p 0 }
 }
 
 namespace eval ::spec {
@@ -176,8 +228,8 @@ namespace eval ::spec {
         -text {netgen with the kit's setup: Circuits match uniquely, no property errors} \
         -figure lvs_clean -unit bool -min 1 -built yes
     Row SO.pex -kind signoff -source {statement of work, CI rules: meets its figures after parasitic extraction} \
-        -text {the figures of the derived rows are measured on the post-layout netlist, which holds every transistor of the schematic and no other: the difference of the two transistor counts} \
-        -figure pex_transistor_mismatch -unit count -max 0 -built yes
+        -text {the figures of the derived rows are measured on the post-layout netlist, which holds every device of the schematic and no other: the number of devices, counted by kit model (nfet_01v8, pfet_01v8, res_xhigh_po_0p35, cap_mim_m3_1), that the post-layout netlist has more or fewer than the schematic} \
+        -figure pex_device_mismatch -unit count -max 0 -built yes
     Row SO.joined -kind signoff -source {statement of work, CI rules: LVS with pins, a net opened in the layout caught; issue "Sign-off holes"} \
         -text {every net that the extraction joins through an nwell or the substrate is also one piece through diffusion, poly, local interconnect, metals, contacts and vias, and each top-level pin name lands on one conductor net: the count of nets joined only through a well or the substrate plus pin names split over several conductor nets} \
         -figure nets_joined_through_well -unit count -max 0 -built yes \
@@ -186,26 +238,41 @@ namespace eval ::spec {
     # ---- Design targets derived from binding rows (the spine: the 8-stage line) ----
     Row D.delay_fast_end -kind derived -source UC1.lock \
         -text {the 8-stage line's delay (tap0 to tap8, the later of rising and falling) at the top of the control range is at most 4 ns, one period of 250 MHz, so the loop can reach the shortest period} \
-        -figure line_delay_at_vctrl_max_ns -unit ns -max 4.0 -corners {tt ss ff ff} -temps {27 125 125 -40} -built yes \
-        -note {judged at the sign-off corners tt 27, ss 125, ff 125, ff -40}
+        -figure line_delay_at_vctrl_max_ns -unit ns -max 4.0 -corners $point_corners -temps $point_temps -built yes \
+        -note {judged at the 15 points: tt, ss, ff, sf and fs at -40, 27 and 125 C}
     Row D.delay_slow_end -kind derived -source UC1.lock \
         -text {the 8-stage line's delay (tap0 to tap8, the earlier of rising and falling) at the bottom of the control range is at least 10 ns, one period of 100 MHz, so the loop can reach the longest period} \
-        -figure line_delay_at_vctrl_min_ns -unit ns -min 10.0 -corners {tt ss ff ff} -temps {27 125 125 -40} -built yes \
-        -note {judged at the sign-off corners tt 27, ss 125, ff 125, ff -40}
+        -figure line_delay_at_vctrl_min_ns -unit ns -min 10.0 -corners $point_corners -temps $point_temps -built yes \
+        -note {judged at the 15 points: tt, ss, ff, sf and fs at -40, 27 and 125 C}
     Row D.tap_pulses -kind derived -source UC1.lock \
         -text {every tap carries the full pulse train: as many rising edges as the input in the window, at 100 MHz and 250 MHz, with the line set to that period} \
-        -figure tap_missing_pulses -unit count -max 0 -corners {tt ss ff ff} -temps {27 125 125 -40} -items taps -built yes \
+        -figure tap_missing_pulses -unit count -max 0 -corners $point_corners -temps $point_temps -items taps -built yes \
         -note {a swallowed pulse leaves the phase detector without an edge, so the loop cannot lock}
     Row D.tap_high_time -kind derived -source UC1.lock \
         -text {every tap's high time is between T/4 and 3T/4 at 100 MHz and 250 MHz, with the line set to that period} \
-        -figure tap_high_fraction -unit T -min 0.25 -max 0.75 -corners {tt ss ff ff} -temps {27 125 125 -40} -items taps -built yes \
+        -figure tap_high_fraction -unit T -min 0.25 -max 0.75 -corners $point_corners -temps $point_temps -items taps -built yes \
         -note {a starved stage passes a pulse only if it is longer than the stage delay T/N; 2T/N = T/4 for N = 8 keeps a factor 2 of margin, for the high and the low time alike}
     Row D.line_current -kind derived -source UC1.current \
         -text {the line's supply current at 250 MHz, with the line set to 4 ns, is at most 250 uA: half of the row, the other half for PFD, charge pump, bias and trim} \
-        -figure line_supply_current_ua -unit uA -max 250 -corners {tt ss ff ff} -temps {27 125 125 -40} -built yes
+        -figure line_supply_current_ua -unit uA -max 250 -corners $point_corners -temps $point_temps -built yes
     Row D.line_area -kind derived -source UC1.area \
         -text {the line's layout covers at most 0.006 mm2: 30 % of the row, the rest for loop filter MiM, PFD, charge pump, trim loads and controller} \
         -figure line_area_mm2 -unit mm2 -max 0.006 -built yes
+
+    # ---- Derived rows under mismatch: a fixed-seed Monte Carlo of the extracted line ----
+    Row D.mc_tap_high_time -kind derived -source UC1.lock \
+        -text {under mismatch every tap's high time stays between T/4 and 3T/4: over every sample of a fixed-seed Monte Carlo of the line (the kit's mismatch section of the point's corner), every tap and every counted period, the value farthest from T/2, with the line locked to the point's frequency} \
+        -figure mc_tap_high_fraction -unit T -min 0.25 -max 0.75 -corners [mc_point_names $mc_points] -built yes \
+        -note {the limits of D.tap_high_time; points and frequencies mc_points, samples mc_samples, seeds from mc_first_seed (short form: mc_short_points, mc_short_samples)}
+    Row D.mc_tap_pulses -kind derived -source UC1.lock \
+        -text {under mismatch every tap carries the full pulse train: the most missing pulses of any tap of any sample of the Monte Carlo} \
+        -figure mc_tap_missing_pulses -unit count -max 0 -corners [mc_point_names $mc_points] -built yes \
+        -note {the limit of D.tap_pulses, on the samples of D.mc_tap_high_time}
+    Row D.mc_samples -kind derived -source UC1.lock \
+        -text {every sample of the Monte Carlo is measured: the count of samples with figures equals the form's sample count, so a sample that failed is never dropped} \
+        -figure mc_samples_measured -unit count -min $mc_samples -max $mc_samples -form_limit mc_samples \
+        -corners [mc_point_names $mc_points] -built yes \
+        -note {full form mc_samples samples per point; the short form holds the count to mc_short_samples}
 }
 
 # All rows, as a list of dicts.
@@ -218,11 +285,14 @@ proc ::spec::row {id} {
     error "spec: no row '$id'"
 }
 
-# Corner-temperature pairs a row is judged at, as a list of 'corner_temp' names
-# (e.g. ss_125). Rows whose corners and temps have the same length pair them by position;
-# otherwise every corner is paired with every temperature. '-' gives an empty list.
-proc ::spec::corner_pairs {id} {
-    set r [row $id]
+# Corner-temperature pairs (points) a row is judged at, as a list of 'corner_temp' names
+# (e.g. ss_125). Argument: row id. Result: as pairs_of.
+proc ::spec::corner_pairs {id} { pairs_of [row $id] }
+
+# Points of a row dict, as a list of 'corner_temp' names. Rows whose corners and temps have
+# the same length (more than one) pair them by position; otherwise every corner is paired with
+# every temperature; temps '-' gives the corners as they are. Corners '-' gives an empty list.
+proc ::spec::pairs_of {r} {
     set cs [dict get $r corners]; set ts [dict get $r temps]
     if {$cs eq "-"} { return {} }
     if {$ts eq "-"} { return $cs }
@@ -233,4 +303,62 @@ proc ::spec::corner_pairs {id} {
         foreach c $cs { foreach t $ts { lappend out ${c}_$t } }
     }
     return $out
+}
+
+# Check a form name. Argument: form. Result: the form; fails unless it is one of ::spec::forms.
+proc ::spec::check_form {form} {
+    variable forms
+    if {$form ni $forms} { error "form '$form' is not one of the specification's forms ($forms)" }
+    return $form
+}
+
+# The points a form judges: the sign-off points and the Monte Carlo point names of that form.
+# Argument: form (full or short). Result: list of point names.
+proc ::spec::form_points {form} {
+    variable signoff_corners; variable short_points
+    concat [expr {[check_form $form] eq "full" ? $signoff_corners : $short_points}] \
+        [mc_point_names [form_mc_points $form]]
+}
+
+# The Monte Carlo points of a form. Argument: form. Result: list of {point freq_mhz}.
+proc ::spec::form_mc_points {form} {
+    variable mc_points; variable mc_short_points
+    expr {[check_form $form] eq "full" ? $mc_points : $mc_short_points}
+}
+
+# The Monte Carlo sample count of a form. Argument: form. Result: a whole number.
+proc ::spec::form_mc_samples {form} {
+    variable mc_samples; variable mc_short_samples
+    expr {[check_form $form] eq "full" ? $mc_samples : $mc_short_samples}
+}
+
+# The seeds of a form's Monte Carlo samples. Argument: form. Result: list of whole numbers,
+# mc_first_seed .. mc_first_seed + count - 1.
+proc ::spec::form_mc_seeds {form} {
+    variable mc_first_seed
+    set out {}
+    for {set i 0} {$i < [form_mc_samples $form]} {incr i} { lappend out [expr {$mc_first_seed + $i}] }
+    return $out
+}
+
+# A row as a form judges it. Arguments: row dict, form. Result: the row dict with its points
+# cut to those of the form (corners set to the judged point names, temps '-') and, for a row
+# with form_limit mc_samples, min and max set to the form's sample count; the row unchanged in
+# the full form or when it has no points; an empty string when the row has points but none in
+# the form (judged by the main job only).
+proc ::spec::row_in_form {r form} {
+    if {[check_form $form] eq "full"} { return $r }
+    set pairs [pairs_of $r]
+    if {[llength $pairs] == 0} { return $r }
+    set judged {}
+    set in_form [form_points $form]
+    foreach p $pairs { if {$p in $in_form} { lappend judged $p } }
+    if {[llength $judged] == 0} { return "" }
+    dict set r corners $judged
+    dict set r temps -
+    if {[dict get $r form_limit] eq "mc_samples"} {
+        dict set r min [form_mc_samples $form]
+        dict set r max [form_mc_samples $form]
+    }
+    return $r
 }

@@ -3,7 +3,13 @@
 # a row once met fails CI when missed; a row marked stretch is measured and printed, and gates
 # nothing".
 #
-#   tclsh spec/unmet.tcl ?-size N? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?
+#   tclsh spec/unmet.tcl ?-size N? ?-form full|short? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?
+#
+# -form (default full) names the form judged, as for spec/check.tcl: each row is judged at the
+# points of that form only (spec.tcl, 'Points and forms'), the list's head says which points
+# were judged and which are left to the main job, and a figures file of another form or
+# without its '# form:' line is not read (FIGURES NOT READ). -update-record runs in the full
+# form only: a row is recorded as met on every one of its points.
 #
 # -gds names the delivered GDS of the build: a figures file whose '# build:' line names another
 # GDS, or that is older than the GDS, is not read (FIGURES NOT READ below), as one that is
@@ -11,15 +17,17 @@
 # Entries of the list (each an unindented line starting with its tag):
 #   NOT BUILT        every table row with built no (stretch and model rows say 'gates nothing');
 #                    planted faults of that row that are not built follow it, indented
-#   UNMET            every built gating row that the given figures do not meet, with the figure
-#                    reached (the worst of its given figures) and the '# run:' text of its file
+#   UNMET            every built gating row that the given figures do not meet at the form's
+#                    points, with the figure reached (the worst of its given figures) and the
+#                    '# run:' text of its file
 #   FAULT NOT BUILT  every planted fault (faults.tcl) not built and not shown under a row
 #   FAULT TEST NOT FOUND  a fault marked built whose test file is not in the tree
 #   FIGURES NOT READ a figures file given that is missing, cannot be parsed, or is not of the
 #                    build of the GDS (the list is still printed from the other files, and the
 #                    exit status is 2)
-# Not entries: PRINTED lines of built stretch and model rows (they gate nothing) and the
-# RECORDED ROW MISSED lines. The list ends with 'unmet: N', N the number of entries.
+# Not entries: FORM lines, PRINTED lines of built stretch and model rows (they gate nothing),
+# MAIN JOB ONLY lines (a gating row with no point in the short form) and the RECORDED ROW
+# MISSED lines. The list ends with 'unmet: N', N the number of entries.
 #
 # The record (default met.txt next to this script; -record FILE names another) holds the ids
 # of rows once met, one a line. -update-record adds the rows met in the given figures to it;
@@ -99,22 +107,32 @@ proc ::spec::unmet::reached_text {row set size} {
 }
 
 # Make the unmet list. Arguments: figure set (from ::spec::check::parse_files), size, list of
-# fault entries, list of recorded row ids, repository root (for fault test files), and
-# optionally a flat list {path reason ...} of figures files that could not be read.
+# fault entries, list of recorded row ids, repository root (for fault test files), optionally
+# a flat list {path reason ...} of figures files that could not be read, and the form judged
+# (default full; each row is judged as ::spec::row_in_form cuts it).
 # Result: dict with
 #   lines    the lines to print, the last one 'unmet: N'
 #   count    N, the number of entries
 #   missed   ids of recorded rows that the figures now miss or lack
 #   met      ids of built gating rows that the figures meet
-proc ::spec::unmet::make_list {set size faults record root {unread {}}} {
+proc ::spec::unmet::make_list {set size faults record root {unread {}} {form full}} {
     ::spec::check::check_size $size
-    set lines {}
+    ::spec::check::check_form_arg $form
+    set lines [::spec::check::form_lines $form]
     set count 0
     set met {}
     set missed {}
     set shown_faults {}
-    foreach row [::spec::rows] {
-        set id [dict get $row id]
+    foreach full_row [::spec::rows] {
+        set row [::spec::row_in_form $full_row $form]
+        set id [dict get $full_row id]
+        if {$row eq ""} {
+            if {[dict get $full_row built] eq "yes" && [::spec::check::is_gating $full_row]} {
+                lappend lines "MAIN JOB ONLY $id \[[dict get $full_row kind]\]: no point of the $form form; judged by the main job only (full form)"
+                continue
+            }
+            set row $full_row
+        }
         set kind [dict get $row kind]
         set tag "\[$kind\]"
         if {[::spec::check::is_printed_only $row]} { set tag "\[$kind, gates nothing\]" }
@@ -161,7 +179,9 @@ proc ::spec::unmet::make_list {set size faults record root {unread {}}} {
         }
     }
     foreach id $record {
-        if {![is_met [::spec::row $id] $set $size]} {
+        set row [::spec::row_in_form [::spec::row $id] $form]
+        if {$row eq ""} continue
+        if {![is_met $row $set $size]} {
             lappend missed $id
             lappend lines "RECORDED ROW MISSED $id: recorded as met once, now missed or missing in the given figures; CI fails"
         }
@@ -197,6 +217,10 @@ proc ::spec::unmet::main {argv} {
     if {[catch {
         set opts [::spec::check::parse_args $argv {-record -gds} {-update-record}]
         set size [dict get $opts size]
+        set form [dict get $opts form]
+        if {[dict exists $opts update-record] && $form ne "full"} {
+            ::spec::check::InputError arguments "-update-record needs the full form: the $form form judges only some points of a row"
+        }
         set paths [dict get $opts paths]
         if {[dict exists $opts record]} {
             set record_path [dict get $opts record]
@@ -222,6 +246,7 @@ proc ::spec::unmet::main {argv} {
                 if {$gdserr ne ""} { error $gdserr }
                 set parsed [::spec::check::parse_file $p $size]
                 ::spec::check::check_build $parsed $gds $gdshash
+                ::spec::check::check_form_of_file $parsed $form
             } why]} {
                 lappend unreadable $p $why
                 lappend runs "$p (NOT READ)"
@@ -230,15 +255,15 @@ proc ::spec::unmet::main {argv} {
                 lappend runs "$p (run: [dict get $parsed run])"
             }
         }
-        set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size $gds] : [dict create]}]
+        set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size $gds $form] : [dict create]}]
         set record [read_record $record_path]
-        set result [make_list $set $size [::spec::faults::entries] $record $root $unreadable]
+        set result [make_list $set $size [::spec::faults::entries] $record $root $unreadable $form]
     } msg]} {
         puts stderr "unmet: cannot make the list: $msg"
-        puts stderr "usage: tclsh spec/unmet.tcl ?-size N? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?"
+        puts stderr "usage: tclsh spec/unmet.tcl ?-size N? ?-form full|short? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?"
         return 2
     }
-    puts "unmet list: size $size; figures read: [join $runs {; }]; record: $record_shown ([llength $record] rows once met)"
+    puts "unmet list: size $size; form $form; figures read: [join $runs {; }]; record: $record_shown ([llength $record] rows once met)"
     puts [join [dict get $result lines] \n]
     if {[llength $unreadable]} {
         foreach {p perr} $unreadable { puts stderr "unmet: figures file not read: $perr" }

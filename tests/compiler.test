@@ -134,7 +134,7 @@ foreach n {4 8 16} {
         set d [line $n]
         set missing {}
         foreach f [list mag/sledtaps_line$n.mag mag/sledtaps_stage.mag mag/sledtaps_buffer.mag \
-                       mag/sledtaps_bias.mag sledtaps_line$n.gds sledtaps_line$n.lef sledtaps_line$n.spice] {
+                       mag/sledtaps_bias.mag mag/sledtaps_duty.mag sledtaps_line$n.gds sledtaps_line$n.lef sledtaps_line$n.spice] {
             if {![file isfile [file join $d $f]] || [file size [file join $d $f]] == 0} { lappend missing $f }
         }
         set missing
@@ -149,12 +149,12 @@ foreach n {4 8 16} {
         expr {[string first sledtaps_line$n $bin] >= 0}
     } -result 1
 
-    test compiler-build-$n-stages "N = $n: the top cell places N + 2 stages (input pair, N line stages, load), N + 1 buffers and one bias cell" -body {
+    test compiler-build-$n-stages "N = $n: the top cell places N + 2 stages (input pair, N line stages, load), N + 2 buffers (the last one the load buffer), one bias cell and one duty cell" -body {
         set uses [regexp -all -inline -line {^use (\S+) } [slurp [file join [line $n] mag sledtaps_line$n.mag]]]
         set count [dict create]
         foreach {- c} $uses { dict incr count $c }
-        list [dict get $count sledtaps_stage] [dict get $count sledtaps_buffer] [dict get $count sledtaps_bias]
-    } -result [list [expr {$n + 2}] [expr {$n + 1}] 1]
+        list [dict get $count sledtaps_stage] [dict get $count sledtaps_buffer] [dict get $count sledtaps_bias] [dict get $count sledtaps_duty]
+    } -result [list [expr {$n + 2}] [expr {$n + 2}] 1 1]
 
     test compiler-pins-$n-subckt "N = $n: the schematic's .subckt pins are in tap0..tap$n vctrl vdd vss, in that order" -body {
         expr {[subckt_pins [file join [line $n] sledtaps_line$n.spice] sledtaps_line$n] eq [expected_pins $n]}
@@ -177,8 +177,8 @@ foreach n {4 8 16} {
 # Use case 3 (other sizes): for N = 4 and N = 16 the compiler output must be DRC- and LVS-clean,
 # and a layout check fails any stage that lacks its guard ring. Run here on the delivered GDS:
 # Magic drc(full) on a flattened copy, the kit's KLayout deck, netgen LVS, the guard check and
-# the joined-by-conductors check. The datasheet-against-ngspice part of use case 3 is not
-# tested here.
+# the joined-by-conductors check; also the parasitic extraction's count of kit devices by
+# model. The datasheet-against-ngspice part of use case 3 is not tested here.
 foreach n {4 16} {
     test compiler-uc3-$n-drc "use case 3, N = $n: Magic drc(full) passes (exit 0)" -body {
         lassign [signed $n drc] status out
@@ -195,10 +195,16 @@ foreach n {4 16} {
         list $status [string match "*Circuits match uniquely. -> clean*" $out]
     } -result {0 1}
 
-    test compiler-uc3-$n-guard "use case 3, N = $n: every transistor ([expr {4 * ($n + 2) + 2 * ($n + 1) + 2}]) in a closed guard ring tied to its rail (exit 0)" -body {
+    # transistors: 4 per stage, 2 per buffer, 2 in the bias cell, 5 in the duty cell
+    test compiler-uc3-$n-guard "use case 3, N = $n: every transistor ([expr {4 * ($n + 2) + 2 * ($n + 2) + 2 + 5}]) in a closed guard ring tied to its rail (exit 0)" -body {
         lassign [signed $n guard] status out
         list $status [regexp -inline {\d+ transistors, \d+ without} $out]
-    } -result [list 0 [list "[expr {4 * ($n + 2) + 2 * ($n + 1) + 2}] transistors, 0 without"]]
+    } -result [list 0 [list "[expr {4 * ($n + 2) + 2 * ($n + 2) + 2 + 5}] transistors, 0 without"]]
+
+    test compiler-uc3-$n-pex "N = $n: the post-layout netlist holds the schematic's kit devices, counted by model (exit 0, 0 off)" -body {
+        lassign [signed $n pex] status out
+        list $status [regexp -inline {post-layout [^;]*; schematic [^;]*; \d+ off} $out]
+    } -result [list 0 [list "post-layout cap_mim_m3_1 1, nfet_01v8 [expr {2 * ($n + 2) + ($n + 2) + 1 + 3}], pfet_01v8 [expr {2 * ($n + 2) + ($n + 2) + 1 + 2}], res_xhigh_po_0p35 4; schematic cap_mim_m3_1 1, nfet_01v8 [expr {2 * ($n + 2) + ($n + 2) + 1 + 3}], pfet_01v8 [expr {2 * ($n + 2) + ($n + 2) + 1 + 2}], res_xhigh_po_0p35 4; 0 off"]]
 
     test compiler-uc3-$n-joined "use case 3, N = $n: no net joined only through a well or the substrate (exit 0)" -body {
         lassign [signed $n joined] status out

@@ -347,9 +347,9 @@ test conductors-4.1 {the built 8-stage line: nothing joined, no split pin, every
     }
     set pins [lsort [dict keys [dict get $p pins]]]
     list $fets [dict get $p summary] $bad $pins
-} -result {60 {joined 0 split_pins 0 unlabelled 0 devices 60 bad_devices 0} {} {in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl vdd vss}}
+} -result {67 {joined 0 split_pins 0 unlabelled 0 devices 67 bad_devices 0} {} {in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl vdd vss}}
 
-test conductors-4.2 {the line with the buffer's vdd rail cut at its left edge: one joined group of 10 pieces, pins vdd} -body {
+test conductors-4.2 {the line with the buffer's vdd rail cut at its left edge (10 buffer instances): one joined group of 11 pieces, pins vdd} -body {
     set gds [damage {# DELIBERATE TEST BUG: cut the vdd metal1 rail of sledtaps_buffer at its left edge (0.3 um wide, full rail height).
 # Run: klayout -b -r THIS -rd src=GOOD.gds -rd dst=DAMAGED.gds
 import klayout.db as db
@@ -370,7 +370,7 @@ ly.write(dst)
     set p [dict get [report railcut $gds sledtaps_line8] parsed]
     set g [lindex [dict get $p joined] 0]
     list [llength [dict get $p joined]] [dict get $g pieces] [dict get $g pins] [dict get $p summary]
-} -result {1 10 vdd {joined 1 split_pins 0 unlabelled 0 devices 60 bad_devices 28}}
+} -result {1 11 vdd {joined 1 split_pins 0 unlabelled 0 devices 67 bad_devices 31}}
 
 test conductors-4.3 {the line with one stage nfet's ring tie to vss erased: that device untied, a joined group with vss} -body {
     set gds [damage {# DELIBERATE TEST BUG: erase the metal1 tie from the guard ring of the fourth stage's switching nfet to the vss rail.
@@ -410,8 +410,34 @@ ly.write(dst)
     }
     set g [lindex [dict get $p joined] 0]
     list $bad [dict get $g pieces] [dict get $g pins] [dict get $p summary]
-} -result {{{nfet {sledtaps_stage_cut[0]} sky130_fd_pr__nfet_01v8_BHXW6Z closed untied}} 2 vss {joined 1 split_pins 0 unlabelled 0 devices 60 bad_devices 1}}
+} -result {{{nfet {sledtaps_stage_cut[0]} sky130_fd_pr__nfet_01v8_BHXW6Z closed untied}} 2 vss {joined 1 split_pins 0 unlabelled 0 devices 67 bad_devices 1}}
 
+
+test conductors-4.4 {the built line with the duty cell's text vlp copied to its top level: vlp (the MiM's top plate, whose bottom plate is vss, XR1B's end, XMN1's gate) is one conductor net, apart from vdd and vss, which XR2 and XR3 in series join: resistor bodies and MiM plates join nothing} -body {
+    set gds [damage {# DELIBERATE TEST BUG: copy the duty cell's text vlp (an internal net's name) to the top cell, where the check reads texts.
+# Run: klayout -b -r THIS -rd src=GOOD.gds -rd dst=LABELLED.gds
+import klayout.db as db
+ly = db.Layout()
+ly.read(src)
+top = ly.cell("sledtaps_line8")
+duty = ly.cell("sledtaps_duty")
+insts = [i for i in top.each_inst() if i.cell.name == "sledtaps_duty"]
+assert len(insts) == 1, insts
+n = 0
+for li in ly.layer_indices():
+    for s in duty.shapes(li).each(db.Shapes.STexts):
+        if s.text_string == "vlp":
+            top.shapes(li).insert(s.text.transformed(insts[0].trans))
+            n += 1
+assert n == 1, n
+ly.write(dst)
+} [file join [line] sledtaps_line8.gds]]
+    set p [dict get [report vlp $gds sledtaps_line8] parsed]
+    set nets [dict create]
+    foreach l [dict get $p labels] { dict set nets [dict get $l name] [dict get $l net] }
+    list [dict get $p pins vlp] [llength [lsort -unique [list [dict get $nets vlp] [dict get $nets vdd] [dict get $nets vss]]]] \
+        [dict get $p summary]
+} -result {1 3 {joined 0 split_pins 0 unlabelled 0 devices 67 bad_devices 0}}
 }
 
 ::sledtaps::testlib::cleanup

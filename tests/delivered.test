@@ -95,7 +95,7 @@ proc ::sledtaps::delivered_test::result {key design step} {
         set value none
         set fig [file join $design signoff $step.fig]
         if {[file exists $fig]} {
-            set want [dict get {drc drc_magic_errors klayout drc_klayout_items lvs lvs_clean pex pex_transistor_mismatch
+            set want [dict get {drc drc_magic_errors klayout drc_klayout_items lvs lvs_clean pex pex_device_mismatch
                                 guard devices_without_guard_ring joined nets_joined_through_well} $step]
             regexp -line "^$want - - (\\S+)\$" [slurp $fig] -> value
         }
@@ -117,10 +117,10 @@ foreach {s v} $clean {
     } -result [list 0 $v]
 }
 
-test delivered-clean-guard-count {the untouched line of 8: the guard check judges 60 transistors (10 stages x 4, 9 buffers x 2, bias 2), none without its ring} -body {
+test delivered-clean-guard-count {the untouched line of 8: the guard check judges 67 transistors (10 stages x 4, 10 buffers x 2, bias 2, duty 5), none without its ring} -body {
     lassign [result base [base] guard] status out
     regexp -inline {\d+ transistors, \d+ without} $out
-} -result {{60 transistors, 0 without}}
+} -result {{67 transistors, 0 without}}
 
 # ---------------------------------------------------------------- planted faults
 
@@ -131,7 +131,7 @@ variable faults {
     gds   vdd_cut_one_buffer     joined 1  {the vdd rail of one buffer instance cut at its left edge (one net fails, the rest pass)}
     patch guard_tie_erased       guard  10 {the metal1 tie from the stage nfet switch's guard ring to vss not drawn (one device in each of the 10 stage instances)}
     patch guard_tie_erased       joined 1  {the same copy: the untied ring reaches vss only through the substrate}
-    patch guard_ring_open_buffer guard  9  {a buffer device's guard ring opened on one side (one device in each of the 9 buffer instances)}
+    patch guard_ring_open_buffer guard  10 {a buffer device's guard ring opened on one side (one device in each of the 10 buffer instances)}
     gds   ring_open_one_device   guard  1  {one device's guard ring in one instance opened on one side (one device fails, the rest pass)}
     patch guard_ring_missing     guard  10 {the stage's nfet switch drawn without a guard ring (statement of work, use case 3)}
     gds   via_deleted            lvs    0  {a via1 deleted in the GDS only: the extraction of the delivered GDS misses the join}

@@ -175,8 +175,11 @@ test signoff-twin-drc_met1_spacing_014-klayout {metal1 0.14 um from the vdd rail
 # Each patch changes only the built schematic netlist of a copy; the layout is the untouched
 # one, so LVS alone must fail: the copy's Magic DRC still passes. The kit's netgen setup allows
 # a relative difference 2|a-b|/(a+b) of 0.01 in W and L: x1.011 and x0.989 are just past it on
-# each side, x1.009 and x0.991 just inside. Fields: patch, what it plants, whether LVS must fail
-# (1) or pass (0, a passing twin).
+# each side, x1.009 and x0.991 just inside. The same tolerance holds for the MiM capacitor's W
+# and L and a poly resistor's L (the lvs_mim_* and lvs_res_* patches show that the kit's setup
+# compares them); the resistor patched is XR2, which no series merge joins to another resistor
+# (netgen adds the lengths of XR1A and XR1B, in series through r1m, and compares the sum).
+# Fields: patch, what it plants, whether LVS must fail (1) or pass (0, a passing twin).
 variable netlist_faults {
     lvs_w_1011              {XMPS w 5 -> 5.055 (x1.011, just past the 1% tolerance)}       1
     lvs_w_1009              {XMPS w 5 -> 5.045 (x1.009, just inside the 1% tolerance)}     0
@@ -187,6 +190,10 @@ variable netlist_faults {
     lvs_l_0989              {XMNS l 2 -> 1.978 (x0.989, just past the 1% tolerance below)} 1
     lvs_l_0991              {XMNS l 2 -> 1.982 (x0.991, just inside the 1% tolerance below)} 0
     lvs_stage_ports_swapped {vp and vn swapped in the .subckt sledtaps_stage line}         1
+    lvs_mim_w_1011          {duty XC1 w 22 -> 22.242 (x1.011, just past the 1% tolerance)} 1
+    lvs_mim_w_1009          {duty XC1 w 22 -> 22.198 (x1.009, just inside the 1% tolerance)} 0
+    lvs_res_l_1011          {duty XR2 l 68 -> 68.748 (x1.011 of the schematic, 1.1% from the layout's 67.99)} 1
+    lvs_res_l_1009          {duty XR2 l 68 -> 68.612 (x1.009 of the schematic, 0.9% from the layout's 67.99)} 0
 }
 foreach {name what fails} $netlist_faults {
     set kind [expr {$fails ? "fault" : "twin"}]
@@ -222,7 +229,7 @@ test signoff-fault-lvs_nets_shorted-lvs {a metal2 rectangle joining tap1 and the
 
 variable own_patches {drc_met1_spacing_013 drc_met1_spacing_014 lvs_w_1011 lvs_w_1009 lvs_l_1011
     lvs_l_1009 lvs_w_0989 lvs_w_0991 lvs_l_0989 lvs_l_0991 lvs_stage_ports_swapped lvs_net_open
-    lvs_nets_shorted}
+    lvs_nets_shorted lvs_mim_w_1011 lvs_mim_w_1009 lvs_res_l_1011 lvs_res_l_1009}
 
 test signoff-patch-1.0 {every planted-fault patch says first that it is a deliberate test bug, before its diff} -body {
     set bad {}

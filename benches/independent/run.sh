@@ -1,15 +1,21 @@
 #!/bin/sh
-# Runs the hand-written independent deck line8_tt27.sp on a netlist under test.
-#   sh benches/independent/run.sh NETLIST CELL OUTDIR VCTRL_MAX VCTRL_LOCK
-# Fills the deck's placeholders with sed (model library under $PDK_ROOT, netlist path, the
-# instance line with pins connected by name, the two control voltages), runs ngspice -b in
-# OUTDIR under a 900 s hang guard and leaves OUTDIR/independent.res ('key value' lines).
+# Runs the hand-written independent deck line8_settled.sp on a netlist under test.
+#   sh benches/independent/run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS
+# POINT: <corner>_<temp> (e.g. sf_-40). VLP_NODE: the duty loop's state node as named from the
+# deck's top (e.g. xdut.xduty.vlp for the compiler's schematic netlist). Fills the deck's
+# placeholders with sed (model library under $PDK_ROOT and section, temperature, netlist path,
+# the instance line with pins connected by name, the node, the control voltage, the period and
+# the times derived from it), runs ngspice -b in OUTDIR under a 900 s hang guard and leaves
+# OUTDIR/independent.res ('key value' lines: vlp_a vlp_b line_rise line_fall high8 i_ua).
 # Exits non-zero when anything fails: a missing input or tool, a pin missing from the
-# subcircuit, an ngspice error, a failed measurement, an aborted transient, the hang guard.
+# subcircuit, an ngspice error, a failed measurement, an aborted transient, the hang guard, or
+# a loop state that moved by more than 1 mV over the 8 measured periods (not settled).
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
-[ $# -eq 5 ] || { echo "usage: run.sh NETLIST CELL OUTDIR VCTRL_MAX VCTRL_LOCK" >&2; exit 2; }
-netlist=$1; cell=$2; out=$3; vmax=$4; vlock=$5
+[ $# -eq 7 ] || { echo "usage: run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS" >&2; exit 2; }
+netlist=$1; cell=$2; out=$3; point=$4; vlp=$5; vctrl=$6; period=$7
+section=${point%_*}; temp=${point##*_}
+case "$section" in tt|ss|ff|sf|fs) ;; *) echo "bad point: $point" >&2; exit 2;; esac
 [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT not set" >&2; exit 2; }
 lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -r "$lib" ] || { echo "model library not found: $lib" >&2; exit 2; }
@@ -35,8 +41,17 @@ xdut=$(awk -v cell="$cell" '
     m = split(need, w, " "); for (i = 1; i <= m; i++) if (!(w[i] in have)) { print "pin " w[i] " missing" > "/dev/stderr"; exit 1 }
     print s " " cell }' "$netlist") || exit 2
 
-sed -e "s|@LIB@|$lib|" -e "s|@NETLIST@|$netlist|" -e "s|@XDUT@|$xdut|" \
-    -e "s|@VCTRL_MAX@|$vmax|g" -e "s|@VCTRL_LOCK@|$vlock|g" "$here/line8_tt27.sp" > "$out/independent.sp"
+# times (ns): input edges at 1 + k T; measuring from the edge instant after 700 ns
+times=$(awk -v T="$period" 'BEGIN { if (T <= 0) exit 1; k = int(699 / T) + 1; t0 = 1 + k * T
+  printf "%.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g", T / 2 - 0.05, t0, t0 + T, t0 + 2 * T,
+    t0 + T / 2, t0 + 1.5 * T, t0 + 2.5 * T, t0 + 8 * T, t0 + 9 * T, t0 + 11 * T, t0 + 3 * T }') || { echo "bad period: $period" >&2; exit 2; }
+set -- $times
+sed -e "s|@LIB@|$lib|" -e "s|@SECTION@|$section|" -e "s|@TEMP@|$temp|" -e "s|@NETLIST@|$netlist|" \
+    -e "s|@XDUT@|$xdut|" -e "s|@VLP@|$vlp|g" -e "s|@VCTRL@|$vctrl|g" -e "s|@PERIOD@|$period|g" \
+    -e "s|@HALF@|$1|" -e "s|@T0@|$2|g" -e "s|@T1@|$3|g" -e "s|@T2@|$4|g" -e "s|@T0H@|$5|g" \
+    -e "s|@T1H@|$6|g" -e "s|@T2H@|$7|g" -e "s|@T8@|$8|g" -e "s|@T9@|$9|g" -e "s|@TSTOP@|${10}|" \
+    -e "s|@T3@|${11}|g" \
+    "$here/line8_settled.sp" > "$out/independent.sp"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n' > "$out/.spiceinit"
 cd "$out" || exit 2
 rm -f independent.res
@@ -46,8 +61,10 @@ rc=$?
 if grep -qi -e 'timestep too small' -e 'singular' -e 'aborted' -e 'not parsed' independent.log independent.err; then
   echo "ngspice reported a failed analysis (see $out/independent.log)" >&2; exit 1
 fi
-for k in rise_max fall_max rise_lock fall_lock in0_rise_lock in0_fall_lock i250_ua; do
+for k in vlp_a vlp_b line_rise line_fall high8 i_ua; do
   v=$(awk -v k="$k" '$1 == k && NF == 2 && $2 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ { print $2 }' independent.res 2>/dev/null)
   [ -n "$v" ] || { echo "result $k missing or not a number (see $out/independent.log)" >&2; exit 1; }
 done
+awk '$1 == "vlp_a" { a = $2 } $1 == "vlp_b" { b = $2 }
+  END { d = b - a; if (d < 0) d = -d; if (d > 0.001) { print "loop state moved " d " V over 8 periods: not settled" > "/dev/stderr"; exit 1 } }' independent.res || exit 1
 cat independent.res

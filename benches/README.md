@@ -1,140 +1,200 @@
 # sled-taps benches
 
-ngspice benches of the delay line, written as ngspice decks and control scripts from Tcl
-(`bench.tcl`, namespace `::sledtaps::bench`), a runner over the sign-off corners (`run.tcl`),
-a pre-layout corner sweep (`corner_sweep.tcl`) and a hand-written independent check
-(`independent/`). Models: the kit's combined library under `$PDK_ROOT` (sky130A), sections
-tt/ss/ff; ngspice one thread per run.
+ngspice benches of the delay line with its duty-cycle loop, written as ngspice decks and
+control scripts from Tcl (`bench.tcl`, namespace `::sledtaps::bench`, which sources
+`campaign.tcl`, the points and the figures files, and `mc.tcl`, the Monte Carlo reductions), a
+runner over the specification's points and Monte Carlo (`run.tcl`) and a hand-written
+independent check (`independent/`). Models: the kit's combined library under `$PDK_ROOT`
+(sky130A), sections tt/ss/ff/sf/fs and, for the Monte Carlo, their `_mm` sections; ngspice one
+thread per run.
 
 ## Running
 
-    tclsh benches/run.tcl -netlist F -cell sledtaps_line8 -size 8 -out DIR ?-jobs J? ?-corners LIST? ?-short? ?-kit NAME?
+    tclsh benches/run.tcl -netlist F -cell sledtaps_line8 -size 8 -out DIR ?-jobs J? ?-short?
+                          ?-points LIST? ?-mc_points LIST|none? ?-mc_samples K? ?-mc_first_seed S? ?-kit NAME?
 
 - `-netlist`: the schematic netlist the compiler writes, or the extracted one from Magic. The
   line is connected by pin name (read from the netlist's `.subckt` line, continuation lines
   joined): `in tap0..tapN vctrl vdd vss` must be there; `VSUBS`/`VSUB`/`SUB` go to vss; any
-  other pin gets a node of its own.
-- `-jobs`: ngspice runs side by side (default 2, at most 4), each in its own worker folder
-  `DIR/work/w<i>` that keeps decks, logs, result files and the model sections saved with
-  `.libsave` (one per corner per folder). Nothing of `DIR` is meant to be committed.
-- `-corners`: default the specification's sign-off corners (`::spec::signoff_corners`).
-- `-short`: the short form for CI: 3 periods counted at 250 MHz and 2 at 100 MHz instead of
-  8 and 5. Everything else is the same.
+  other pin gets a node of its own. The duty loop's state node must be found in it (below).
+- `-jobs`: ngspice runs side by side (default 2), each in its own worker folder `DIR/work/w<i>`
+  that keeps decks, logs, result files and the model sections saved with `.libsave` (one per
+  section per folder, `_mm` sections included). Nothing of `DIR` is meant to be committed.
+- Form. Full (default): the points `::spec::signoff_corners` (15: tt ss ff sf fs at -40, 27,
+  125 C) and the Monte Carlo `::spec::mc_points` with `::spec::mc_samples` samples each.
+  `-short` (CI): `::spec::short_points`, `::spec::mc_short_points` with
+  `::spec::mc_short_samples`, and fewer judged periods (below). Seeds run
+  `::spec::mc_first_seed` on. A Monte Carlo point's nominal point (`sf_mm_-40` -> `sf_-40`) is
+  added to the points run when the form lacks it: a sample starts from its lock.
+  `-points`, `-mc_points` (`none`: no Monte Carlo), `-mc_samples`, `-mc_first_seed` replace
+  the specification's for a scratch run; `-corners` is taken as `-points`.
 
-Output: `DIR/figures.txt`, first line `# run: <command>; netlist <path relative to the
-repository>; commit <git rev-parse --short HEAD, and whether the work tree differs>; date
-<UTC>`, then one line per figure `<figure> <item> <corner_temp> <value>` for the
-specification's derived rows (`line_delay_at_vctrl_max_ns`, `line_delay_at_vctrl_min_ns`,
-`tap_missing_pulses` and `tap_high_fraction` per tap, `line_supply_current_ua`); a figure that
-could not be measured appears as a `# missing:` comment. `DIR/extra.txt` (same first line)
-holds informative figures: rise and fall line delays and in -> tapK delays at both ends of the
-control range, the lock vctrl and the number of search runs per frequency, rise and fall
-delays per tap at each lock point (`lock250_in_to_tap_rise_ns tapK`, ...), the current at
-100 MHz, per-frequency missing pulses and least/greatest high fraction per tap, and the
-ngspice CPU seconds per corner.
+Output (the three files are deleted before anything runs): `DIR/figures.txt`, head `# run:
+<command>; netlist <path relative to the repository>; commit <...>; date <UTC>`, the netlist's
+`# build:` line when it carries one, and `# form: full|short`; then one line per figure
+`<figure> <item> <point> <value>`: per point `line_delay_at_vctrl_max_ns`,
+`line_delay_at_vctrl_min_ns`, `tap_missing_pulses` and `tap_high_fraction` per tap,
+`line_supply_current_ua`; per Monte Carlo point (item `-`) `mc_tap_high_fraction`,
+`mc_tap_missing_pulses`, `mc_samples_measured`. A figure that could not be measured appears as
+a `# missing:` comment. `DIR/extra.txt` (same head) holds informative figures: per point the
+rise and fall line delays and in -> tapK delays at both range ends, the loop's settled state
+there (`vlp_settled_at_vctrl_max_v`, ...) and the settling runs; per lock frequency the lock
+vctrl, search runs, settled state and its drift (`vlp_settled_v`, `vlp_drift_mv`), rise and
+fall line delays, per tap in -> tapK delays (`lock250_in_to_tap_rise_ns tapK`, ...) and rising
+steps tap(k-1) -> tapK (`lock250_step_ps tapK`), the current, per-frequency missing pulses and
+least/greatest high fraction per tap, and over both frequencies `tap_high_fraction_least` /
+`_greatest` per tap; the ngspice CPU seconds per point; per Monte Carlo point the least and
+greatest lock vctrl and high fraction, the worst |step - T/N| in ps (`mc_step_worst_error_ps`),
+the period and the CPU seconds. `DIR/mc_samples.txt` (same head, then a column line): one line
+per sample: point, frequency, seed, lock vctrl, least and greatest high fraction and their taps,
+most missing pulses of any tap, search runs, and the N rising steps tap(k-1) -> tapK (ps) of
+the lock run.
 
-Exit status: 0 when every run worked and the written figures file holds every figure the
-specification asks (checked by re-reading the file); 1 otherwise; 2 on a usage error.
+Exit status: 0 when every run worked and the written figures file holds every figure of the
+form (checked by re-reading the file, `# form:` line included); 1 otherwise; 2 on a usage error.
 
-## The benches (`bench.tcl`)
+## The duty loop's state
+
+The line's duty-cycle loop low-pass filters a copy of the last tap into one node, `vlp`
+(time constant about 1 us); that voltage is the loop's state. `vlp_node` finds it in the
+netlist: in the line's subcircuit and, recursively, in every subcircuit it instances that the
+netlist defines, every net whose name ends in `vlp` and is not a pin of the subcircuit it
+appears in. The compiler's schematic netlist gives `xdut.xduty.vlp`; a flattened extracted
+netlist gives `xdut.<its net ending in vlp>`. None, or more than one, is an error naming them.
+Every deck sets it with `.ic v(<node>)=<V>` and `.options noopiter`: with an `.ic` alone,
+ngspice's first Newton iteration of the operating point ran off to a spurious solution (the
+node between the duty cell's two series xhigh_po resistors at -1.3e15 V, where the body
+resistance, which grows with the voltage across it, lets a floating node solve the equations;
+tt 27 C, 2026-12-17); starting from gmin stepping found the right one.
+
+## The bench (`bench.tcl`)
 
 Shared conditions: vdd 1.8 V (the specification's); each tap loaded by one inverter of the
 buffer leaf's devices (read from the buffer's leaf schematic), supplied by a separate source
 so that the current measured is the line's; edges judged at vdd/2; `in` driven by an ideal
 source (the line's conditioning pair shapes tap0).
 
-- (a) `edge_delay`: one rising edge at 0.2 ns and one falling edge a window later (20 ns at
-  vctrl_max, 150 ns at vctrl_min in the runner), tstop one more window; measures in -> tapK
-  rising and falling for every tap; the line delay is tap0 -> tapN. If late taps have not
-  switched within the window the run is repeated once with a window 3 times as long, then it
-  is an error. Maximum step window/5000, at least 4 ps.
-- (b) `lock_search`: the vctrl at which the later-edge line delay equals T (4 ns for 250 MHz,
-  10 ns for 100 MHz), by regula falsi (Illinois rule) on 1/d - 1/T between the two ends of
-  the range from bench (a), one edge-delay run per step (window 2.5 T, maximum step T/1000);
-  it stops at the first run within 0.2 % of T and fails after 10 runs. No lock point inside
-  the range is an error. Runs seen: 3 to 5 per frequency and corner.
-- (c) `pulse_train`: a 50 % square wave from 1 ns, vctrl at that frequency's lock point; after
-  2 periods of settling, M periods (8 at 250 MHz and 5 at 100 MHz; short form 3 and 2) are
-  judged: rising edges of `in` and of every tap (each tap's window shifted by its delay from
-  the lock run), missing = input edges - tap edges (more edges at a tap than at the input is
-  an error, not a negative count); high time per period / T per tap; average current of the
-  line's vdd over M whole periods. Edge times come from one `meas ... when` per crossing.
+- `train_once`: one run. The state starts at the given vlp; a 50 % square wave of period T on
+  `in` from 1 ns at fixed vctrl; S settle periods, M judged periods, then a tail for the judged
+  pulses to reach tapN. Edge times come from one `meas ... when` per crossing of `in` and every
+  tap. Measured: per tap the missing pulses (input edges less tap edges in an M-period window
+  placed by the tap's phase; more edges than the input is an error) and the high fraction of
+  each judged period; delays along the chain (for each judged input edge, the first tap0 edge
+  after it, the first tap1 edge after that, ... to tapN; averaged): in -> tapK rising and
+  falling, the rising and falling line delays tap0 -> tapN and the rising steps tap(k-1) ->
+  tapK. The delays stand only when every step is below T/2 (a lost pulse makes a step of a
+  period); a pulse lost while the run settled does not disturb them. Also the line's average
+  vdd current over the judged periods and vlp averaged over the first and the last judged
+  period (`drift` = their difference) and over the run's last period (`vlp_final`). Maximum
+  step T/1000 x 0.9731 (see below).
+- `settled_train` (`settle_loop`): runs are repeated until the run is settled (next
+  section), at most 6 runs, else an error. Only vlp is set at a run's start; the loop's faster
+  states (the pfet bias above all) start from the operating point and can ring for a few
+  hundred ns: a repeat after a run whose high fractions still rang settles twice as long (up
+  to 8 times). A repeat starts from where the run before ended; after two runs that drifted the
+  same way and slowly (the second by more than half the first), at the secant estimate of where
+  the drift is zero (at most 3 times the last run's own move beyond its end), since the state
+  can relax with a time constant near the 1 us low-pass one (at the top of the control range);
+  where the loop rings the runs simply continue. A run that lost a pulse is returned unsettled
+  (a lock step takes it as slower than T). Each settled train returns its final state: the
+  next run at that point starts there (warm start).
+- Range ends: the slow end at vctrl_min with a 40 ns train (no pulse is lost at that period),
+  the first run at a point, from vlp = vdd/2 with 600 ns of settling; then the fast end at
+  vctrl_max with a 250 MHz (4 ns) train from the slow end's state. Both settled, both need
+  their rising and falling line delays. Figures: the fast end the later of rise and fall
+  (D.delay_fast_end), the slow end the earlier (D.delay_slow_end).
+- `lock_search`: the vctrl at which the rising line delay (the edge the phase detector
+  compares) equals T, by regula falsi (Illinois rule) on 1/d - 1/T between the two range ends
+  (their rising delays must bracket T, else an error: no lock point in the range); each step
+  a settled train at that frequency, started from the state the previous step ended at (the
+  first step from the range end nearer in period, with 400 ns of settling); a step that lost
+  a pulse counts as slower than T. It stops at the first settled run within 0.2 % of T and
+  fails after 10 steps. That run's figures are the frequency's: missing pulses, high
+  fractions, current (no separate pulse-train run).
+- Monte Carlo sample (`campaign.tcl`, `SampleTask`): the point's `_mm` section with
+  `.option seed=<seed>` in the deck (the notes' seeded Monte Carlo; no `setseed`), a lock
+  search at the point's frequency started at the nominal point's lock vctrl and settled state,
+  bracketed by the nominal point's range ends. A seeded `_mm` section saved with `.libsave`
+  gave per seed the same device currents run to run and different ones between seeds (sf_mm,
+  seeds 1, 2, 1, 2026-12-17).
 
 Judgements (each tested on unequal inputs in both orders in the bench tests): the fast-end
-figure is the later (greater) of rise and fall; the slow-end figure the earlier (lesser);
-missing pulses the most over the two frequencies; high fraction, per tap, the value farthest
-from 0.5 over both frequencies and all counted periods; the current is the 250 MHz one.
+figure is the later of rise and fall; the slow-end figure the earlier; missing pulses the most
+over the two frequencies; high fraction, per tap, the value farthest from 0.5 over both
+frequencies and all judged periods; the current is the 250 MHz one. Monte Carlo:
+`mc_tap_high_fraction` the value farthest from 0.5 over every sample, tap and judged period;
+`mc_tap_missing_pulses` the most of any tap of any sample; `mc_samples_measured` the samples
+that finished; when one is missing, the first two are written as missing (a figure over every
+sample cannot stand without it) and the run fails.
 
 Failures: a failed `meas` leaves a sentinel (-999) and the control script quits with status
 3; the Tcl side refuses a result file lacking a key; every run is checked for its exit status,
 the hang guard (`timeout 900`; its expiry is a failure), and 'Timestep too small',
 'singular', aborted or unparsed circuits, unknown subcircuits and missing include files in
-its output. A missing tool, model library (e.g. the made-up kit `nokit`), netlist, pin or
-figure is an error, never a zero. Every run is bounded by its tstop and maximum step. The
-maximum step written is the nominal one times 0.9731: a pulse-train run with a 4 ps step and
-an input edge at 33 ns aborted with 'Timestep too small', with 3.9 ps it ran.
+its output. A missing tool, model library (e.g. the made-up kit `nokit`), netlist, pin, state
+node or figure is an error, never a zero. Every run is bounded by its tstop and maximum step.
+The maximum step written is the nominal one times 0.9731: a pulse-train run with a 4 ps step
+and an input edge at 33 ns aborted with 'Timestep too small', with 3.9 ps it ran.
 
 Parallel runs: a bench called with run folder "" inside a scheduler task (a Tcl coroutine)
 takes a free worker folder, runs ngspice in the background and yields until it ends; called
-from plain code with a folder, it runs there synchronously.
+from plain code with a folder, it runs there synchronously. Per point the slow end runs
+first, then the fast end, then the two lock searches side by side; Monte Carlo samples wait
+for their nominal point's lock.
 
-### Time
+## Lengths and settling
 
-Runs of `tclsh benches/run.tcl ... -jobs 4` (full form) on the work tree of commit 3484df1
-with these benches not yet committed, ngspice CPU per corner (tt_27 / ss_125 / ff_125):
+Settled: vlp moves by at most 2 mV per 100 ns between the first and the last judged period
+(`vlp_rate_tolerance`, 2e-5 V/ns, times (M - 1) T: 0.24 mV over the 3 periods between the
+first and the last of 4 judged at 250 MHz in the short form), and no tap's high fraction varies
+by more than 0.004 of T over the judged periods (`high_spread_tolerance`). Why a rate: vlp
+low-passes the copy of the last tap with a time constant tau of about 1 us (the duty cell's two
+resistors and MiM capacitor), so its rate is (D - vlp/vdd) vdd / tau, D the copy's high
+fraction: 2 mV per 100 ns bounds |D - vlp/vdd| by about 1.1 % of T whatever the length of the
+judged window; a fixed 2 mV over a window of a few periods would have allowed several per cent.
+Why the spread as well: after a change of vctrl the faster states rang while vlp stood still
+(tt 27 C, 100 MHz, 0.8 V, 120 ns of settling: tap 8 at 0.521, 0.505, 0.494 of T over three
+periods with vlp within 0.2 mV; after 400 ns: 0.5064, 0.5063, 0.5062).
 
-- schematic netlist: 81 / 78 / 78 s; 62 s wall for the three corners;
-- an extracted netlist made by the sign-off flow's Magic extraction step (C-only, flattened
-  copy; 60 devices, 261 capacitors) run on the layout of that work tree in a temporary
-  folder: 92 / 84 / 92 s; 80 s wall.
+| length | full | short | why |
+|---|---|---|---|
+| settling of a point's first run (slow end, vctrl_min, from vdd/2) | 600 ns | 600 ns | from vdd/2 at 0.7 V, tt 27 C, the state rang (period about 300 ns) and stayed within 1 mV from about 600 ns on |
+| settling at the fast end (vctrl_max, from the slow end's state) | 16 periods | 16 | the state relaxes slowly there (about 5 mV per 80 ns at tt 27 C); the secant step takes it the rest of the way |
+| settling of a lock search's first run | 400 ns | 400 ns | its state comes from a range end at another vctrl |
+| settling of later runs, 250 / 100 MHz | 120 / 300 ns | 120 / 300 ns | at 250 MHz, 1.05 V the state stayed within 1 mV from 60 ns on; at 100 MHz, 0.8 V the bias rang after 120 ns, not after 400 ns |
+| judged periods at 250 / 100 MHz | 8 / 5 | 4 / 3 | |
+| judged periods at the fast / slow range end | 8 / 3 | 6 / 2 | at the fast end with 2 periods the tolerance (0.08 mV) was below the state's period-to-period wobble and the settling runs wandered (sf -40 C, fs 125 C) |
 
-The CPU seconds include one `.libsave` (about 5 s) per corner per worker folder.
-
-## Bounding corners
-
-The sign-off corners of the specification table (`tt_27 ss_125 ff_125 ff_-40`) come from two
-sweeps.
-
-Pre-layout: `tclsh benches/corner_sweep.tcl -size 8 -jobs 3`, which runs the benches on the
-compiler's schematic line at tt/ss/ff x -40/27/125 C and writes the report *Pre-layout
-bounding corners of the 8-stage line* (in `reports/`; its last run names commit aeb9073,
-2026-12-17, with the sizes of today). In that run:
-
-- the longest line delay at vctrl_max (1.5 V) is at **ss 125 C** (2.84 ns; ss -40 C gives
-  2.38 ns): far above threshold the starving nfet's current falls with heat (ss: 130, 103,
-  78 uA at -40, 27, 125 C);
-- the shortest line delay at vctrl_min (0.7 V) is at **ff 125 C** (15.1 ns; ff -40 C gives
-  29.7 ns): near threshold the current rises with heat (ff: 2.5, 4.0, 5.7 uA);
-- so ss 125 C and ff 125 C bound the delay rows (D.delay_fast_end, D.delay_slow_end), and
-  ff 125 C also gives the highest line current at 250 MHz (167 uA);
-- the high fraction farthest from 0.5 was 0.702 at ss 125 C (tap 8), on the high side; the
-  cold corners gave 0.37 to 0.39.
-
-Post-layout the high time drifts further down at the cold corners, so the pre-layout sweep
-alone does not bound the high-time row. Runs of `tclsh benches/run.tcl` on the extracted line
-(Magic C-only extraction of a flattened copy) of a scratch copy of this tree with today's sizes,
-at tt 27, ss 125, ff 125, ff -40, tt -40 and ss -40 C (2026-12-17, before these sizes were
-committed; the run folder was not kept), gave as least high fraction (tap 8) 0.283 at ff -40 C,
-0.297 at tt -40 C, 0.317 at ss -40 C and 0.367 at tt 27 C, and as greatest 0.676 at ss 125 C.
-So **ff -40 C** bounds the high-time row from below and ss 125 C from above, and ff -40 C
-joins the sign-off corners. No corner lost a pulse. The earlier sizes (starving devices 2/2
-and 4/1, buffer nfet 1.6 um) gave 0.217 at ff -40 C, below the row's 0.25, while every one of
-the three sign-off corners of that time passed: that is why the sign-off corners are four.
+CPU time per run (schematic line, tt 27 C, one thread, on this machine while other jobs ran):
+about 0.7 to 0.8 s per simulated period at 250 MHz, 100 MHz and 25 MHz alike (0.17, 0.08 and
+0.02 s per ns): the time points follow the edges.
 
 ## Independent check (`independent/`)
 
-`line8_tt27.sp` is a hand-written ngspice deck (not generated by `bench.tcl`) for the 8-stage
-line at tt 27 C, with its own loads, sources, steps (2 ps) and measurements: tap0 -> tap8
-rising and falling delays at vctrl_max, in -> tap0 and tap0 -> tap8 delays and the 250 MHz
-supply current at a given vctrl. `sh benches/independent/run.sh NETLIST CELL OUTDIR VCTRL_MAX
-VCTRL_LOCK` fills its placeholders with sed (model library, netlist, an instance line built
-by pin name with awk, the two voltages), runs ngspice and checks the results. The bench tests
-(tests/bench.test) run it at the 250 MHz lock vctrl the runner found and compare within 1 %:
-on the schematic line and on a development extraction the two agreed within 0.03 % on every
-compared figure.
+`line8_settled.sp` is a hand-written ngspice deck (not generated by `bench.tcl`) for the
+8-stage line at a given point, control voltage and period, with its own loads, sources, steps
+(2 ps) and measurements, and its own settling: the state starts at vdd/2 and 700 ns pass before
+anything is measured; then the state's average over one period at the start and 8 periods
+later (run.sh refuses a change of more than 1 mV), the rising and falling line delays tap0 ->
+tap8 (each over 3 pulses, by `meas ... td=`), tap8's high time over 4 pulses / T, and the
+line's current over 8 periods. `sh benches/independent/run.sh NETLIST CELL OUTDIR POINT
+VLP_NODE VCTRL PERIOD_NS` fills its placeholders with sed (model library and section,
+temperature, netlist, an instance line built by pin name with awk, the node, the voltage, the
+period and the times), runs ngspice and checks the results. The bench tests run it at the
+runner's lock vctrl at sf_-40 (100 MHz), fs_125 (250 MHz) and tt_27 (250 MHz) on the
+schematic line and at tt_27 on the extracted one, and compare within 1 % (delays, current)
+and 0.012 of T beyond the runner's own spread (high fraction: the settling criterion bounds
+it to about 1.1 % of T).
+
+## Bounding points
+
+The 15 points of the full form cover the grid the former pre-layout corner sweep ran
+(tt/ss/ff x -40/27/125 C) and sf/fs besides; the sweep script was retired with this change
+(its last report, `reports/prelayout_corners.md`, names the commit it ran at). The short
+form's points are the specification's `short_points`, to be replaced by the points that bound
+each row in a full run on the extracted line.
 
 ## Not done here
 
-sf/fs corners, supply variation, mismatch (Monte Carlo), noise and jitter, a closed loop (the
-lock point is a searched control voltage, not a locked loop), sizes other than 8 in the
-runner's sign-off.
+Supply variation, noise and jitter, a closed loop (the lock point is a searched control
+voltage, not a locked loop), sizes other than 8 in the runner's sign-off.

@@ -9,8 +9,8 @@ still passes; `tests/delivered.test` damages the GDS alone and LVS fails).
 |---|---|---|---|
 | `drc` | Magic 8.3 | `gds read` into a fresh Magic, a flattened copy, `drc(full)`: error tiles; the bounding box gives the area | `drc_magic_errors` (SO.drc_magic), `line_area_mm2` (D.line_area) |
 | `klayout` | KLayout | the kit's deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` and `floating_met` | `drc_klayout_items` (SO.drc_klayout) |
-| `lvs` | Magic, netgen | the hierarchy extracted from the GDS read into a fresh Magic, against the compiler's schematic, with the kit's netgen setup (pins and W/L within its 1 % tolerance) | `lvs_clean` (SO.lvs) |
-| `pex` | Magic | C-only extraction (coupling included, no resistance) of a flattened copy of the GDS; the post-layout netlist for the benches, its header carrying the build line | `pex_transistor_mismatch` (SO.pex) |
+| `lvs` | Magic, netgen | the hierarchy extracted from the GDS read into a fresh Magic, against the compiler's schematic, with the kit's netgen setup (pins; transistor W and L, poly resistor L, MiM capacitor W and L, each within its 1 % tolerance; resistors in series through a node of their own are merged and their lengths added, so XR1A and XR1B of the duty cell are compared as one sum) | `lvs_clean` (SO.lvs) |
+| `pex` | Magic | C-only extraction (coupling included, no resistance) of a flattened copy of the GDS; the post-layout netlist for the benches, its header carrying the build line; its kit devices counted by model (`nfet_01v8`, `pfet_01v8`, `res_xhigh_po_0p35`, `cap_mim_m3_1`) against the schematic's | `pex_device_mismatch` (SO.pex): the devices of any model the post-layout netlist has more or fewer than the schematic |
 | `guard` | KLayout (`conductors.py`) | every transistor in a closed tap ring of its kind, tied by conductors to its rail | `devices_without_guard_ring` (UC3.guard_ring_check) |
 | `joined` | KLayout (`conductors.py`) | every net joined by the extraction through a well or the substrate is one piece through conductors; every top-level pin name on one conductor net | `nets_joined_through_well` (SO.joined) |
 
@@ -51,6 +51,20 @@ metal to its rail": the ring's conductor net must be the net of the top-level `v
 A report that cannot be trusted (no device, no label, a summary that disagrees with its records,
 an unparsed line, no `end` line) is an error, and the step exits 1 with no figures. The guard
 step also refuses to judge when it finds another number of transistors than the schematic holds.
+
+## The duty cell in the sign-off
+The duty cell (`sledtaps_duty`) brings the kit's poly resistor (`res_xhigh_po_0p35`, drawn as a
+snake of segments) and MiM capacitor (`cap_mim_m3_1`) into the line. Magic's extraction counts
+a snake's bends in its length: the leaf script picks the segment length from a trial
+extraction of the device cell so that the snake extracts within 0.1 % of the schematic's L
+(67.99 um for 68 um in the builds of this change). The joined check treats the resistor bodies
+(poly under the `poly_res` marker) and the MiM (metal3 under `capm`) as non-conductors, so the
+ends of a resistor and the plates of the capacitor are separate conductor nets; in the built
+line vdd and vss (joined by XR2 and XR3 in series) and the duty cell's net `vlp` (the MiM's top
+plate; its bottom plate is vss) each land on a conductor net of their own
+(`tests/conductors.test`, conductors-4.4). The label `vlp` on the duty cell's vlp track names
+that net in the extracted netlists: `vlp` in the LVS netlist's `sledtaps_duty`, `DUTY.vlp` in the
+flattened post-layout netlist's `sledtaps_line<N>`.
 
 ## Figures of the untouched lines
 See the closing note of the issue that built this and the README's figures section, each naming

@@ -35,13 +35,17 @@ joined by conductors).
 | `guard_ring_missing` | the stage's nfet switch XMNW drawn without its guard ring (every stage) | `guard` (10 devices) | none | tests/delivered.test |
 | `vdd_cut_leaf` | the buffer leaf's vdd metal1 rail cut 0.3 um at its left edge (every buffer instance); vdd joined only through the nwell | `joined` (1 net); `lvs` and `drc` still pass | none | tests/delivered.test |
 | `guard_tie_erased` | the metal1 tie from the stage nfet switch MNW's guard ring to vss not drawn (`TieToRail $MNW` dropped); the ring is isolated by conductors | `guard` (10 devices) and `joined` (1 net); `lvs` and `drc` still pass | none | tests/delivered.test |
-| `guard_ring_open_buffer` | the right side of the buffer nfet's guard ring (tap, tap contacts, li) erased in its own device cell (W 1.1 / L 0.3, used by that device only): 9 open rings | `guard` (9 devices) | none | tests/delivered.test |
-| `nwell_removed_bias` | no nwell under the bias pfet: its own device cell (extra generator parameter, so it no longer shares the stage XMPS cell) without nwell, and the bias leaf's nwell band erased | `drc` (11 error tiles against 0) | none | tests/delivered.test |
+| `guard_ring_open_buffer` | the right side of the buffer nfet's guard ring (tap, tap contacts, li) erased in its own device cell (W 1.1 / L 0.3, used by that device only): 10 open rings (U0 .. U8 and the load buffer ULOAD) | `guard` (10 devices) | none | tests/delivered.test |
+| `nwell_removed_bias` | no nwell under the bias pfet: its own device cell (extra generator parameter, so it no longer shares its cell with the duty cell's XMPQ and XMPI, same W and L) without nwell, and the bias leaf's nwell band erased | `drc` (error tiles against 0) | none | tests/delivered.test |
 | `pin_label_moved` | the top-level vctrl pin painted and labelled on the vp strap instead of the vn strap | `lvs` (Top level cell failed pin matching) | none | tests/delivered.test |
 
 ## Netlist patches (schematic of a built line; layout unchanged)
 
-The kit's netgen setup allows a relative difference of 0.01 in W and L (2|a-b|/(a+b)).
+The kit's netgen setup allows a relative difference of 0.01 in W and L (2|a-b|/(a+b)) of a
+transistor and of a MiM capacitor, and in L of a poly resistor. It merges resistors in series
+through a node of their own and adds their lengths: the duty cell's XR1A and XR1B (joined only
+at r1m) are compared as one sum, so a length fault in one of them alone would be diluted; the
+resistor patches change XR2, which is compared alone.
 
 | Patch | Plants | Check that must catch it | Passing twin | Used by |
 |---|---|---|---|---|
@@ -54,6 +58,10 @@ The kit's netgen setup allows a relative difference of 0.01 in W and L (2|a-b|/(
 | `lvs_l_0989` | stage XMNS l 2 -> 1.978 (x0.989) | `lvs` (property error) | `lvs_l_0991` | tests/signoff.test |
 | `lvs_l_0991` | stage XMNS l 2 -> 1.982 (x0.991) | passing twin: `lvs` must pass | (twin of `lvs_l_0989`) | tests/signoff.test |
 | `lvs_stage_ports_swapped` | ports vp and vn swapped in the `.subckt sledtaps_stage` line, body unchanged | `lvs` | none | tests/signoff.test |
+| `lvs_mim_w_1011` | duty XC1 w 22 -> 22.242 (x1.011) | `lvs` (property error) | `lvs_mim_w_1009` | tests/signoff.test |
+| `lvs_mim_w_1009` | duty XC1 w 22 -> 22.198 (x1.009) | passing twin: `lvs` must pass | (twin of `lvs_mim_w_1011`) | tests/signoff.test |
+| `lvs_res_l_1011` | duty XR2 l 68 -> 68.748 (x1.011; the layout's snake extracts as 67.99, 1.11 % away) | `lvs` (property error) | `lvs_res_l_1009` | tests/signoff.test |
+| `lvs_res_l_1009` | duty XR2 l 68 -> 68.612 (x1.009; 0.91 % from the layout's 67.99) | passing twin: `lvs` must pass | (twin of `lvs_res_l_1011`) | tests/signoff.test |
 
 ## GDS damage scripts (`tests/cases/gds_damage/`; the GDS is damaged, the .mag files are not)
 
