@@ -70,7 +70,10 @@ namespace eval ::sledtaps::bench {
     variable agree_high 0.002
     variable agree_delay 0.001
     # runs of one settled train at most (the first plus repeats from where it ended)
-    variable settle_repeats 6
+    variable settle_repeats 10
+    # times the slow range end's train period may be doubled when the line loses its pulses
+    # (campaign.tcl, EndRun)
+    variable slow_doublings 2
     # patterns in an ngspice log that make a run a failure, whatever its exit status
     variable fail_patterns {
         {timestep too small} {singular} {simulation(s) aborted} {circuit not parsed}

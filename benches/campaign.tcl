@@ -200,19 +200,26 @@ proc ::sledtaps::bench::EndTask {p which common o plan} {
 }
 
 proc ::sledtaps::bench::EndRun {p which common o plan} {
+    variable slow_doublings
     set len [dict get $plan lengths]
     set T [dict get $len ${which}_period]
-    if {$which eq "slow"} {
-        set v $::spec::vctrl_min
-        set vlp0 [expr {$::spec::vdd / 2.0}]
-        set settle [expr {int(ceil([dict get $len cold_ns] / $T))}]
-    } else {
-        set v $::spec::vctrl_max
+    if {$which eq "fast"} {
         set vlp0 [dict get [sched::future_get $p/slow] vlp_final]
-        set settle [dict get $len fast_settle]
+        return [RangeEnd {*}$common $p $T $::spec::vctrl_max $vlp0 -settle [dict get $len fast_settle] \
+                    -judge [dict get $len end_judge fast] -tail_ns [expr {2.0 * $T}] {*}[TrainOptions $o]]
     }
-    return [RangeEnd {*}$common $p $T $v $vlp0 -settle $settle -judge [dict get $len end_judge $which] \
-                -tail_ns [expr {2.0 * $T}] {*}[TrainOptions $o]]
+    # the slow end only needs the line's delay at vctrl_min: where the line is so slow there
+    # that it loses pulses of the slow period (cold points: a stage's starved ramp near T/2),
+    # the period is doubled, at most slow_doublings times, settling the same time
+    for {set d 0} {1} {incr d} {
+        set settle [expr {int(ceil([dict get $len cold_ns] / $T))}]
+        set c [catch {RangeEnd {*}$common $p $T $::spec::vctrl_min [expr {$::spec::vdd / 2.0}] \
+                          -settle $settle -judge [dict get $len end_judge slow] -tail_ns [expr {2.0 * $T}] \
+                          {*}[TrainOptions $o]} r opts]
+        if {!$c} { dict set r slow_period $T; return $r }
+        if {$d >= $slow_doublings || ![string match "line delay (*) not measured*" $r]} { return -options $opts $r }
+        set T [expr {2.0 * $T}]
+    }
 }
 
 # A settled train at a range end whose rising and falling line delays both stand (else an

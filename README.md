@@ -7,8 +7,9 @@ datasheet. What it must meet is the *sled-taps statement of work*; its rows are 
 `spec/spec.tcl`, the one specification table that benches, checker, datasheet and the unmet
 list read.
 
-Today the compiler builds the **line** (the spine of the DLL): starved stages, buffers and the
-bias. The PFD, charge pump, loop filter, trim loads and controller are not built yet; every row
+Today the compiler builds the **line** (the spine of the DLL): starved stages, buffers, the
+bias and the line's duty-cycle loop, which holds every tap's high time near half a period. The
+PFD, charge pump, loop filter, trim loads and controller are not built yet; every row
 and planted fault of the statement of work that is not built or not met is printed by every CI
 run in the unmet list (`make unmet`).
 
@@ -16,13 +17,22 @@ run in the unmet list (`make unmet`).
 On a fresh machine of this project's kind (the EDA tools Magic, netgen, KLayout, ngspice,
 Icarus Verilog and Verilator, and the kit under `$PDK_ROOT`, come with the machine):
 
-    make signoff        # main job: build and sign off the 8-stage line
-    make test           # the main job, then every test, then the unmet list
+    make signoff        # main job: build and sign off the 8-stage line (full form)
+    make test           # the main job's short form, then every test, then the unmet list
 
 `bash .ci/run` installs what the tests use (`apt-get update`, then make, patch, tcl, tcllib,
 git, coreutils), fails with the tool's name if an EDA tool or sha256sum is missing, and runs
 `make test` with an empty HOME. `JOBS=` sets how many ngspice runs go in parallel (one thread
-each; `.ci/run` passes the core count, and the runner uses at most two per corner).
+each; `.ci/run` passes the core count).
+
+Two forms of the main job (`FORM=full`, the default of `make signoff`, or `FORM=short`): the
+full form runs the post-layout bench at all 15 points of the specification (tt, ss, ff, sf, fs
+at -40, 27 and 125 C) and the 40-sample Monte Carlo at the two points that bound the high
+fraction; the short form, which `make test` and so CI run, runs the points of
+`::spec::short_points` and 8 samples at one point (`spec/spec.tcl` names them and why). The
+checker and the unmet list judge the points of the form they are given and say which points
+the short form leaves to the full one. CI does not run the full form (see 'Times on this
+machine' for how long it takes); its last run is the one named under 'Figures'.
 
 The other sizes (N = 4, 16): their layouts are built and pass the layout sign-off steps (DRC,
 KLayout deck, LVS, guard rings, joins by conductors) in `tests/compiler.test`. The main job's
@@ -34,9 +44,9 @@ UC3.n4 and UC3.n16 on the unmet list).
 ## Flow and folders
 | stage | folder | what |
 |---|---|---|
-| leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
+| leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`, `duty.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
 | compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
-| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl`, runner `run.tcl`), the pre-layout corner sweep and the independent check deck |
+| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl`; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`), the independent check deck, and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used) |
 | specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256) |
 | sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard|joined`, each judging the GDS the compiler delivers; the Magic side `magic_steps.tcl` (reads the GDS into a fresh Magic); `conductors.py` (KLayout: guard rings and joins by conductors) with its parser `conductors.tcl`; `README.md` says what each step judges and why |
 | tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/` (listed in its README) and GDS damage scripts in `tests/cases/gds_damage/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
@@ -56,24 +66,30 @@ figures before it runs (`signoff/README.md`).
 The line of N stages, cell `sledtaps_line<N>`, pins `in tap0 .. tap<N> vctrl vdd vss`: an
 input-conditioning stage and buffer turn the reference `in` into `tap0`; N stage-buffer pairs
 give `tap1 .. tap<N>` (the line delay is tap0 to tap<N>); a load stage after the last buffer
-gives it the same load as every other; the bias cell turns `vctrl`, which drives every nfet
-starving gate, into the pfet starving gate voltage by a replica of the nfet starving device
-into a diode of the pfet starving device.
+gives it the same load as every other, and a load buffer after the load stage gives that stage
+the same load as every other; vctrl drives every nfet starving gate; the bias cell turns vctrl
+into the pfet starving gate voltage vp by a replica of the nfet starving device into a diode of
+the pfet starving device; the **duty cell** closes a second loop on vp: it low-passes the load
+buffer's output (a copy of the last tap) through two 0.5 Mohm res_xhigh_po resistors into a
+1 pF MiM capacitor (about 1 us), compares that voltage with vdd/2 (two equal resistors) in an
+nfet pair whose tail follows vctrl, and mirrors the pair's current into vp, so that the taps'
+high time is held near half a period at every corner. Why this cure, what it costs, and how its
+sizes were set: `benches/reports/duty_loop_trade.md`.
 
 | leaf | devices (W/L in um) |
 |---|---|
 | stage | pfet starving 5/1, pfet switch 2/0.15, nfet switch 1/0.15, nfet starving 2.5/2 |
-| buffer | pfet 4/0.3, nfet 1.1/0.3 |
-| bias | nfet 2.5/2 (gate vctrl), pfet 5/1 diode |
+| buffer | pfet 4/0.3, nfet 1.1/0.3 (also the load buffer) |
+| bias | nfet 1.09/2 (gate vctrl), pfet 1.25/1 diode |
+| duty | tail nfet 0.94/2 (gate vctrl), pair nfets 20/0.5, pfet mirror 1.25/1 and 1.25/1; res_xhigh_po_0p35 L = 68 x 4 (two in series for the filter, two for vdd/2); cap_mim_m3_1 22 x 22 |
 
-Control range 0.7 V to 1.5 V (see `spec/spec.tcl` for why). The post-layout bench runs at
-tt 27 C, at the two corners that bound the delay range, ss 125 C (longest delay at the top
-of the control range) and ff 125 C (shortest at the bottom), and at ff -40 C, where the high
-time drifts furthest below half a period along the line; `benches/README.md` says how they
-were found.
+Control range 0.7 V to 1.5 V (see `spec/spec.tcl` for why). The post-layout bench runs at 15
+points, tt ss ff sf fs at -40, 27 and 125 C (the full form); the short form's points and the
+Monte Carlo points are those that bound each row in the full run (`spec/spec.tcl`,
+`benches/README.md`).
 
-How the sizes were chosen: the starving devices and the buffer's nfet were set from
-post-layout runs of `benches/run.tcl` on four variants at up to six corners (tt 27, ss 125,
+How the stage and buffer sizes were chosen (before the duty loop): the starving devices and
+the buffer's nfet were set from post-layout runs of `benches/run.tcl` on four variants at up to six corners (tt 27, ss 125,
 ff 125, ff -40, tt -40, ss -40), made in scratch copies of this tree on 2026-12-17 (runs not
 kept): starving devices 1.25 times the pre-layout feasibility study's sizes brought the longest
 delay at the top of the control range from 3.97 ns to about 3.5 ns (limit 4 ns); the buffer

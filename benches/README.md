@@ -88,7 +88,7 @@ source (the line's conditioning pair shapes tap0).
   period (`drift` = their difference) and over the run's last period (`vlp_final`). Maximum
   step T/1000 x 0.9731 (see below).
 - `settled_train` (`settle_loop`): runs are repeated until the run is settled (next
-  section), at most 6 runs, else an error. Only vlp is set at a run's start; the loop's faster
+  section), at most 10 runs (`settle_repeats`), else an error. Only vlp is set at a run's start; the loop's faster
   states (the pfet bias above all) start from the operating point and can ring for a few
   hundred ns: a repeat after a run whose high fractions still rang settles twice as long (up
   to 8 times). A repeat starts from where the run before ended; after two runs that drifted the
@@ -98,8 +98,11 @@ source (the line's conditioning pair shapes tap0).
   where the loop rings the runs simply continue. A run that lost a pulse is returned unsettled
   (a lock step takes it as slower than T). Each settled train returns its final state: the
   next run at that point starts there (warm start).
-- Range ends: the slow end at vctrl_min with a 40 ns train (no pulse is lost at that period),
-  the first run at a point, from vlp = vdd/2 with 600 ns of settling; then the fast end at
+- Range ends: the slow end at vctrl_min with a 40 ns train, the first run at a point, from
+  vlp = vdd/2 with 600 ns of settling; where the line loses pulses of that period (at -40 C
+  and at fs 27 C on the extracted line, 2026-12-17, the full run at commit 46082d3: a starved
+  ramp near 20 ns) the period is doubled, at most twice (`slow_doublings`), since the row
+  needs only the delay; then the fast end at
   vctrl_max with a 250 MHz (4 ns) train from the slow end's state. Both settled, both need
   their rising and falling line delays. Figures: the fast end the later of rise and fall
   (D.delay_fast_end), the slow end the earlier (D.delay_slow_end).
@@ -147,7 +150,14 @@ for their nominal point's lock.
 Settled: vlp moves by at most 2 mV per 100 ns between the first and the last judged period
 (`vlp_rate_tolerance`, 2e-5 V/ns, times (M - 1) T: 0.24 mV over the 3 periods between the
 first and the last of 4 judged at 250 MHz in the short form), and no tap's high fraction varies
-by more than 0.004 of T over the judged periods (`high_spread_tolerance`). Why a rate: vlp
+by more than 0.004 of T over the judged periods (`high_spread_tolerance`); or, with no high
+fraction ringing, two runs in a row (the second started where the first ended) measured the
+same: every tap's mean high fraction within 0.002 of T and the rising and falling line delays
+within 0.1 % (`runs_agree`). The second way is for the loop at the end of its range: at the top
+of the control range on the extracted line the pair is fully steered, nothing measured depends
+on vlp any more, and vlp creeps on with the filter's own 1 us (tt 27 C, vctrl 1.5 V: six runs
+from 0.963 V to 1.021 V, 1.2 mV over the last run's judged periods, 2026-12-17), so the rate
+alone was never met there. Why a rate: vlp
 low-passes the copy of the last tap with a time constant tau of about 1 us (the duty cell's two
 resistors and MiM capacitor), so its rate is (D - vlp/vdd) vdd / tau, D the copy's high
 fraction: 2 mV per 100 ns bounds |D - vlp/vdd| by about 1.1 % of T whatever the length of the
