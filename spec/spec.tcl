@@ -61,19 +61,20 @@ namespace eval ::spec {
     variable signoff_corners {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125
                               sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125}
 
-    # The points of the short form (CI): typical and the points that bound each row in the full
-    # run on the extracted line at commit 46082d3 (make publish JOBS=7, 2026-12-17; 10 of the
-    # 15 points measured, the other 5 stopped by the bench, see README.md 'Figures'):
+    # The points of the short form (CI): typical and the two points that bound the high fraction
+    # on each side in the full run on the extracted line at commit 46082d3 (make publish JOBS=7,
+    # 2026-12-17; 10 of the 15 points measured, the other 5 stopped by the bench, see README.md
+    # 'Figures'):
     #   tt_27   typical;
     #   fs_125  the greatest high fraction (0.593, tap 8, 250 MHz): the high side of D.tap_high_time;
     #   sf_-40  the low side of D.tap_high_time: 0.478 (tap 2); the least measured was sf_27 at
     #           0.477 (tap 3), 0.001 below it; sf_-40 is also the nominal point of the short
-    #           Monte Carlo, so the short form runs it in any case;
-    #   ss_125  the longest line delay at the top of the control range (3.32 ns, D.delay_fast_end);
-    #   sf_125  the shortest line delay at the bottom of the control range (17.99 ns,
-    #           D.delay_slow_end);
-    #   ff_125  the highest line current at 250 MHz (206.8 uA, D.line_current).
-    variable short_points {tt_27 fs_125 sf_-40 ss_125 sf_125 ff_125}
+    #           Monte Carlo, so the short form runs it in any case.
+    # The bounds of the other rows are left to the full form: ss_125 (the longest delay at the top
+    # of the control range, 3.32 ns), sf_125 (the shortest at the bottom, 17.99 ns) and ff_125 (the
+    # highest current, 206.8 uA). With them the short form took 7269 s of ngspice CPU (CI run of
+    # commit 4ec469e, 8 cores), over an hour on a 2-core machine, beyond CI's 60 minutes.
+    variable short_points {tt_27 fs_125 sf_-40}
 
     # Monte Carlo of the extracted line (rows D.mc_*): points {point freq_mhz}, the point named
     # '<corner>_mm_<temp>' (the kit's mismatch section of that corner), the line locked at that

@@ -37,7 +37,8 @@ machine' for how long it takes); its last run is the one named under 'Figures'.
 The other sizes (N = 4, 16): their layouts are built and pass the layout sign-off steps (DRC,
 KLayout deck, LVS, guard rings, joins by conductors) in `tests/compiler.test`. The main job's
 post-layout bench holds a line to the 8-stage line's frequency points, which the 16-stage line
-(no 4 ns point) and the 4-stage line (pulses lost at 100 MHz) do not reach, so `make signoff`
+(no 4 ns point) and the 4-stage line (pulses lost before its lock points at 100 and 250 MHz,
+see 'Figures') do not reach, so `make signoff`
 with `N=4` or `N=16` stops at the bench today; their benches and datasheets are not built (rows
 UC3.n4 and UC3.n16 on the unmet list).
 
@@ -84,9 +85,10 @@ sizes were set: `benches/reports/duty_loop_trade.md`.
 | duty | tail nfet 0.94/2 (gate vctrl), pair nfets 20/0.5, pfet mirror 1.25/1 and 1.25/1; res_xhigh_po_0p35 L = 68 x 4 (two in series for the filter, two for vdd/2); cap_mim_m3_1 22 x 22 |
 
 Control range 0.7 V to 1.5 V (see `spec/spec.tcl` for why). The post-layout bench runs at 15
-points, tt ss ff sf fs at -40, 27 and 125 C (the full form); the short form's points and the
-Monte Carlo points are those that bound each row in the full run (`spec/spec.tcl`,
-`benches/README.md`).
+points, tt ss ff sf fs at -40, 27 and 125 C (the full form); the short form runs tt 27 C and
+the two points that bounded the high fraction in the full run (fs 125 C above, sf -40 C below),
+and the Monte Carlo runs at those two points; the bounds of the delay and current rows (ss 125,
+sf 125, ff 125 C) are left to the full form, for CI's time (`spec/spec.tcl` says why).
 
 How the stage and buffer sizes were chosen (before the duty loop): the starving devices and
 the buffer's nfet were set from post-layout runs of `benches/run.tcl` on four variants at up to six corners (tt 27, ss 125,
@@ -99,40 +101,77 @@ line: with 1.6 um the least high fraction at tap 8 was 0.18 (ff -40), with 1.3 u
 margin on both sides of the 0.25 .. 0.75 row.
 
 ## Figures of the 8-stage line (post-layout)
-From `make publish JOBS=4` at commit 1a66564 on 2026-12-17 (the datasheet and the checker's
-verdict it wrote are committed in `views/line8/`): post-layout netlist from Magic's C-only
-extraction of a flattened copy of the delivered GDS (coupling capacitance included, no
-resistance), kit sky130A combined models, vdd 1.8 V, each tap loaded by one inverter of the
-buffer's devices.
+From the full form of the main job, `make publish JOBS=7` on a fresh clone of commit 46082d3
+(2026-12-17, 8 cores, bench part 55 min): post-layout netlist from Magic's C-only extraction of
+a flattened copy of the delivered GDS (coupling capacitance included, no resistance), kit sky130A
+combined models, vdd 1.8 V, each tap loaded by one inverter of the buffer's devices, the duty
+loop settled in every run (`benches/README.md`). The bench measured 10 of the 15 points; at the
+other 5 it stopped (a check that can't run fails): at ss -40, tt -40, fs -40 and fs 27 C the
+slow range end (vctrl 0.7 V, a 40 ns train) lost pulses, because the line there is slower than
+that period allows; at tt 125 C the 250 MHz lock search's settling did not meet its rule within
+6 runs. So that run failed the check and wrote no datasheet; the views in `views/line8/` are
+from the short form (below). The bench now doubles the slow end's period where pulses are lost
+and allows 10 settling runs (commit 4ec469e); a full-form run after that change was not made.
 
-| figure (row) | limit | tt 27 C | ss 125 C | ff 125 C | ff -40 C |
-|---|---|---|---|---|---|
-| line delay at vctrl 1.5 V, later edge (D.delay_fast_end) | <= 4 ns | 2.91 | 3.53 | 2.92 | 2.42 |
-| line delay at vctrl 0.7 V, earlier edge (D.delay_slow_end) | >= 10 ns | 26.5 | 23.1 | 17.7 | 33.5 |
-| line supply current at 250 MHz at the 4 ns point (D.line_current) | <= 250 uA | 186 | 197 | 202 | 183 |
-| tap 8 high time / T, farthest from 0.5 over 100 and 250 MHz (D.tap_high_time) | 0.25 .. 0.75 | 0.37 | 0.68 | 0.58 | 0.28 |
-| missing pulses, any tap (D.tap_pulses) | 0 | 0 | 0 | 0 | 0 |
+| point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 0.484 (2) | 0.515 (8) | 0 | 2.761 | 33.26 | 189.1 | 1.0795 / 0.8407 |
+| ss_27 | 0.486 (2) | 0.519 (8) | 0 | 3.077 | 40.74 | 187.9 | 1.1250 / 0.8629 |
+| ss_125 | 0.495 (2) | 0.548 (8) | 0 | 3.320 | 24.41 | 195.8 | 1.1196 / 0.8269 |
+| ff_-40 | 0.479 (2) | 0.508 (7) | 0 | 2.312 | 44.44 | 186.6 | 1.0369 / 0.8434 |
+| ff_27 | 0.481 (2) | 0.513 (7) | 0 | 2.496 | 27.65 | 191.4 | 1.0416 / 0.8208 |
+| ff_125 | 0.490 (2) | 0.529 (8) | 0 | 2.732 | 19.13 | 206.8 | 1.0436 / 0.7946 |
+| sf_-40 | 0.478 (2) | 0.499 (7) | 0 | 2.666 | 39.69 | 186.3 | 1.0647 / 0.8447 |
+| sf_27 | 0.477 (3) | 0.504 (8) | 0 | 2.794 | 25.37 | 189.1 | 1.0721 / 0.8210 |
+| sf_125 | 0.480 (3) | 0.519 (8) | 0 | 2.963 | 17.99 | 199.0 | 1.0705 / 0.7911 |
+| fs_125 | 0.511 (0) | 0.593 (8) | 0 | 3.044 | 26.51 | 201.2 | 1.0853 / 0.8279 |
+| tt_-40, tt_125, ss_-40, fs_-40, fs_27 | not measured (above) | | | | | | |
 
-Sign-off of the same run, all on the delivered GDS: layout 102.000 um x 12.330 um = 0.001258
+Limits: high fraction 0.25 .. 0.75 (D.tap_high_time), missing pulses 0 (D.tap_pulses), 1.5 V
+delay <= 4 ns (D.delay_fast_end), 0.7 V delay >= 10 ns (D.delay_slow_end), current <= 250 uA
+(D.line_current). The high fraction is over every tap and every judged period at 100 and 250 MHz
+(extra.txt `tap_high_fraction_least`/`_greatest`). Before the duty loop the same rows gave tap 8
+between 0.28 (ff -40 C) and 0.68 (ss 125 C) at the four corners then signed off, and the issue
+measured 0.20 (sf -40 C) and 0.82 (fs 125 C).
+
+Monte Carlo of the same run (the kit's `_mm` sections, seeds 1 to 40, each sample locked by
+its own search): sf_mm -40 C at 100 MHz, high fraction 0.4653 .. 0.5167, no missing pulse,
+lock vctrl 0.8434 .. 0.8461 V; fs_mm 125 C at 250 MHz, 0.506 .. 0.5745, no missing pulse,
+lock vctrl 1.0834 .. 1.0882 V; 40 samples each (D.mc_tap_high_time, D.mc_tap_pulses,
+D.mc_samples). Untrimmed adjacent rising-edge steps at lock: worst |step - T/8| 12.75 ps at
+250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C); per sample in the run's
+`mc_samples.txt` (not committed; the datasheet gives the summary).
+
+Sign-off of the same build, all on the delivered GDS: layout 139.555 um x 25.590 um = 0.003571
 mm2 (D.line_area, limit 0.006 mm2; the bounding box of the flattened top cell, as the DRC step
 prints it); Magic drc(full) 0 error tiles; KLayout deck (feol, beol, offgrid, floating_met) 0
-items; netgen LVS `Circuits match uniquely.`; 60 transistors, each in a closed guard ring of its
-kind tied by conductors to its rail; 44 conductor nets, none joined only through a well or the
-substrate. N = 4 and N = 16 also pass Magic DRC, the KLayout deck, LVS, the guard check (36 and
-108 transistors) and the joined check (`tests/compiler.test`, compiler-uc3-*).
+items; netgen LVS `Circuits match uniquely.` with the MiM's W and L and the resistors' L
+compared (the kit's setup adds the lengths of resistors in series through a node of their own,
+so the filter's two resistors are compared as one 136 um resistor); 67 transistors, each in a
+closed guard ring of its kind tied by conductors to its rail; 50 conductor nets, none joined
+only through a well or the substrate; devices by model equal in schematic and post-layout
+netlist (nfet 34, pfet 33, res_xhigh_po 4, MiM 1). N = 4 and N = 16 (0.002545 and 0.005625
+mm2) also pass Magic DRC, the KLayout deck, LVS, the guard check (43 and 115 transistors) and
+the joined check (`tests/compiler.test`, compiler-uc3-*).
 
-What these figures do not cover: mismatch (no Monte Carlo yet), jitter, the closed loop (the
-4 ns and 10 ns points are control voltages found by searching open-loop delays), sf/fs corners,
-supply variation and resistance extraction. The high time drifts along the line (tap 8 at
-0.28 of T at ff -40 C, 0.68 at ss 125 C): with mismatch the margin to the 0.25 .. 0.75 row is
-thin, and the pre-layout feasibility study found a duty-cycle loop necessary in the closed DLL.
+The other sizes' benches: a short-form run of the 4-stage line's extracted netlist at tt 27,
+sf -40 and fs 125 C (commit 46082d3, 2026-12-17) lost pulses before reaching its
+lock points: at tt 27 C the rising line delay reached 3.66 ns and then pulses were lost on the
+way to 4 ns (250 MHz), and at fs 125 C it reached 7.68 ns of the 10 ns at 100 MHz. A stage-buffer
+pair of a 4-stage line must delay by T/4 while passing a high time of T/2, and the starved ramp
+is about twice the pair's delay: the 4-stage line cannot keep its pulses at its lock points as
+drawn (it needs two pairs per tap, or another stage). No datasheet claims a frequency for N = 4
+or 16 (rows UC3.n4 and UC3.n16 stay on the unmet list).
+
+What these figures do not cover: jitter, the closed loop (lock points are searched control
+voltages), supply variation and resistance extraction.
 
 ## Times on this machine
-- Main job, `make publish JOBS=4` at commit 1a66564, 8 cores: 1 min 38 s (the bench runner's
-  part about 75 s).
-- `bash .ci/run` on a fresh clone of commit f880888 with an empty HOME, held to 2 cores
-  (`taskset -c 0,1`, so `JOBS=2`): 677 s, 746 tests passed, 0 failed; the bench runner's part
-  was 122 s.
+- Main job, full form: `make publish JOBS=7` on a fresh clone of commit 46082d3, 8 cores
+  (2026-12-17): the bench runner's part 3285 s wall, 19842 s of ngspice CPU (15 points: 10
+  measured, 5 stopped as said above; 2 x 40 Monte Carlo samples, 11514 s of that). CI does not
+  run it: on 2 cores it would take about three hours.
+- `bash .ci/run` (`make test`, the short form): CI_TIMES_PLACEHOLDER
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted

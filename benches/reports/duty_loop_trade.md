@@ -43,3 +43,35 @@ tap 8 at 0.50, and at fs 125 C, 250 MHz, vctrl 1.1 V it left tap 8 at 0.57 (0.64
 vp and the line's own delay; the ripple left on vlp at 100 MHz is a few mV. These runs were made
 with scratch decks outside the repository (2026-12-17, kit sky130A combined models, one thread),
 on the extracted line of the work tree before commit; they chose the sizes and are not kept.
+
+## The trade, beside the line without the loop
+
+Same bench for both lines: `tclsh benches/reports/trade.tcl NETLIST CORNER TEMP OUTDIR
+?VLP_NODE?` (a 250 MHz lock point found by the rising line delay, 250 periods, the loop's state
+started at vdd/2; kit sky130A combined models, one thread). 'Without': the extracted line of
+commit bee5c19 (the line signed off before this change); 'with': the extracted line of the work
+tree that became commit 46082d3 (the duty loop sized as in that commit). Run on 2026-12-17;
+run folders not kept.
+
+| point | current at 250 MHz (uA), without / with | tap 8 high fraction, without / with | rising steps tap(k-1) -> tapK (ps), without | with |
+|---|---|---|---|---|
+| tt 27 C | 186.0 / 189.1 | 0.477 / 0.503 | 499.1 .. 501.2 | 499.2 .. 500.5 |
+| ss 125 C | 191.1 / 195.8 | 0.652 / 0.537 | 496.2 .. 505.9 | 498.4 .. 500.6 |
+| ff 125 C | 200.6 / 206.6 | 0.572 / 0.520 | 497.7 .. 502.4 | 498.5 .. 501.6 |
+| ff -40 C | 183.3 / 186.4 | 0.362 / 0.491 | 500.2 .. 501.7 | 500.3 .. 501.3 |
+
+- **Current**: +3 to +6 uA at 250 MHz (+1.7 % to +3 %) for the duty cell, the resized bias
+  cell (its replica now 0.44 of a stage's starving nfet, the duty cell's tail 0.38) and the load
+  buffer together; how they split was not measured. Row D.line_current (250 uA) keeps
+  more than 40 uA of margin at every point measured (206.8 uA at ff 125 C in the full run).
+- **Delay range**: the full run of commit 46082d3 gave at vctrl 1.5 V at most 3.32 ns (ss 125 C;
+  without the loop 3.53 ns there, later edge, `views/line8` at commit 1a66564) and at 0.7 V at
+  least 17.99 ns (sf 125 C; without the loop 17.7 ns at ff 125 C, the least of its four corners;
+  the issue measured 9.76 ns at fs 125 C at 100 MHz). The loop brings the later edge of the fast
+  end down because the falling edges no longer lag.
+- **Phase-step spread** (nominal, no mismatch): the steps' spread at 250 MHz shrank from up to
+  9.7 ps (ss 125 C) to at most 3.1 ps: the drifting high time also skewed each stage's
+  kick-back onto the bias lines. With mismatch (40 samples at fs_mm 125 C, 250 MHz) the worst
+  untrimmed |step - T/8| was 12.75 ps (README.md, 'Figures').
+- **Area**: the duty cell is 34.4 x 25.6 um; the 8-stage line grew from 0.001258 to 0.003571 mm2
+  (row D.line_area: 0.006 mm2), the 16-stage line to 0.005625 mm2.
