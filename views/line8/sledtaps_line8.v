@@ -1,8 +1,8 @@
 // sledtaps_line8: behavioural model of the 8-stage current-starved delay line of sled-taps.
 // Written by compiler/views.tcl from the benches' informative figures, extra.txt:
-//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 4 -corners {tt_27 ss_125 ff_125 ff_-40}; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 1a66564; date 2026-12-17T16:47:47Z
+//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 8 -points {tt_27 fs_125 sf_-40 ss_125 sf_125 ff_125} -mc_points {{sf_mm_-40 100}} -mc_samples 8 -mc_first_seed 1 -short; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 4ec469e; date 2026-12-17T21:53:41Z
 // Delays are those at tt_27 with vctrl at the 250 MHz lock point
-// (1.08 V, where the later-edge line delay tap0 -> tap8 equals one period):
+// (1.07953 V, where the later-edge line delay tap0 -> tap8 equals one period):
 // tap0 is 'in' delayed by the input-conditioning pair; tapk adds k x (line delay / 8),
 // rising and falling edges separately. Edges are carried with transport delay (every
 // input edge reaches every tap; the model does not swallow short pulses as the circuit
@@ -31,24 +31,24 @@ module sledtaps_line8 (
 `endif
     /* verilator lint_on UNUSEDSIGNAL */
 );
-    parameter real TAP0_RISE_PS = 487.304;
-    parameter real TAP0_FALL_PS = 461.417;
-    parameter real TAP1_RISE_PS = 987.250;
-    parameter real TAP1_FALL_PS = 936.848;
-    parameter real TAP2_RISE_PS = 1487.197;
-    parameter real TAP2_FALL_PS = 1412.280;
-    parameter real TAP3_RISE_PS = 1987.143;
-    parameter real TAP3_FALL_PS = 1887.711;
-    parameter real TAP4_RISE_PS = 2487.089;
-    parameter real TAP4_FALL_PS = 2363.142;
-    parameter real TAP5_RISE_PS = 2987.035;
-    parameter real TAP5_FALL_PS = 2838.573;
-    parameter real TAP6_RISE_PS = 3486.981;
-    parameter real TAP6_FALL_PS = 3314.005;
-    parameter real TAP7_RISE_PS = 3986.928;
-    parameter real TAP7_FALL_PS = 3789.436;
-    parameter real TAP8_RISE_PS = 4486.874;
-    parameter real TAP8_FALL_PS = 4264.867;
+    parameter real TAP0_RISE_PS = 484.000;
+    parameter real TAP0_FALL_PS = 479.500;
+    parameter real TAP1_RISE_PS = 984.125;
+    parameter real TAP1_FALL_PS = 987.187;
+    parameter real TAP2_RISE_PS = 1484.250;
+    parameter real TAP2_FALL_PS = 1494.875;
+    parameter real TAP3_RISE_PS = 1984.375;
+    parameter real TAP3_FALL_PS = 2002.562;
+    parameter real TAP4_RISE_PS = 2484.500;
+    parameter real TAP4_FALL_PS = 2510.250;
+    parameter real TAP5_RISE_PS = 2984.625;
+    parameter real TAP5_FALL_PS = 3017.937;
+    parameter real TAP6_RISE_PS = 3484.750;
+    parameter real TAP6_FALL_PS = 3525.625;
+    parameter real TAP7_RISE_PS = 3984.875;
+    parameter real TAP7_FALL_PS = 4033.312;
+    parameter real TAP8_RISE_PS = 4485.000;
+    parameter real TAP8_FALL_PS = 4541.000;
 
     initial tap0 = 1'b0;
     always @(in) begin

@@ -109,9 +109,16 @@ loop settled in every run (`benches/README.md`). The bench measured 10 of the 15
 other 5 it stopped (a check that can't run fails): at ss -40, tt -40, fs -40 and fs 27 C the
 slow range end (vctrl 0.7 V, a 40 ns train) lost pulses, because the line there is slower than
 that period allows; at tt 125 C the 250 MHz lock search's settling did not meet its rule within
-6 runs. So that run failed the check and wrote no datasheet; the views in `views/line8/` are
-from the short form (below). The bench now doubles the slow end's period where pulses are lost
+6 runs. So that run failed the check and wrote no datasheet; the views in `views/line8/` (datasheet,
+Verilog, LEF, the checker's verdict) are from the short form that `bash .ci/run` ran on a fresh
+clone of commit 4ec469e (6 points and 8 Monte Carlo samples; check PASS). The bench now doubles the slow end's period where pulses are lost
 and allows 10 settling runs (commit 4ec469e); a full-form run after that change was not made.
+The five points were rerun with that bench on the same build (`tclsh benches/run.tcl -netlist
+build/line8/signoff/sledtaps_line8_pex.spice -cell sledtaps_line8 -size 8 -out rerun5 -jobs 3
+-points "tt_125 ss_-40 tt_-40 fs_-40 fs_27" -mc_points none` in that clone at commit 4ec469e,
+2026-12-17): four were measured (rows below marked 'rerun'); at fs -40 C the slow end lost its
+pulses even with a 160 ns train (the line at 0.7 V there is slower still), so fs -40 C, its
+range ends and its lock points, stays unmeasured.
 
 | point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +132,11 @@ and allows 10 settling runs (commit 4ec469e); a full-form run after that change 
 | sf_27 | 0.477 (3) | 0.504 (8) | 0 | 2.794 | 25.37 | 189.1 | 1.0721 / 0.8210 |
 | sf_125 | 0.480 (3) | 0.519 (8) | 0 | 2.963 | 17.99 | 199.0 | 1.0705 / 0.7911 |
 | fs_125 | 0.511 (0) | 0.593 (8) | 0 | 3.044 | 26.51 | 201.2 | 1.0853 / 0.8279 |
-| tt_-40, tt_125, ss_-40, fs_-40, fs_27 | not measured (above) | | | | | | |
+| tt_125 (rerun) | 0.492 (2) | 0.534 (8) | 0 | 3.002 | 21.49 | 199.9 | 1.0764 / 0.8097 |
+| ss_-40 (rerun) | 0.483 (2) | 0.508 (7) | 0 | 2.876 | 78.48 | 185.2 | 1.1159 / 0.8894 |
+| tt_-40 (rerun) | 0.482 (2) | 0.508 (7) | 0 | 2.581 | 58.45 | 185.7 | 1.0741 / 0.8658 |
+| fs_27 (rerun) | 0.496 (2) | 0.545 (8) | 0 | 2.742 | 45.77 | 189.1 | 1.0900 / 0.8601 |
+| fs_-40 | not measured (above) | | | | | | |
 
 Limits: high fraction 0.25 .. 0.75 (D.tap_high_time), missing pulses 0 (D.tap_pulses), 1.5 V
 delay <= 4 ns (D.delay_fast_end), 0.7 V delay >= 10 ns (D.delay_slow_end), current <= 250 uA
@@ -171,7 +182,13 @@ voltages), supply variation and resistance extraction.
   (2026-12-17): the bench runner's part 3285 s wall, 19842 s of ngspice CPU (15 points: 10
   measured, 5 stopped as said above; 2 x 40 Monte Carlo samples, 11514 s of that). CI does not
   run it: on 2 cores it would take about three hours.
-- `bash .ci/run` (`make test`, the short form): CI_TIMES_PLACEHOLDER
+- `bash .ci/run` (`make test`, the short form) on a fresh clone of commit 4ec469e, 8 cores,
+  empty HOME, when the short form had 6 points: the bench runner's part 1373 s wall, 7269 s of
+  ngspice CPU (about an hour on 2 cores), check PASS. The short form was cut to 3 points
+  (commit 404c928): 922 + 1387 + 855 s of those points plus 1032 s of the 8 samples, about 4200 s
+  of CPU, about 35 minutes of bench on 2 cores. The tests' own runs (tests/bench.test runs the
+  independent deck at three points, each settling 700 ns) took about 20 minutes of that CI run
+  on a loaded machine. A 2-core run of the whole of `.ci/run` was not made.
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
