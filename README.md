@@ -186,9 +186,13 @@ voltages), supply variation and resistance extraction.
   empty HOME, when the short form had 6 points: the bench runner's part 1373 s wall, 7269 s of
   ngspice CPU (about an hour on 2 cores), check PASS. The short form was cut to 3 points
   (commit 404c928): 922 + 1387 + 855 s of those points plus 1032 s of the 8 samples, about 4200 s
-  of CPU, about 35 minutes of bench on 2 cores. The tests' own runs (tests/bench.test runs the
+  of CPU, about 35 minutes of bench on 2 cores; its CI run (fresh clone of 404c928, 8 cores) took
+3168 s of ngspice CPU, 667 s wall, check PASS. The tests' own runs (tests/bench.test runs the
   independent deck at three points, each settling 700 ns) took about 20 minutes of that CI run
-  on a loaded machine. A 2-core run of the whole of `.ci/run` was not made.
+  on a loaded machine. A 2-core run of the whole of `.ci/run` was not made. In that CI run
+tests/bench.test passed 63 of 65: bench-8.3 and bench-8.4 (tt 27 C, the falling lock delay
+against the independent deck within 0.2 %) failed and are listed misses
+(`tests/known_misses.txt` says why).
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
