@@ -108,14 +108,19 @@ proc ::sledtaps::draw::device {dev params} {
     return $geo
 }
 
+# Instance a cell with its origin at x y (internal units) under instance name inst.
+proc ::sledtaps::draw::Instance {cell inst x y} {
+    set saved [units]; units internal
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $inst
+    units {*}$saved
+}
+
 # Place a device (a dict from 'device') with its origin at x y under instance name inst;
 # returns the geometry moved to where it sits.
 proc ::sledtaps::draw::place {geo inst x y} {
-    set saved [units]; units internal
-    box values $x $y $x $y
-    getcell [dict get $geo cell] child 0 0 parent $x $y
-    identify $inst
-    units {*}$saved
+    Instance [dict get $geo cell] $inst $x $y
     set out [dict create cell [dict get $geo cell] inst $inst]
     foreach k {bbox diff gate left right ring} {
         if {![dict exists $geo $k]} continue
@@ -294,11 +299,7 @@ proc ::sledtaps::draw::Moved {geo keys dx dy} {
 # Place any generated cell (a dict from device, snake or mim) with its origin at x y under
 # instance name inst; returns its geometry moved to where it sits.
 proc ::sledtaps::draw::put_cell {geo inst x y} {
-    set saved [units]; units internal
-    box values $x $y $x $y
-    getcell [dict get $geo cell] child 0 0 parent $x $y
-    identify $inst
-    units {*}$saved
+    Instance [dict get $geo cell] $inst $x $y
     dict set geo inst $inst
     return [Moved $geo {bbox diff gate left right ring ends capm top} $x $y]
 }
