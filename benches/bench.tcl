@@ -72,8 +72,10 @@ namespace eval ::sledtaps::bench {
     # runs of one settled train at most (the first plus repeats from where it ended)
     variable settle_repeats 10
     # times the slow range end's train period may be doubled when the line loses its pulses
-    # (campaign.tcl, EndRun)
-    variable slow_doublings 2
+    # (campaign.tcl, EndRun): 40 ns up to 320 ns. fs -40 C at 0.7 V passes no train below
+    # 320 ns (rise 93.6 ns, fall 136 ns over the line with the duty loop at its end;
+    # exploratory runs on the extracted line of 46082d3, 2026-12-17, benches/README.md)
+    variable slow_doublings 3
     # patterns in an ngspice log that make a run a failure, whatever its exit status
     variable fail_patterns {
         {timestep too small} {singular} {simulation(s) aborted} {circuit not parsed}

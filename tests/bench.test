@@ -686,12 +686,25 @@ proc MainFlow {} {
     set node [::sledtaps::bench::vlp_node $netlist sledtaps_line8]
     set out [mktempdir sledtaps_main]
     set ind [dict create]
+    # the three decks run side by side (one ngspice thread each), then each is judged
+    set pipes [dict create]
     foreach p {tt_27 sf_-40 fs_125} {
         set f $::check_freq($p)
         set vlock [::sledtaps::views::fig $x lock_vctrl_v f${f}mhz $p]
-        lassign [run_cmd sh [file join $::root benches independent run.sh] $netlist sledtaps_line8 \
-                     [file join $out independent_$p] $p $node $vlock [expr {1000.0 / $f}]] irc ilog
-        if {$irc != 0} { error "independent deck at $p failed ($irc): $ilog" }
+        dict set pipes $p [open [list | sh [file join $::root benches independent run.sh] $netlist sledtaps_line8 \
+                     [file join $out independent_$p] $p $node $vlock [expr {1000.0 / $f}] 2>@1] r]
+    }
+    set failed {}
+    dict for {p chan} $pipes {
+        set ilog [read $chan]
+        if {[catch {close $chan} msg opts]} {
+            set ec [dict get $opts -errorcode]
+            set irc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+            lappend failed "independent deck at $p failed ($irc): $ilog $msg"
+        }
+    }
+    if {[llength $failed]} { error [join $failed "; "] }
+    foreach p {tt_27 sf_-40 fs_125} {
         dict set ind $p [::sledtaps::bench::read_results [file join $out independent_$p independent.res]]
     }
     return [dict create extra $x ind $ind]

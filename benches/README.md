@@ -101,8 +101,14 @@ source (the line's conditioning pair shapes tap0).
 - Range ends: the slow end at vctrl_min with a 40 ns train, the first run at a point, from
   vlp = vdd/2 with 600 ns of settling; where the line loses pulses of that period (at -40 C
   and at fs 27 C on the extracted line, 2026-12-17, the full run at commit 46082d3: a starved
-  ramp near 20 ns) the period is doubled, at most twice (`slow_doublings`), since the row
-  needs only the delay; then the fast end at
+  ramp near 20 ns) the period is doubled, at most three times (`slow_doublings`: 40 ns up to
+  320 ns), since the row needs only the delay. fs -40 C needs all three: on the extracted line
+  of 46082d3 at 0.7 V, trains of 40, 80 and 160 ns stall (the taps' high time grows by about
+  5 ns per stage even with the duty loop at the end of its range, and taps 4 to 8 stay high),
+  while at 320 ns every tap keeps every pulse, with line delays 93.6 ns rising and 136 ns
+  falling and tap 8 high for 0.648 of the period (exploratory 16 us runs from vlp = 0.9 V,
+  2026-12-17, decks written apart from the bench). The closed loop must not start from the
+  bottom of the control range there (a note for the start control of the loop issue); then the fast end at
   vctrl_max with a 250 MHz (4 ns) train from the slow end's state. Both settled, both need
   their rising and falling line delays. Figures: the fast end the later of rise and fall
   (D.delay_fast_end), the slow end the earlier (D.delay_slow_end).
