@@ -8,8 +8,9 @@
 #                       short Monte Carlo of spec/spec.tcl), then every test (tests/*.test),
 #                       then the unmet list; exits non-zero if any gate or test failed
 #   make unmet          print the unmet list for the figures in build/lineN
-#   make publish        the main job, then copy datasheet, Verilog, LEF and the checker's
-#                       verdict into views/lineN (committed)
+#   make publish        the main job, then copy datasheet, Verilog, LEF, the checker's
+#                       verdict and the Monte Carlo samples (each sample's lock point, high
+#                       fractions and untrimmed phase steps) into views/lineN (committed)
 # Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2),
 # FORM (full or short; default full: the bench, the checker and the unmet list judge the
 # specification's points of that form).
@@ -65,6 +66,7 @@ views: check
 publish: views
 	mkdir -p views/line$(N)
 	cp $(D)/$(TOP)_datasheet.md $(D)/$(TOP).v $(D)/$(TOP).lef $(D)/check.txt views/line$(N)/
+	cp $(D)/bench/mc_samples.txt views/line$(N)/$(TOP)_mc_samples.txt
 
 unmet:
 	tclsh spec/unmet.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)

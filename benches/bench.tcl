@@ -873,16 +873,28 @@ proc ::sledtaps::bench::line_delay {r which} {
 #   from vlp0); a step without a rising line delay (a pulse lost) counts as slower than T.
 #   Stops at the first settled run with |d - T| <= tol T, which is the result (its figures are
 #   the frequency's); more than -maxruns steps is an error.
+#   -lock_rate V/ns (default "": none): such a run whose duty-loop state still moves faster
+#   than this is run again at the same vctrl from where it ended, settling -lock_settle_ns
+#   (default 500) and settled with the rate lock_rate (settled_train -rate; two such long runs
+#   that agree also count, as where the loop is at the end of its range); that run is the one
+#   judged (within tol: the result; else the search goes on from it). The falling delay and the
+#   high fractions follow the loop's state, which relaxes with about 120 ns after the kick each
+#   run starts with: short runs from an .ic on vlp alone reach a fixed point of their own and
+#   agree with each other while the state is still mV from where it settles (tt 27 C, 250 MHz:
+#   vlp 3.4 mV low and the falling line delay 1.2 % long after the search's runs of 143 ns).
 #   Options: -start V (the first step there instead of the secant), -tol (0.002), -maxruns
 #   (10), -settle_first (periods of settling of the first step's first run: the state comes
-#   from another vctrl), and settled_train's (-settle -judge -kit -seed -maxstep -vlp_node
-#   -rate -repeats).
+#   from another vctrl), -lock_rate, -lock_settle_ns, and settled_train's (-settle -judge -kit
+#   -seed -maxstep -vlp_node -rate -repeats).
 #   Returns the lock run's dict plus runs (steps), search_cpu, trace {{vctrl d_rise} ..}.
 proc ::sledtaps::bench::lock_search {netlist cell n point rundir period fast slow vlp0 args} {
-    set o [dict merge [dict create -start "" -tol 0.002 -maxruns 10 -settle_first ""] $args]
+    set o [dict merge [dict create -start "" -tol 0.002 -maxruns 10 -settle_first "" -lock_rate "" -lock_settle_ns 500] $args]
     set tol [dict get $o -tol]; set maxruns [dict get $o -maxruns]; set start [dict get $o -start]
+    set lock_rate [dict get $o -lock_rate]
+    set lock_settle [expr {int(ceil([dict get $o -lock_settle_ns] / double($period)))}]
     set first_opt [expr {[dict get $o -settle_first] eq "" ? {} : [list -settle_first [dict get $o -settle_first]]}]
-    set topts [dict remove $o -start -tol -maxruns -settle_first]
+    set topts [dict remove $o -start -tol -maxruns -settle_first -lock_rate -lock_settle_ns]
+    set M [expr {[dict exists $topts -judge] ? [dict get $topts -judge] : 8}]
     set vlo [dict get $slow vctrl]; set vhi [dict get $fast vctrl]
     foreach {r end} [list $slow bottom $fast top] {
         if {![dict exists $r line_rise]} { error "lock search T=${period}ns at $point: no rising line delay at the $end of the range" }
@@ -906,6 +918,14 @@ proc ::sledtaps::bench::lock_search {netlist cell n point rundir period fast slo
         set r [settled_train $netlist $cell $n $point $rundir $period $v $vlp {*}$topts {*}[expr {$i == 1 ? $first_opt : {}}]]
         set cpu [expr {$cpu + [dict get $r cpu]}]
         set vlp [dict get $r vlp_final]
+        if {$lock_rate ne "" && [dict exists $r line_rise] && [dict get $r settled]
+            && abs([dict get $r line_rise] - $period) <= $tol * $period
+            && abs([dict get $r drift]) > $lock_rate * ($M - 1) * $period} {
+            set r [settled_train $netlist $cell $n $point $rundir $period $v $vlp \
+                       {*}[dict merge $topts [list -rate $lock_rate -settle $lock_settle]]]
+            set cpu [expr {$cpu + [dict get $r cpu]}]
+            set vlp [dict get $r vlp_final]
+        }
         if {[dict exists $r line_rise] && [dict get $r settled]} {
             set d [dict get $r line_rise]
             set g [expr {1.0/$d - 1.0/$period}]

@@ -53,12 +53,15 @@ proc ::sledtaps::bench::run_defaults {} {
 # frequency (MHz); judge, the judged periods per frequency; end_judge, those at each range end
 # (at the fast end enough for the settling tolerance to stand above the state's period-to-period
 # wobble: with 2 periods, 0.08 mV, the runs there wandered);
-# fast_period and slow_period (ns), the range ends' trains. Why these: benches/README.md,
+# fast_period and slow_period (ns), the range ends' trains; lock_rate (V/ns), the rate of the
+# duty loop's state that a lock run must reach (lock_search -lock_rate: 0.2 mV per 100 ns, a
+# tenth of the settling rule of the search's steps), lock_settle_ns the settling of the run
+# that reaches it. Why these: benches/README.md,
 # 'Lengths and settling'.
 proc ::sledtaps::bench::form_lengths {form} {
     switch -- $form {
-        full  { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 8 100 5} end_judge {fast 8 slow 3} fast_period 4.0 slow_period 40.0] }
-        short { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 4 100 3} end_judge {fast 6 slow 2} fast_period 4.0 slow_period 40.0] }
+        full  { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 8 100 5} end_judge {fast 8 slow 3} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 500] }
+        short { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 4 100 3} end_judge {fast 6 slow 2} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 500] }
     }
     error "form must be full or short, not '$form'"
 }
@@ -181,10 +184,11 @@ proc ::sledtaps::bench::TrainOptions {o} {
 }
 
 # Settling options of a lock search at f MHz from the form's lengths: -settle from settle_ns,
-# and with far 1 -settle_first from first_ns (periods, rounded up).
+# -lock_rate, and with far 1 -settle_first from first_ns (periods, rounded up).
 proc ::sledtaps::bench::SettleOptions {len f far} {
     set T [expr {1000.0 / $f}]
-    set o [list -settle [expr {int(ceil([dict get $len settle_ns $f] / $T))}]]
+    set o [list -settle [expr {int(ceil([dict get $len settle_ns $f] / $T))}] -lock_rate [dict get $len lock_rate] \
+               -lock_settle_ns [dict get $len lock_settle_ns]]
     if {$far} { lappend o -settle_first [expr {int(ceil([dict get $len first_ns] / $T))}] }
     return $o
 }
@@ -366,9 +370,12 @@ proc ::sledtaps::bench::relpath {path} {
 # ('* build: ...', written by the sign-off's PEX step), the '# build:' line naming the GDS the
 # netlist was extracted from (spec/build.tcl). A netlist without it gives figures that the
 # checker refuses to tie to a build. Arguments: command line, netlist. Result: the lines,
-# joined by newlines.
+# joined by newlines. Any run of white space in the command line (a list option written over
+# several lines, as spec.tcl's signoff_corners is) becomes one space, so the '# run:' line is
+# one line.
 proc ::sledtaps::bench::run_line {cmdline netlist} {
     variable root
+    set cmdline [regsub -all {\s+} [string trim $cmdline] " "]
     set rel [relpath $netlist]
     set commit [::spec::build::commit_text $root]
     set date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]

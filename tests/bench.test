@@ -10,7 +10,7 @@
 # on the schematic line (written to a temporary folder), and at tt_27 on the extracted line of
 # the sign-off flow, build/line8/signoff/sledtaps_line8_pex.spice, whose absence FAILS those
 # tests (never a skip); then the hand-written independent deck with the duty loop settled on
-# its own (from vdd/2, 700 ns) at the runner's lock vctrl: sf_-40 at 100 MHz and fs_125 at 250
+# its own (from vdd/2, 1500 ns) at the runner's lock vctrl: sf_-40 at 100 MHz and fs_125 at 250
 # MHz on the schematic line, tt_27 at 250 MHz on the extracted one. Compared within 1 %
 # relative (delays, current) and 0.012 of T beyond the runner's own spread (high fraction; the
 # runner's settling bounds it to about 1.1 % of T): tight enough to catch a factor of 2, and a
@@ -234,6 +234,12 @@ test bench-1.10 {high time within a window from crossing lists} -body {
          [::sledtaps::bench::high_time {} {} 1.8 0.9 0.0 4.0] \
          [::sledtaps::bench::high_time {} {} 0.0 0.9 0.0 4.0]
 } -result {1.5 1.0 1.5 4.0 0.0}
+
+test bench-1.11 {the '# run:' line of a figures file stays one line when an option's list spans lines (the full form's points)} -body {
+    set head [::sledtaps::bench::run_line "tclsh benches/run.tcl -points {tt_27 tt_-40\n      sf_-40 fs_125} -jobs 6" \
+                  [file join $tmp no_such_netlist.spice]]
+    list [llength [split $head \n]] [string match "# run: tclsh benches/run.tcl -points {tt_27 tt_-40 sf_-40 fs_125} -jobs 6; netlist *" $head]
+} -result {1 1}
 
 # ---------------------------------------------------------------------------------------
 # Netlist reading, corners, kit
@@ -731,7 +737,7 @@ proc compare_independent {F p} {
     set hmax [::sledtaps::views::fig $x tap_high_fraction_max_f${f}mhz tap8 $p]
     set hi [dict get $ind high8]
     # the runner's settling bounds its high fractions to about 1.1 % of T from the settled
-    # ones (benches/README.md, 'Lengths and settling'); the independent deck settles 700 ns
+    # ones (benches/README.md, 'Lengths and settling'); the independent deck settles 1500 ns
     set band [expr {0.012 + ($hmax - $hmin) / 2.0}]
     set hmid [expr {($hmin + $hmax) / 2.0}]
     set td $::tol_delay

@@ -5,8 +5,9 @@
 # deck's top (e.g. xdut.xduty.vlp for the compiler's schematic netlist). Fills the deck's
 # placeholders with sed (model library under $PDK_ROOT and section, temperature, netlist path,
 # the instance line with pins connected by name, the node, the control voltage, the period and
-# the times derived from it), runs ngspice -b in OUTDIR under a 900 s hang guard and leaves
-# OUTDIR/independent.res ('key value' lines: vlp_a vlp_b line_rise line_fall high8 i_ua).
+# the times derived from it), runs ngspice -b in OUTDIR under a 3600 s hang guard (wall time,
+# its expiry a failure; one deck took 540 s alone on a core, and CI runs three on two cores)
+# and leaves OUTDIR/independent.res ('key value' lines: vlp_a vlp_b line_rise line_fall high8 i_ua).
 # Exits non-zero when anything fails: a missing input or tool, a pin missing from the
 # subcircuit, an ngspice error, a failed measurement, an aborted transient, the hang guard, or
 # a loop state that moved by more than 1 mV over the 8 measured periods (not settled).
@@ -41,8 +42,8 @@ xdut=$(awk -v cell="$cell" '
     m = split(need, w, " "); for (i = 1; i <= m; i++) if (!(w[i] in have)) { print "pin " w[i] " missing" > "/dev/stderr"; exit 1 }
     print s " " cell }' "$netlist") || exit 2
 
-# times (ns): input edges at 1 + k T; measuring from the edge instant after 700 ns
-times=$(awk -v T="$period" 'BEGIN { if (T <= 0) exit 1; k = int(699 / T) + 1; t0 = 1 + k * T
+# times (ns): input edges at 1 + k T; measuring from the edge instant after 1500 ns
+times=$(awk -v T="$period" 'BEGIN { if (T <= 0) exit 1; k = int(1499 / T) + 1; t0 = 1 + k * T
   printf "%.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g", T / 2 - 0.05, t0, t0 + T, t0 + 2 * T,
     t0 + T / 2, t0 + 1.5 * T, t0 + 2.5 * T, t0 + 8 * T, t0 + 9 * T, t0 + 11 * T, t0 + 3 * T }') || { echo "bad period: $period" >&2; exit 2; }
 set -- $times
@@ -55,7 +56,7 @@ sed -e "s|@LIB@|$lib|" -e "s|@SECTION@|$section|" -e "s|@TEMP@|$temp|" -e "s|@NE
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n' > "$out/.spiceinit"
 cd "$out" || exit 2
 rm -f independent.res
-timeout 900 ngspice -b independent.sp > independent.log 2> independent.err
+timeout 3600 ngspice -b independent.sp > independent.log 2> independent.err
 rc=$?
 [ $rc -eq 0 ] || { echo "ngspice exit status $rc (see $out/independent.log)" >&2; exit 1; }
 if grep -qi -e 'timestep too small' -e 'singular' -e 'aborted' -e 'not parsed' independent.log independent.err; then
