@@ -62,17 +62,17 @@ namespace eval ::spec {
                               sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125}
 
     # The points of the short form (CI): typical and the two points that bound the high fraction
-    # on each side in the full run on the extracted line at commit 46082d3 (make publish JOBS=7,
-    # 2026-12-17; 10 of the 15 points measured, the other 5 stopped by the bench, see README.md
-    # 'Figures'):
+    # on each side in the full run on the extracted line (make publish JOBS=6 on a fresh clone of
+    # commit cc15c5f, 2026-12-18, all 15 points measured, README.md 'Figures'; the run at
+    # 46082d3, 10 points, found the same bounds):
     #   tt_27   typical;
-    #   fs_125  the greatest high fraction (0.593, tap 8, 250 MHz): the high side of D.tap_high_time;
+    #   fs_125  the greatest high fraction (0.586, tap 8, 250 MHz): the high side of D.tap_high_time;
     #   sf_-40  the low side of D.tap_high_time: 0.478 (tap 2); the least measured was sf_27 at
     #           0.477 (tap 3), 0.001 below it; sf_-40 is also the nominal point of the short
     #           Monte Carlo, so the short form runs it in any case.
     # The bounds of the other rows are left to the full form: ss_125 (the longest delay at the top
     # of the control range, 3.32 ns), sf_125 (the shortest at the bottom, 17.99 ns) and ff_125 (the
-    # highest current, 206.8 uA). With them the short form took 7269 s of ngspice CPU (CI run of
+    # highest current, 206.7 uA). With them the short form took 7269 s of ngspice CPU (CI run of
     # commit 4ec469e, 8 cores), over an hour on a 2-core machine, beyond CI's 60 minutes.
     variable short_points {tt_27 fs_125 sf_-40}
 

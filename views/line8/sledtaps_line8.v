@@ -1,8 +1,8 @@
 // sledtaps_line8: behavioural model of the 8-stage current-starved delay line of sled-taps.
 // Written by compiler/views.tcl from the benches' informative figures, extra.txt:
-//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 8 -points {tt_27 fs_125 sf_-40 ss_125 sf_125 ff_125} -mc_points {{sf_mm_-40 100}} -mc_samples 8 -mc_first_seed 1 -short; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 4ec469e; date 2026-12-17T21:53:41Z
+//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit cc15c5f; date 2026-12-18T02:48:17Z
 // Delays are those at tt_27 with vctrl at the 250 MHz lock point
-// (1.07953 V, where the later-edge line delay tap0 -> tap8 equals one period):
+// (1.07954 V, where the later-edge line delay tap0 -> tap8 equals one period):
 // tap0 is 'in' delayed by the input-conditioning pair; tapk adds k x (line delay / 8),
 // rising and falling edges separately. Edges are carried with transport delay (every
 // input edge reaches every tap; the model does not swallow short pulses as the circuit
@@ -31,24 +31,24 @@ module sledtaps_line8 (
 `endif
     /* verilator lint_on UNUSEDSIGNAL */
 );
-    parameter real TAP0_RISE_PS = 484.000;
-    parameter real TAP0_FALL_PS = 479.500;
-    parameter real TAP1_RISE_PS = 984.125;
-    parameter real TAP1_FALL_PS = 987.187;
-    parameter real TAP2_RISE_PS = 1484.250;
-    parameter real TAP2_FALL_PS = 1494.875;
-    parameter real TAP3_RISE_PS = 1984.375;
-    parameter real TAP3_FALL_PS = 2002.562;
-    parameter real TAP4_RISE_PS = 2484.500;
-    parameter real TAP4_FALL_PS = 2510.250;
-    parameter real TAP5_RISE_PS = 2984.625;
-    parameter real TAP5_FALL_PS = 3017.937;
-    parameter real TAP6_RISE_PS = 3484.750;
-    parameter real TAP6_FALL_PS = 3525.625;
-    parameter real TAP7_RISE_PS = 3984.875;
-    parameter real TAP7_FALL_PS = 4033.312;
-    parameter real TAP8_RISE_PS = 4485.000;
-    parameter real TAP8_FALL_PS = 4541.000;
+    parameter real TAP0_RISE_PS = 483.000;
+    parameter real TAP0_FALL_PS = 472.375;
+    parameter real TAP1_RISE_PS = 983.125;
+    parameter real TAP1_FALL_PS = 974.094;
+    parameter real TAP2_RISE_PS = 1483.250;
+    parameter real TAP2_FALL_PS = 1475.812;
+    parameter real TAP3_RISE_PS = 1983.375;
+    parameter real TAP3_FALL_PS = 1977.531;
+    parameter real TAP4_RISE_PS = 2483.500;
+    parameter real TAP4_FALL_PS = 2479.250;
+    parameter real TAP5_RISE_PS = 2983.625;
+    parameter real TAP5_FALL_PS = 2980.969;
+    parameter real TAP6_RISE_PS = 3483.750;
+    parameter real TAP6_FALL_PS = 3482.688;
+    parameter real TAP7_RISE_PS = 3983.875;
+    parameter real TAP7_FALL_PS = 3984.406;
+    parameter real TAP8_RISE_PS = 4484.000;
+    parameter real TAP8_FALL_PS = 4486.125;
 
     initial tap0 = 1'b0;
     always @(in) begin

@@ -101,57 +101,67 @@ line: with 1.6 um the least high fraction at tap 8 was 0.18 (ff -40), with 1.3 u
 margin on both sides of the 0.25 .. 0.75 row.
 
 ## Figures of the 8-stage line (post-layout)
-From the full form of the main job, `make publish JOBS=7` on a fresh clone of commit 46082d3
-(2026-12-17, 8 cores, bench part 55 min): post-layout netlist from Magic's C-only extraction of
-a flattened copy of the delivered GDS (coupling capacitance included, no resistance), kit sky130A
-combined models, vdd 1.8 V, each tap loaded by one inverter of the buffer's devices, the duty
-loop settled in every run (`benches/README.md`). The bench measured 10 of the 15 points; at the
-other 5 it stopped (a check that can't run fails): at ss -40, tt -40, fs -40 and fs 27 C the
-slow range end (vctrl 0.7 V, a 40 ns train) lost pulses, because the line there is slower than
-that period allows; at tt 125 C the 250 MHz lock search's settling did not meet its rule within
-6 runs. So that run failed the check and wrote no datasheet; the views in `views/line8/` (datasheet,
-Verilog, LEF, the checker's verdict) are from the short form that `bash .ci/run` ran on a fresh
-clone of commit 4ec469e (6 points and 8 Monte Carlo samples; check PASS). The bench now doubles the slow end's period where pulses are lost
-and allows 10 settling runs (commit 4ec469e); a full-form run after that change was not made.
-The five points were rerun with that bench on the same build (`tclsh benches/run.tcl -netlist
-build/line8/signoff/sledtaps_line8_pex.spice -cell sledtaps_line8 -size 8 -out rerun5 -jobs 3
--points "tt_125 ss_-40 tt_-40 fs_-40 fs_27" -mc_points none` in that clone at commit 4ec469e,
-2026-12-17): four were measured (rows below marked 'rerun'); at fs -40 C the slow end lost its
-pulses even with a 160 ns train (the line at 0.7 V there is slower still), so fs -40 C, its
-range ends and its lock points, stays unmeasured.
+From the full form of the main job, `make publish JOBS=6` on a fresh clone of commit cc15c5f
+(2026-12-18, on 6 of this machine's 8 cores while a CI run took the other 2; bench part
+5368 s wall, 89 min): post-layout netlist from Magic's C-only extraction of a flattened copy of
+the delivered GDS (coupling capacitance included, no resistance), kit sky130A combined models,
+vdd 1.8 V, each tap loaded by one inverter of the buffer's devices, the duty loop settled in
+every run (`benches/README.md`). All 15 points and both 40-sample Monte Carlo points were
+measured and the checker passed every figure (328, `views/line8/check.txt`); the views in
+`views/line8/` (datasheet, Verilog, LEF, the checker's verdict, the Monte Carlo samples) are
+from this run.
 
-| point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 0.484 (2) | 0.515 (8) | 0 | 2.761 | 33.26 | 189.1 | 1.0795 / 0.8407 |
-| ss_27 | 0.486 (2) | 0.519 (8) | 0 | 3.077 | 40.74 | 187.9 | 1.1250 / 0.8629 |
-| ss_125 | 0.495 (2) | 0.548 (8) | 0 | 3.320 | 24.41 | 195.8 | 1.1196 / 0.8269 |
-| ff_-40 | 0.479 (2) | 0.508 (7) | 0 | 2.312 | 44.44 | 186.6 | 1.0369 / 0.8434 |
-| ff_27 | 0.481 (2) | 0.513 (7) | 0 | 2.496 | 27.65 | 191.4 | 1.0416 / 0.8208 |
-| ff_125 | 0.490 (2) | 0.529 (8) | 0 | 2.732 | 19.13 | 206.8 | 1.0436 / 0.7946 |
-| sf_-40 | 0.478 (2) | 0.499 (7) | 0 | 2.666 | 39.69 | 186.3 | 1.0647 / 0.8447 |
-| sf_27 | 0.477 (3) | 0.504 (8) | 0 | 2.794 | 25.37 | 189.1 | 1.0721 / 0.8210 |
-| sf_125 | 0.480 (3) | 0.519 (8) | 0 | 2.963 | 17.99 | 199.0 | 1.0705 / 0.7911 |
-| fs_125 | 0.511 (0) | 0.593 (8) | 0 | 3.044 | 26.51 | 201.2 | 1.0853 / 0.8279 |
-| tt_125 (rerun) | 0.492 (2) | 0.534 (8) | 0 | 3.002 | 21.49 | 199.9 | 1.0764 / 0.8097 |
-| ss_-40 (rerun) | 0.483 (2) | 0.508 (7) | 0 | 2.876 | 78.48 | 185.2 | 1.1159 / 0.8894 |
-| tt_-40 (rerun) | 0.482 (2) | 0.508 (7) | 0 | 2.581 | 58.45 | 185.7 | 1.0741 / 0.8658 |
-| fs_27 (rerun) | 0.496 (2) | 0.545 (8) | 0 | 2.742 | 45.77 | 189.1 | 1.0900 / 0.8601 |
-| fs_-40 | not measured (above) | | | | | | |
+| point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | slow-end train (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 0.484 (2) | 0.513 (7) | 0 | 2.761 | 33.26 | 40 | 189.1 | 1.0795 / 0.8407 |
+| tt_-40 | 0.482 (2) | 0.508 (7) | 0 | 2.581 | 58.45 | 80 | 185.7 | 1.0741 / 0.8658 |
+| tt_125 | 0.492 (2) | 0.531 (8) | 0 | 3.002 | 21.49 | 40 | 199.9 | 1.0764 / 0.8097 |
+| ss_-40 | 0.483 (2) | 0.508 (7) | 0 | 2.876 | 78.48 | 80 | 185.2 | 1.1159 / 0.8894 |
+| ss_27 | 0.486 (2) | 0.515 (7) | 0 | 3.077 | 40.74 | 40 | 187.9 | 1.1250 / 0.8629 |
+| ss_125 | 0.494 (2) | 0.535 (8) | 0 | 3.320 | 24.41 | 40 | 195.8 | 1.1196 / 0.8269 |
+| ff_-40 | 0.479 (2) | 0.508 (7) | 0 | 2.312 | 44.44 | 40 | 186.5 | 1.0369 / 0.8434 |
+| ff_27 | 0.481 (2) | 0.513 (7) | 0 | 2.496 | 27.65 | 40 | 191.4 | 1.0416 / 0.8208 |
+| ff_125 | 0.490 (2) | 0.529 (8) | 0 | 2.732 | 19.13 | 40 | 206.7 | 1.0436 / 0.7946 |
+| sf_-40 | 0.478 (2) | 0.499 (7) | 0 | 2.666 | 39.69 | 40 | 186.3 | 1.0647 / 0.8447 |
+| sf_27 | 0.477 (3) | 0.500 (7) | 0 | 2.794 | 25.37 | 40 | 189.1 | 1.0721 / 0.8210 |
+| sf_125 | 0.480 (3) | 0.508 (8) | 0 | 2.963 | 17.99 | 40 | 198.9 | 1.0705 / 0.7911 |
+| fs_-40 | 0.489 (2) | 0.524 (7) | 0 | 2.513 | 94.61 | 320 | 185.0 | 1.0862 / 0.8865 |
+| fs_27 | 0.495 (2) | 0.540 (8) | 0 | 2.742 | 45.77 | 80 | 189.1 | 1.0900 / 0.8601 |
+| fs_125 | 0.510 (0) | 0.586 (8) | 0 | 3.044 | 26.51 | 40 | 201.1 | 1.0853 / 0.8279 |
 
 Limits: high fraction 0.25 .. 0.75 (D.tap_high_time), missing pulses 0 (D.tap_pulses), 1.5 V
 delay <= 4 ns (D.delay_fast_end), 0.7 V delay >= 10 ns (D.delay_slow_end), current <= 250 uA
 (D.line_current). The high fraction is over every tap and every judged period at 100 and 250 MHz
-(extra.txt `tap_high_fraction_least`/`_greatest`). Before the duty loop the same rows gave tap 8
-between 0.28 (ff -40 C) and 0.68 (ss 125 C) at the four corners then signed off, and the issue
-measured 0.20 (sf -40 C) and 0.82 (fs 125 C).
+(extra.txt `tap_high_fraction_least`/`_greatest`). The slow-end train is the period at which the
+0.7 V delay was measured: 40 ns, doubled where the line lost pulses (`benches/README.md`, 'Range
+ends'); at fs -40 C the line at 0.7 V passes no train shorter than 320 ns. Before the duty loop
+the same rows gave tap 8 between 0.28 (ff -40 C) and 0.68 (ss 125 C) at the four corners then
+signed off, and the issue measured 0.20 (sf -40 C) and 0.82 (fs 125 C). The previous full run
+(commit 46082d3, the lock runs settled less, `benches/README.md` 'Lengths and settling') gave
+the same least high fractions, delays and currents (within 0.1 uA); its greatest high
+fractions were up to 0.013 higher (ss 125 C: 0.548, now 0.535).
 
 Monte Carlo of the same run (the kit's `_mm` sections, seeds 1 to 40, each sample locked by
-its own search): sf_mm -40 C at 100 MHz, high fraction 0.4653 .. 0.5167, no missing pulse,
-lock vctrl 0.8434 .. 0.8461 V; fs_mm 125 C at 250 MHz, 0.506 .. 0.5745, no missing pulse,
+its own search): sf_mm -40 C at 100 MHz, high fraction 0.4653 .. 0.5144, no missing pulse,
+lock vctrl 0.84344 .. 0.84613 V; fs_mm 125 C at 250 MHz, 0.50525 .. 0.57, no missing pulse,
 lock vctrl 1.0834 .. 1.0882 V; 40 samples each (D.mc_tap_high_time, D.mc_tap_pulses,
-D.mc_samples). Untrimmed adjacent rising-edge steps at lock: worst |step - T/8| 12.75 ps at
-250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C); per sample in the run's
-`mc_samples.txt` (not committed; the datasheet gives the summary).
+D.mc_samples, now in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: worst
+|step - T/8| 13 ps at 250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C); each sample's
+eight steps are in `views/line8/sledtaps_line8_mc_samples.txt`.
+
+Against the independent deck: CI's `tests/bench.test` holds the short form's lock figures
+(tt 27 C at 250 MHz, sf -40 C at 100 MHz, fs 125 C at 250 MHz) against the hand-written deck
+within 0.2 % (delays) and 1 % (current). `benches/reports/independent_points.tcl` does the same
+at every point of a run and both frequencies; it was not run on this full run (left for lack of
+time: 30 decks of about 9 minutes each). Runs made: on a short-form run of tt 27, fs -40,
+fs 125 and sf -40 C (commit cc15c5f's bench on the same layout, 2026-12-18) with the deck then
+settling 700 ns, 6 of 8 agreed within 0.2 %; fs 125 C at 250 MHz was 0.27 % apart in the
+falling delay (the deck's state still 3.5 mV from settled) and at 100 MHz the deck refused its
+own run (state moving 1.2 mV over 8 periods). With 1500 ns of settling the deck gave, by hand
+at those lock points, 4.1696 ns falling at 250 MHz (runner 4.1760, 0.15 %) and 10.689 ns at
+100 MHz (runner 10.729, 0.38 %: there the loop works near the end of its range and the
+runner's two 500 ns lock runs that agree stop short of the settled state; a 3 us run settled
+at 4.1688 ns for 250 MHz).
 
 Sign-off of the same build, all on the delivered GDS: layout 139.555 um x 25.590 um = 0.003571
 mm2 (D.line_area, limit 0.006 mm2; the bounding box of the flattened top cell, as the DRC step
@@ -178,21 +188,18 @@ What these figures do not cover: jitter, the closed loop (lock points are search
 voltages), supply variation and resistance extraction.
 
 ## Times on this machine
-- Main job, full form: `make publish JOBS=7` on a fresh clone of commit 46082d3, 8 cores
-  (2026-12-17): the bench runner's part 3285 s wall, 19842 s of ngspice CPU (15 points: 10
-  measured, 5 stopped as said above; 2 x 40 Monte Carlo samples, 11514 s of that). CI does not
-  run it: on 2 cores it would take about three hours.
-- `bash .ci/run` (`make test`, the short form) on a fresh clone of commit 4ec469e, 8 cores,
-  empty HOME, when the short form had 6 points: the bench runner's part 1373 s wall, 7269 s of
-  ngspice CPU (about an hour on 2 cores), check PASS. The short form was cut to 3 points
-  (commit 404c928): 922 + 1387 + 855 s of those points plus 1032 s of the 8 samples, about 4200 s
-  of CPU, about 35 minutes of bench on 2 cores; its CI run (fresh clone of 404c928, 8 cores) took
-3168 s of ngspice CPU, 667 s wall, check PASS. The tests' own runs (tests/bench.test runs the
-  independent deck at three points, each settling 700 ns) took about 20 minutes of that CI run
-  on a loaded machine. A 2-core run of the whole of `.ci/run` was not made. In that CI run
-tests/bench.test passed 63 of 65: bench-8.3 and bench-8.4 (tt 27 C, the falling lock delay
-against the independent deck within 0.2 %) failed and are listed misses
-(`tests/known_misses.txt` says why).
+- Main job, full form: `make publish JOBS=6` on a fresh clone of commit cc15c5f, 6 cores
+  (2026-12-18): the bench runner's part 5368 s wall, 31160 s of ngspice CPU (15 points 11584 s;
+  Monte Carlo 3250 s at sf_mm -40 C, 16327 s at fs_mm 125 C, where most lock runs took the
+  longer settling). CI does not run it: on 2 cores it would take over four hours.
+- `bash .ci/run` (`make test`, the short form) on a fresh clone, pinned to 2 cores
+  (`taskset -c 6,7`, empty HOME, while the full run used the other 6): commit d30d06a 2268 s
+  (bench part 1170 s wall, 2331 s of ngspice CPU; 1757 tests passed, bench-8.3 and bench-8.4
+  failed as listed misses); commit cc15c5f, the code CI runs now (lock runs settled longer,
+  independent deck settling 1500 ns), 3421 s (bench part 1643 s wall, 3168 s CPU; 1760 passed,
+  0 failed), of which the three independent decks took about 14 minutes side by side. That is
+  within CI's 60 minutes with little to spare. A 4 ps step for the deck (commit 8154dec) made
+  every deck abort at 36 ns ('Timestep too small') and was taken back.
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
