@@ -72,9 +72,11 @@ unmet:
 	tclsh spec/unmet.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)
 
 test:
-	@status=0; \
+	@status=0; t0=$$(date +%s); \
 	$(MAKE) --no-print-directory signoff N=$(N) JOBS=$(JOBS) FORM=short || status=1; \
+	t1=$$(date +%s); echo "== time: main job (short form) $$((t1 - t0)) s"; \
 	tclsh tests/all.tcl || status=1; \
+	t2=$$(date +%s); echo "== time: tests $$((t2 - t1)) s"; \
 	echo; echo "==== unmet list ===="; \
 	$(MAKE) --no-print-directory unmet N=$(N) FORM=short || status=1; \
 	exit $$status

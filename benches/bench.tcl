@@ -50,6 +50,9 @@ namespace eval ::sledtaps::bench {
     # hang guard of one ngspice run, seconds (its expiry is a failure, never a limit on work)
     variable timeout_s 900
     variable seq 0
+    # one dict per ngspice run of a train (train_once): what it was, how long it simulated and
+    # what it cost; benches/run.tcl writes it to runs.txt (benches/reports/time_report.tcl)
+    variable runlog {}
     # pins of an extracted netlist that are the substrate (compared in lower case)
     variable substrate_pins {vsubs vsub sub}
     # sentinel a failed meas leaves behind
@@ -517,13 +520,14 @@ proc ::sledtaps::bench::VlpNets {subs name prefix depth} {
 #   the line's vdd over the M judged periods.
 #   Options: -settle (periods, default 20), -judge (default 8), -tail_ns (default 1.5 T),
 #     -maxstep ps (default T/1000 ps), -kit, -seed ("" or the Monte Carlo sample's seed),
-#     -vlp_node (default: found in the netlist).
+#     -vlp_node (default: found in the netlist), -kind and -repeat (what the run is for and
+#     its number in a settling loop: recorded in runlog only).
 #   Returns the dict of train_analysis plus vctrl, period, vlp0, vlp_start, vlp_end,
 #   vlp_final, drift (vlp_end - vlp_start, V), current_ua, cpu, run (deck path without .sp).
 proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp0 args} {
     set T $period
     set o [dict merge [dict create -settle 20 -judge 8 -tail_ns [expr {1.5 * $T}] -maxstep "" \
-                           -kit "" -seed "" -vlp_node ""] $args]
+                           -kit "" -seed "" -vlp_node "" -kind train -repeat 1] $args]
     set S [dict get $o -settle]; set M [dict get $o -judge]
     foreach {k v} [list -settle $S -judge $M] {
         if {![string is integer -strict $v] || $v < 1} { error "train run: $k must be a whole number of at least 1, got '$v'" }
@@ -564,7 +568,12 @@ proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp
     }
     foreach key $required { lappend L "if $key = $::sledtaps::bench::sentinel" "  quit 3" end }
     lappend L "quit 0" .endc .end
+    set wall0 [clock milliseconds]
     set run [run_deck $rundir $name $point [dict get $o -kit] $L]
+    LogRun [dict create point $point kind [dict get $o -kind] repeat [dict get $o -repeat] \
+                period_ns $T vctrl $vctrl seed [expr {$seed eq "" ? "-" : $seed}] settle $S judge $M \
+                tstop_ns $tstop cpu_s [dict get $run cpu] \
+                wall_s [expr {([clock milliseconds] - $wall0) / 1000.0}] rc [dict get $run rc] deck $name]
     set what "pulse train $point T=${T}ns vctrl=$vctrl[expr {$seed ne "" ? " seed $seed" : ""}]"
     set problem [run_problem $run]
     if {$problem ne ""} { error "$what: $problem (run [file join [dict get $run dir] $name])" }
@@ -591,6 +600,26 @@ proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp
         drift [expr {[dict get $vals vlp_end] - [dict get $vals vlp_start]}] \
         current_ua [expr {-1e6 * [dict get $vals iavg]}] cpu [dict get $run cpu] \
         run [file join [dict get $run dir] $name] point $point]]
+}
+
+# Record one run in runlog (a dict of point kind repeat period_ns vctrl seed settle judge
+# tstop_ns cpu_s wall_s rc deck).
+proc ::sledtaps::bench::LogRun {entry} {
+    variable runlog
+    lappend runlog $entry
+}
+
+# The lines of runs.txt: a column line, then one line per logged run, in the order they ended.
+proc ::sledtaps::bench::runlog_lines {} {
+    variable runlog
+    set cols {point kind repeat period_ns vctrl seed settle judge tstop_ns cpu_s wall_s rc deck}
+    set out [list "# [join $cols { }]"]
+    foreach e $runlog {
+        set l {}
+        foreach c $cols { lappend l [string map {{ } _} [dict get $e $c]] }
+        lappend out [join $l { }]
+    }
+    return $out
 }
 
 # train_analysis edges n T t0 S M vh
@@ -847,6 +876,7 @@ proc ::sledtaps::bench::TrainFrom {fixed opts settle_first vlp i scale} {
     } else {
         dict set opts -settle [expr {int($scale * [dict get $opts -settle])}]
     }
+    dict set opts -repeat $i
     return [train_once $netlist $cell $n $point $rundir $period $vctrl $vlp {*}$opts]
 }
 
@@ -888,12 +918,13 @@ proc ::sledtaps::bench::line_delay {r which} {
 #   -seed -maxstep -vlp_node -rate -repeats).
 #   Returns the lock run's dict plus runs (steps), search_cpu, trace {{vctrl d_rise} ..}.
 proc ::sledtaps::bench::lock_search {netlist cell n point rundir period fast slow vlp0 args} {
-    set o [dict merge [dict create -start "" -tol 0.002 -maxruns 10 -settle_first "" -lock_rate "" -lock_settle_ns 500] $args]
+    set o [dict merge [dict create -start "" -tol 0.002 -maxruns 10 -settle_first "" -lock_rate "" -lock_settle_ns 500 -kind lock] $args]
+    set kind [dict get $o -kind]
     set tol [dict get $o -tol]; set maxruns [dict get $o -maxruns]; set start [dict get $o -start]
     set lock_rate [dict get $o -lock_rate]
     set lock_settle [expr {int(ceil([dict get $o -lock_settle_ns] / double($period)))}]
     set first_opt [expr {[dict get $o -settle_first] eq "" ? {} : [list -settle_first [dict get $o -settle_first]]}]
-    set topts [dict remove $o -start -tol -maxruns -settle_first -lock_rate -lock_settle_ns]
+    set topts [dict remove $o -start -tol -maxruns -settle_first -lock_rate -lock_settle_ns -kind]
     set M [expr {[dict exists $topts -judge] ? [dict get $topts -judge] : 8}]
     set vlo [dict get $slow vctrl]; set vhi [dict get $fast vctrl]
     foreach {r end} [list $slow bottom $fast top] {
@@ -915,14 +946,14 @@ proc ::sledtaps::bench::lock_search {netlist cell n point rundir period fast slo
         set span [expr {$vhi - $vlo}]
         set v [expr {min(max($v, $vlo + 0.01 * $span), $vhi - 0.01 * $span)}]
         set v [expr {round($v * 1e6) / 1e6}]
-        set r [settled_train $netlist $cell $n $point $rundir $period $v $vlp {*}$topts {*}[expr {$i == 1 ? $first_opt : {}}]]
+        set r [settled_train $netlist $cell $n $point $rundir $period $v $vlp {*}$topts -kind "$kind step $i" {*}[expr {$i == 1 ? $first_opt : {}}]]
         set cpu [expr {$cpu + [dict get $r cpu]}]
         set vlp [dict get $r vlp_final]
         if {$lock_rate ne "" && [dict exists $r line_rise] && [dict get $r settled]
             && abs([dict get $r line_rise] - $period) <= $tol * $period
             && abs([dict get $r drift]) > $lock_rate * ($M - 1) * $period} {
             set r [settled_train $netlist $cell $n $point $rundir $period $v $vlp \
-                       {*}[dict merge $topts [list -rate $lock_rate -settle $lock_settle]]]
+                       {*}[dict merge $topts [list -rate $lock_rate -settle $lock_settle -kind "$kind long $i"]]]
             set cpu [expr {$cpu + [dict get $r cpu]}]
             set vlp [dict get $r vlp_final]
         }

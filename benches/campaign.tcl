@@ -210,7 +210,7 @@ proc ::sledtaps::bench::EndRun {p which common o plan} {
     if {$which eq "fast"} {
         set vlp0 [dict get [sched::future_get $p/slow] vlp_final]
         return [RangeEnd {*}$common $p $T $::spec::vctrl_max $vlp0 -settle [dict get $len fast_settle] \
-                    -judge [dict get $len end_judge fast] -tail_ns [expr {2.0 * $T}] {*}[TrainOptions $o]]
+                    -judge [dict get $len end_judge fast] -tail_ns [expr {2.0 * $T}] -kind fast_end {*}[TrainOptions $o]]
     }
     # the slow end only needs the line's delay at vctrl_min: where the line is so slow there
     # that it loses pulses of the slow period (cold points: a stage's starved ramp near T/2),
@@ -218,7 +218,7 @@ proc ::sledtaps::bench::EndRun {p which common o plan} {
     for {set d 0} {1} {incr d} {
         set settle [expr {int(ceil([dict get $len cold_ns] / $T))}]
         set c [catch {RangeEnd {*}$common $p $T $::spec::vctrl_min [expr {$::spec::vdd / 2.0}] \
-                          -settle $settle -judge [dict get $len end_judge slow] -tail_ns [expr {2.0 * $T}] \
+                          -settle $settle -judge [dict get $len end_judge slow] -tail_ns [expr {2.0 * $T}] -kind slow_end \
                           {*}[TrainOptions $o]} r opts]
         if {!$c} { dict set r slow_period $T; return $r }
         if {$d >= $slow_doublings || ![string match "line delay (*) not measured*" $r]} { return -options $opts $r }
@@ -247,7 +247,7 @@ proc ::sledtaps::bench::LockRun {p f common o plan} {
     set slow [sched::future_get $p/slow]
     set from [expr {$f >= 200 ? $fast : $slow}]
     return [lock_search {*}$common $p "" [expr {1000.0 / $f}] $fast $slow [dict get $from vlp_final] \
-                {*}[SettleOptions $len $f 1] -judge [dict get $len judge $f] {*}[TrainOptions $o]]
+                {*}[SettleOptions $len $f 1] -judge [dict get $len judge $f] -kind lock$f {*}[TrainOptions $o]]
 }
 
 # One Monte Carlo sample: point p (a _mm point) with seed s at f MHz: a lock search started at
@@ -260,7 +260,7 @@ proc ::sledtaps::bench::SampleTask {p f s common o plan} {
     set slow [sched::future_get $nom/slow]
     set L [sched::future_get $nom/lock$f]
     set MC($p,$s) [lock_search {*}$common $p "" [expr {1000.0 / $f}] $fast $slow [dict get $L vlp_final] \
-        -start [dict get $L vctrl] -seed $s {*}[SettleOptions $len $f 0] \
+        -start [dict get $L vctrl] -seed $s -kind mc$f {*}[SettleOptions $len $f 0] \
         -judge [dict get $len judge $f] {*}[TrainOptions $o]]
 }
 

@@ -41,7 +41,7 @@ while {[llength $args]} {
 foreach k {-netlist -cell -out} { if {![dict exists $opts $k]} { usage "missing $k" } }
 set o [dict merge [::sledtaps::bench::run_defaults] $opts]
 # figures of an earlier run never stand in for this one's: removed before anything runs
-foreach f {figures.txt extra.txt mc_samples.txt} { file delete -force [file join [dict get $o -out] $f] }
+foreach f {figures.txt extra.txt mc_samples.txt runs.txt} { file delete -force [file join [dict get $o -out] $f] }
 
 set t0 [clock milliseconds]
 if {[catch {::sledtaps::bench::run_all $o} r]} {
@@ -49,6 +49,10 @@ if {[catch {::sledtaps::bench::run_all $o} r]} {
     exit 1
 }
 set plan [dict get $r plan]
+# every ngspice run of the benches, for the time report (benches/reports/time_report.tcl)
+set fh [open [file join [dict get $o -out] runs.txt] w]
+puts $fh [join [::sledtaps::bench::runlog_lines] \n]
+close $fh
 set cmd "tclsh benches/run.tcl -netlist {[::sledtaps::bench::relpath [dict get $o -netlist]]} -out {[::sledtaps::bench::relpath [dict get $o -out]]} -cell [dict get $o -cell] -size [dict get $o -size] -jobs [dict get $o -jobs] -points {[dict get $plan points]} -mc_points {[expr {[llength [dict get $plan mc]] ? [dict get $plan mc] : "none"}]} -mc_samples [llength [dict get $plan mc_seeds]] -mc_first_seed [expr {[llength [dict get $plan mc_seeds]] ? [lindex [dict get $plan mc_seeds] 0] : "-"}][expr {[dict get $o -short] ? { -short} : {}}]"
 set runline [::sledtaps::bench::run_line $cmd [dict get $o -netlist]]
 set status 0

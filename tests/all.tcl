@@ -1,4 +1,5 @@
-# Runs every tests/*.test file, each in its own tclsh, and sums their tcltest summaries:
+# Runs every tests/*.test file, each in its own tclsh, and sums their tcltest summaries (and
+# prints each file's wall time):
 #   tclsh tests/all.tcl ?-file GLOB? ?other tcltest options?
 # Flow tests read the build of the default design in build/line8 (made by 'make signoff'); a
 # test whose input is missing fails, never skips. A test file that crashes, exits non-zero
@@ -30,14 +31,18 @@ if {[file exists [file join $dir known_misses.txt]]} {
 set misses {}
 set total(passed) 0; set total(failed) 0; set total(skipped) 0
 set bad_files {}
+set times {}
 foreach f $files {
     set name [file tail $f]
     puts "==== $name"
     set status 0
+    set t0 [clock milliseconds]
     if {[catch {exec [info nameofexecutable] $f {*}$passthrough 2>@1} out opts]} {
         set status 1
     }
     puts $out
+    # wall time of each test file, read by benches/reports/time_report.tcl
+    lappend times "$name [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]"
     if {[regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr total(passed) $p; incr total(failed) $fl; incr total(skipped) $s
         foreach {- test} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $out] {
@@ -50,6 +55,7 @@ foreach f $files {
         incr total(failed)
     }
 }
+puts "test file wall times (s): [join $times {, }]"
 if {[llength $misses]} { puts "listed misses (failing, kept, not failing the run): [join $misses {, }]" }
 if {[llength $bad_files]} { puts "test files with problems: [join $bad_files {; }]" }
 puts "$total(passed) passed, $total(failed) failed"
