@@ -1,6 +1,14 @@
 # sled-taps benches: the campaign over the points and the Monte Carlo, and the figures files.
 # Sourced by benches/bench.tcl (namespace ::sledtaps::bench); benches/run.tcl is its command line.
 
+namespace eval ::sledtaps::bench {
+    # times the slow range end's train period may be doubled when the line loses its pulses
+    # (campaign.tcl, EndRun): 40 ns up to 320 ns. fs -40 C at 0.7 V passes no train below
+    # 320 ns (rise 93.6 ns, fall 136 ns over the line with the duty loop at its end;
+    # exploratory runs on the extracted line of 46082d3, 2026-12-17, benches/README.md)
+    variable slow_doublings 3
+}
+
 # Figures of the specification's derived rows measured per point: figure key -> row.
 proc ::sledtaps::bench::figure_rows {} {
     return [Rows {
