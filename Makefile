@@ -9,8 +9,10 @@
 #                       then the unmet list; exits non-zero if any gate or test failed
 #   make unmet          print the unmet list for the figures in build/lineN
 #   make publish        the main job, then copy datasheet, Verilog, LEF, the checker's
-#                       verdict and the Monte Carlo samples (each sample's lock point, high
-#                       fractions and untrimmed phase steps) into views/lineN (committed)
+#                       verdict, the Monte Carlo samples (each sample's lock point, high
+#                       fractions and untrimmed phase steps) and the informative figures
+#                       (extra.txt: the bench's start hints for later runs) into views/lineN
+#                       (committed)
 # Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2),
 # FORM (full or short; default full: the bench, the checker and the unmet list judge the
 # specification's points of that form).
@@ -53,8 +55,12 @@ pex: compile
 joined: compile
 	tclsh signoff/signoff.tcl -design $(D) -size $(N) -step joined
 
+# start hints: the last full run's informative figures, published with the views (lock points
+# and settled states: where the runs start, never what counts as settled or locked)
+HINTS := $(or $(wildcard views/line$(N)/$(TOP)_extra.txt),none)
+
 bench: pex
-	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS) $(SHORT_FLAG)
+	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS) $(SHORT_FLAG) -hints $(HINTS)
 
 check: drc klayout lvs pex guard joined bench
 	tclsh spec/check.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)
@@ -67,6 +73,7 @@ publish: views
 	mkdir -p views/line$(N)
 	cp $(D)/$(TOP)_datasheet.md $(D)/$(TOP).v $(D)/$(TOP).lef $(D)/check.txt views/line$(N)/
 	cp $(D)/bench/mc_samples.txt views/line$(N)/$(TOP)_mc_samples.txt
+	cp $(D)/bench/extra.txt views/line$(N)/$(TOP)_extra.txt
 
 unmet:
 	tclsh spec/unmet.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)

@@ -51,7 +51,7 @@ proc ::sledtaps::bench::spec_value {name} {
 proc ::sledtaps::bench::run_defaults {} {
     return [dict create -netlist "" -cell "" -size $::spec::default_size -out "" -jobs 2 \
                 -points "" -mc_points "" -mc_samples "" -mc_first_seed "" -short 0 -kit "" \
-                -freqs_mhz {250 100}]
+                -freqs_mhz {250 100} -hints none -steps ""]
 }
 
 # Lengths of the runs of a form (full or short): cold_ns, the settling of a point's first run
@@ -64,12 +64,12 @@ proc ::sledtaps::bench::run_defaults {} {
 # fast_period and slow_period (ns), the range ends' trains; lock_rate (V/ns), the rate of the
 # duty loop's state that a lock run must reach (lock_search -lock_rate: 0.2 mV per 100 ns, a
 # tenth of the settling rule of the search's steps), lock_settle_ns the settling of the run
-# that reaches it. Why these: benches/README.md,
-# 'Lengths and settling'.
+# that reaches it (it continues the step's run); steps, the maximum time steps per period of
+# every run (maximum step T/steps). Why these: benches/README.md, 'Lengths and settling'.
 proc ::sledtaps::bench::form_lengths {form} {
     switch -- $form {
-        full  { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 8 100 5} end_judge {fast 8 slow 3} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 500] }
-        short { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 4 100 3} end_judge {fast 6 slow 2} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 500] }
+        full  { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 8 100 5} end_judge {fast 8 slow 3} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 300 steps 250] }
+        short { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 4 100 3} end_judge {fast 6 slow 2} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 300 steps 250] }
     }
     error "form must be full or short, not '$form'"
 }
@@ -141,6 +141,11 @@ proc ::sledtaps::bench::run_all {opts} {
     set n [dict get $o -size]
     if {![string is integer -strict $n] || $n < 1} { error "bad -size '$n'" }
     set plan [run_plan $o]
+    # the maximum steps per period: the form's, unless the run names its own
+    if {[dict get $o -steps] eq ""} { dict set o -steps [dict get $plan lengths steps] }
+    if {![string is integer -strict [dict get $o -steps]] || [dict get $o -steps] < 10} {
+        error "-steps must be a whole number of at least 10, got '[dict get $o -steps]'"
+    }
     set side [expr {2 * [llength [dict get $plan points]] + [llength [dict get $plan mc_seeds]] * [llength [dict get $plan mc]]}]
     set jobs [worker_count [dict get $o -jobs] $side]
     check_tools
@@ -148,6 +153,7 @@ proc ::sledtaps::bench::run_all {opts} {
     # the netlist must hold the subcircuit with every pin and one duty-loop state net
     instance_nets [subckt_pins [dict get $o -netlist] [dict get $o -cell]] $n
     dict set o -vlp_node [vlp_node [dict get $o -netlist] [dict get $o -cell]]
+    dict set o -hint_figures [read_hints [dict get $o -hints]]
     figure_rows
     if {[llength [dict get $plan mc]]} { mc_figure_rows }
     set out [file normalize [dict get $o -out]]
@@ -186,9 +192,41 @@ proc ::sledtaps::bench::run_all {opts} {
     return [dict create plan $plan results $res mc $mcres errors $errors]
 }
 
+# Start hints: the figures file of an earlier run's informative figures (extra.txt, lines
+# '<figure> <item> <point> <value>'; the committed one of the last full run is
+# views/line<N>/sledtaps_line<N>_extra.txt), or "none". Hints only choose where a run starts
+# (the lock search's first step, the state node's first value); what counts as settled and as
+# locked is the same with or without them. Returns a dict {figure item point} -> value. Fails
+# on a missing file or an unparsed line (never a silent cold start).
+proc ::sledtaps::bench::read_hints {path} {
+    if {$path eq "none" || $path eq ""} { return [dict create] }
+    if {![file readable $path]} { error "hints file missing: $path" }
+    set fh [open $path r]; set lines [split [read $fh] \n]; close $fh
+    set d [dict create]
+    foreach line $lines {
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} { continue }
+        set toks [regexp -all -inline {\S+} $t]
+        if {[llength $toks] != 4 || ![string is double -strict [lindex $toks 3]]} {
+            error "hints file $path: unparsed line '$t'"
+        }
+        dict set d [lrange $toks 0 2] [lindex $toks 3]
+    }
+    return $d
+}
+
+# The hint {figure item point} of a run's options (read_hints), or dflt when there is none.
+proc ::sledtaps::bench::Hint {o figure item point dflt} {
+    set key [list $figure $item $point]
+    if {[dict exists $o -hint_figures] && [dict exists [dict get $o -hint_figures] $key]} {
+        return [dict get [dict get $o -hint_figures] $key]
+    }
+    return $dflt
+}
+
 # Options of train runs shared by every task of a run.
 proc ::sledtaps::bench::TrainOptions {o} {
-    return [list -kit [dict get $o -kit] -vlp_node [dict get $o -vlp_node]]
+    return [list -kit [dict get $o -kit] -vlp_node [dict get $o -vlp_node] -steps [dict get $o -steps]]
 }
 
 # Settling options of a lock search at f MHz from the form's lengths: -settle from settle_ns,
@@ -216,8 +254,12 @@ proc ::sledtaps::bench::EndRun {p which common o plan} {
     set len [dict get $plan lengths]
     set T [dict get $len ${which}_period]
     if {$which eq "fast"} {
-        set vlp0 [dict get [sched::future_get $p/slow] vlp_final]
-        return [RangeEnd {*}$common $p $T $::spec::vctrl_max $vlp0 -settle [dict get $len fast_settle] \
+        # from the slow end's saved state, the state node at its hint (the last full run's
+        # settled value there) when there is one
+        set slow [sched::future_get $p/slow]
+        set vlp0 [Hint $o vlp_settled_at_vctrl_max_v - $p ""]
+        return [RangeEnd {*}$common $p $T $::spec::vctrl_max $vlp0 -state [dict get $slow state] \
+                    -settle [dict get $len fast_settle] \
                     -judge [dict get $len end_judge fast] -tail_ns [expr {2.0 * $T}] -kind fast_end {*}[TrainOptions $o]]
     }
     # the slow end only needs the line's delay at vctrl_min: where the line is so slow there
@@ -242,8 +284,11 @@ proc ::sledtaps::bench::RangeEnd {netlist cell n p T v vlp0 args} {
     return $r
 }
 
-# The lock search of point p at f MHz, from the settled state of the range end nearer in
-# period (fast for 200 MHz and up).
+# The lock search of point p at f MHz, continuing the saved state of the range end nearer in
+# period (fast for 200 MHz and up). With a hint (the last full run's lock point and settled
+# state node at p and f: read_hints) the first step is there, from the state node's hint,
+# settling settle_ns (the nodes other than the state node settle within a few ns of a change
+# of vctrl); without one, from the range end's state node, settling first_ns.
 proc ::sledtaps::bench::LockTask {p f common o plan} {
     variable R
     set R($p,lock$f) [sched::future_run $p/lock$f [list ::sledtaps::bench::LockRun $p $f $common $o $plan]]
@@ -254,12 +299,20 @@ proc ::sledtaps::bench::LockRun {p f common o plan} {
     set fast [sched::future_get $p/fast]
     set slow [sched::future_get $p/slow]
     set from [expr {$f >= 200 ? $fast : $slow}]
-    return [lock_search {*}$common $p "" [expr {1000.0 / $f}] $fast $slow [dict get $from vlp_final] \
-                {*}[SettleOptions $len $f 1] -judge [dict get $len judge $f] -kind lock$f {*}[TrainOptions $o]]
+    set start [Hint $o lock_vctrl_v f${f}mhz $p ""]
+    set vlp0 [Hint $o vlp_settled_v f${f}mhz $p ""]
+    set hinted [expr {$start ne "" && $vlp0 ne ""}]
+    if {!$hinted} { set start ""; set vlp0 "" }
+    return [lock_search {*}$common $p "" [expr {1000.0 / $f}] $fast $slow $vlp0 -start $start \
+                -slope [Hint $o lock_slope_per_ns_v f${f}mhz $p ""] \
+                -state [dict get $from state] {*}[SettleOptions $len $f [expr {!$hinted}]] \
+                -judge [dict get $len judge $f] -kind lock$f {*}[TrainOptions $o]]
 }
 
 # One Monte Carlo sample: point p (a _mm point) with seed s at f MHz: a lock search started at
-# its nominal point's lock vctrl and settled state, bracketed by the nominal range ends.
+# its nominal point's lock vctrl, continuing the nominal lock run's saved state, its second
+# step a Newton step with the slope near the nominal lock point, bracketed by the nominal
+# range ends.
 proc ::sledtaps::bench::SampleTask {p f s common o plan} {
     variable MC
     set len [dict get $plan lengths]
@@ -267,9 +320,12 @@ proc ::sledtaps::bench::SampleTask {p f s common o plan} {
     set fast [sched::future_get $nom/fast]
     set slow [sched::future_get $nom/slow]
     set L [sched::future_get $nom/lock$f]
-    set MC($p,$s) [lock_search {*}$common $p "" [expr {1000.0 / $f}] $fast $slow [dict get $L vlp_final] \
-        -start [dict get $L vctrl] -seed $s -kind mc$f {*}[SettleOptions $len $f 0] \
-        -judge [dict get $len judge $f] {*}[TrainOptions $o]]
+    # the slope near the lock point: from the nominal search's own steps, else the hint's
+    set slope [lock_slope [dict get $L trace]]
+    if {$slope eq ""} { set slope [Hint $o lock_slope_per_ns_v f${f}mhz $nom ""] }
+    set MC($p,$s) [lock_search {*}$common $p "" [expr {1000.0 / $f}] $fast $slow "" \
+        -start [dict get $L vctrl] -state [dict get $L state] -seed $s -slope $slope -kind mc$f \
+        {*}[SettleOptions $len $f 0] -judge [dict get $len judge $f] {*}[TrainOptions $o]]
 }
 
 # Figures of one point from run_all's results: {figs missing}, figs a list of {figure item
@@ -335,6 +391,9 @@ proc ::sledtaps::bench::point_extras {pres n {freqs {250 100}}} {
         set cpu [expr {$cpu + [dict get $L search_cpu]}]
         lappend x [list lock_vctrl_v f${f}mhz [dict get $L vctrl]]
         lappend x [list lock_search_runs f${f}mhz [dict get $L runs]]
+        if {[lock_slope [dict get $L trace]] ne ""} {
+            lappend x [list lock_slope_per_ns_v f${f}mhz [lock_slope [dict get $L trace]]]
+        }
         lappend x [list vlp_settled_v f${f}mhz [dict get $L vlp_end]]
         lappend x [list vlp_drift_mv f${f}mhz [expr {1000.0 * [dict get $L drift]}]]
         foreach dir {rise fall} {

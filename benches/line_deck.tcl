@@ -6,6 +6,9 @@
 namespace eval ::sledtaps::bench {
     # pins of an extracted netlist that are the substrate (compared in lower case)
     variable substrate_pins {vsubs vsub sub}
+    # nodes every deck of the line drives by a source (deck_head, train_once): a saved state
+    # never sets them
+    variable driven_nodes {vdd vddl vss vctrl in}
 }
 
 # Pins of the line of size N that a netlist under test must have.
@@ -92,6 +95,25 @@ proc ::sledtaps::bench::deck_head {title netlist cell n point vctrl {ic {}} {see
         lappend L "XLN$k ld$k tap$k vss vss [lindex $ndev 0] [lindex $ndev 1]"
     }
     return $L
+}
+
+# The .ic dict of a run that continues from a saved state (read_state's dict of an earlier run
+# of the same netlist): every node of it except those the deck drives (driven_nodes) and
+# internal nodes of devices (names holding '#', which the operating point solves), with the
+# duty loop's state node set to vlp (V), or as saved when vlp is "": the run starts where the
+# earlier one ended, but for the state node when a settling step moves it (settle_loop,
+# next_state). Arguments: state dict, state node, vlp. Fails when the state lacks the state
+# node (another netlist's state).
+proc ::sledtaps::bench::state_ic {state node vlp} {
+    variable driven_nodes
+    if {![dict exists $state $node]} { error "saved state has no node $node: not a state of this netlist" }
+    set ic [dict create]
+    dict for {k v} $state {
+        if {$k in $driven_nodes || [string first # $k] >= 0} { continue }
+        dict set ic $k $v
+    }
+    if {$vlp ne ""} { dict set ic $node $vlp }
+    return $ic
 }
 
 # The node, as named from the bench's top level, of the duty loop's state (the low-passed

@@ -73,7 +73,7 @@ proc ::sledtaps::bench::run_deck {rundir name point kit decklines} {
         set fh [open [file join $rundir $name.sp] w]
         puts $fh [join $decklines \n]
         close $fh
-        foreach ext {res log err times} { file delete [file join $rundir $name.$ext] }
+        foreach ext {res log err times state} { file delete [file join $rundir $name.$ext] }
         set args [list [file normalize $rundir] $sec $name $lib $timeout_s]
         if {$sched} {
             set rc [sched::launch [shell_script] $args]

@@ -17,3 +17,22 @@ proc ::sledtaps::bench::read_results {f} {
     }
     return $d
 }
+
+# Read a state file written by ngspice's wrnodev at the end of a run ('.ic v(NODE) = VALUE'
+# lines after '*' comment lines). Returns a dict node -> V (node names as ngspice wrote them),
+# in the file's order. Fails when the file is missing or empty, or on any other line.
+proc ::sledtaps::bench::read_state {f} {
+    if {![file readable $f] || [file size $f] == 0} { error "state file missing or empty: $f" }
+    set fh [open $f r]; set text [read $fh]; close $fh
+    set d [dict create]
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "*"} { continue }
+        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)$} $t -> node v] || ![string is double -strict $v]} {
+            error "state file $f: unparsed line '$t'"
+        }
+        dict set d $node [expr {double($v)}]
+    }
+    if {[dict size $d] == 0} { error "state file $f holds no node" }
+    return $d
+}

@@ -3,24 +3,31 @@
 #
 #   tclsh benches/run.tcl -netlist F -cell sledtaps_line8 -size 8 -out DIR ?-jobs J? ?-short?
 #         ?-points LIST? ?-mc_points LIST|none? ?-mc_samples K? ?-mc_first_seed S? ?-kit NAME?
+#         ?-hints FILE|none? ?-steps K?
 #
 # -jobs: ngspice runs side by side (default 2), one thread each, one worker folder each
 # (DIR/work/w<i>, which keeps decks, logs, result files and the saved model sections).
 # -short: the short form for CI (the specification's short points and short Monte Carlo,
 # fewer judged periods). -points, -mc_points, -mc_samples, -mc_first_seed: instead of the
 # specification's for the form (-mc_points none: no Monte Carlo); -corners is taken as -points.
+# -hints: an earlier run's extra.txt (the committed one of the last full run:
+# views/line<N>/sledtaps_line<N>_extra.txt), whose lock points and settled states say where the
+# runs start (never what counts as settled or locked); none (the default): no hints.
+# -steps K: the maximum time steps per period of every run (maximum step T/K) instead of the
+# form's (campaign.tcl, form_lengths), for a comparison run.
 # Deletes DIR/figures.txt, DIR/extra.txt and DIR/mc_samples.txt first, then writes them: the
 # head '# run: ...', the netlist's '# build: ...' line, '# form: full|short'; figures.txt then
 # '<figure> <item> <point> <value>' for the specification's rows; extra.txt informative
 # figures; mc_samples.txt one line per Monte Carlo sample. Exits 1 if any run failed or any
-# figure is missing, 2 on a usage error.
+# figure is missing, 2 on a usage error. Also writes DIR/runs.txt: every ngspice run of a train,
+# one line each (benches/reports/time_report.tcl reads it).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 
 proc usage {msg} {
     puts stderr "run.tcl: $msg"
-    puts stderr "usage: tclsh benches/run.tcl -netlist F -cell CELL -size N -out DIR ?-jobs J? ?-short? ?-points LIST? ?-mc_points LIST|none? ?-mc_samples K? ?-mc_first_seed S? ?-kit NAME?"
+    puts stderr "usage: tclsh benches/run.tcl -netlist F -cell CELL -size N -out DIR ?-jobs J? ?-short? ?-points LIST? ?-mc_points LIST|none? ?-mc_samples K? ?-mc_first_seed S? ?-kit NAME? ?-hints FILE|none? ?-steps K?"
     exit 2
 }
 
@@ -30,7 +37,7 @@ while {[llength $args]} {
     set a [lindex $args 0]; set args [lrange $args 1 end]
     switch -- $a {
         -short { dict set opts -short 1 }
-        -corners - -points - -netlist - -cell - -size - -out - -jobs - -kit - -mc_points - -mc_samples - -mc_first_seed {
+        -corners - -points - -netlist - -cell - -size - -out - -jobs - -kit - -mc_points - -mc_samples - -mc_first_seed - -hints - -steps {
             if {![llength $args]} { usage "$a needs a value" }
             if {$a eq "-corners"} { set a -points }
             dict set opts $a [lindex $args 0]; set args [lrange $args 1 end]
@@ -53,7 +60,7 @@ set plan [dict get $r plan]
 set fh [open [file join [dict get $o -out] runs.txt] w]
 puts $fh [join [::sledtaps::bench::runlog_lines] \n]
 close $fh
-set cmd "tclsh benches/run.tcl -netlist {[::sledtaps::bench::relpath [dict get $o -netlist]]} -out {[::sledtaps::bench::relpath [dict get $o -out]]} -cell [dict get $o -cell] -size [dict get $o -size] -jobs [dict get $o -jobs] -points {[dict get $plan points]} -mc_points {[expr {[llength [dict get $plan mc]] ? [dict get $plan mc] : "none"}]} -mc_samples [llength [dict get $plan mc_seeds]] -mc_first_seed [expr {[llength [dict get $plan mc_seeds]] ? [lindex [dict get $plan mc_seeds] 0] : "-"}][expr {[dict get $o -short] ? { -short} : {}}]"
+set cmd "tclsh benches/run.tcl -netlist {[::sledtaps::bench::relpath [dict get $o -netlist]]} -out {[::sledtaps::bench::relpath [dict get $o -out]]} -cell [dict get $o -cell] -size [dict get $o -size] -jobs [dict get $o -jobs] -points {[dict get $plan points]} -mc_points {[expr {[llength [dict get $plan mc]] ? [dict get $plan mc] : "none"}]} -mc_samples [llength [dict get $plan mc_seeds]] -mc_first_seed [expr {[llength [dict get $plan mc_seeds]] ? [lindex [dict get $plan mc_seeds] 0] : "-"}] -hints {[expr {[dict get $o -hints] eq "none" ? "none" : [::sledtaps::bench::relpath [dict get $o -hints]]}]} -steps [expr {[dict get $o -steps] eq "" ? [dict get $plan lengths steps] : [dict get $o -steps]}][expr {[dict get $o -short] ? { -short} : {}}]"
 set runline [::sledtaps::bench::run_line $cmd [dict get $o -netlist]]
 set status 0
 if {[catch {::sledtaps::bench::write_figures [dict get $o -out] $runline $r [dict get $o -size]} missing]} {

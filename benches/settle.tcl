@@ -22,25 +22,31 @@ namespace eval ::sledtaps::bench {
     variable settle_repeats 10
 }
 
-# settle_loop run_once vlp0 tolerance repeats
-#   Settles the duty loop: runs {*}run_once vlp i scale (a command prefix that makes run
-#   number i, from state vlp, settling 'scale' times its usual length, and returns its dict,
-#   as train_once does) from vlp0, at most 'repeats' runs in all, until a run's state moves by at most tolerance (V) between its first and last
-#   judged period (|drift|) and no tap's high fraction varies by more than
-#   high_spread_tolerance over them. The next run starts where the drift would be zero as far as the
-#   runs so far tell (next_state): the loop relaxes with a time constant up to its low-pass one
-#   (about 1 us), far longer than a run, so merely continuing from where a run ended would take
-#   many runs; and a run starting from an .ic on vlp alone first gets a kick of a few mV (the
-#   other nodes of the low-pass start from the operating point, not from where a pulse train
-#   holds them), which the drift in the judged periods includes.
+# settle_loop run_once vlp0 tolerance repeats ?state0?
+#   Settles the duty loop: runs {*}run_once vlp i scale state (a command prefix that makes run
+#   number i, from state vlp, settling 'scale' times its usual length, continuing the saved
+#   state file 'state' of the run before ("" for none: the first run starts from state0), and
+#   returns its dict, as train_once does) from vlp0, at most 'repeats' runs in all, until a
+#   run's state moves by at most tolerance (V) between its first and last judged period
+#   (|drift|) and no tap's high fraction varies by more than high_spread_tolerance over them.
+#   Each run continues the one before (every node where it ended, train_once -state), but for
+#   vlp, which starts where the drift would be zero as far as the runs so far tell
+#   (next_state): the loop relaxes with a time constant up to its low-pass one (about 1 us),
+#   far longer than a run, so merely continuing from where a run ended would take many runs.
+#   (A run started from an .ic on vlp alone, the other nodes from the operating point, first
+#   gets a kick of a few mV that relaxes with about 120 ns: tt 27 C, 250 MHz,
+#   benches/README.md 'Lengths and settling'; a run that continues a saved state does not.)
 #   A run that lost a pulse (a tap's missing count above 0) or whose delays do not stand is
 #   returned as it is, unsettled, for its caller to judge (a lock step slower than T).
 #   Result: the last run's dict plus settle_runs, cpu (all runs), settle_trace {{vlp0 drift}
 #   ..}, settled (1, or 0 for such a returned run). Error when 'repeats' runs all drifted.
-proc ::sledtaps::bench::settle_loop {run_once vlp0 tolerance repeats} {
-    set trace {}; set cpu 0.0; set vlp $vlp0; set runs {}; set scale 1
+proc ::sledtaps::bench::settle_loop {run_once vlp0 tolerance repeats {state0 ""}} {
+    set trace {}; set cpu 0.0; set vlp $vlp0; set runs {}; set scale 1; set state $state0
     for {set i 1} {$i <= $repeats} {incr i} {
-        set r [{*}$run_once $vlp $i $scale]
+        set r [{*}$run_once $vlp $i $scale $state]
+        set state [expr {[dict exists $r state] ? [dict get $r state] : ""}]
+        # the state node's start as run (a run that continued a saved state as it was reports it)
+        set vlp [expr {[dict exists $r vlp0] ? [dict get $r vlp0] : $vlp}]
         set cpu [expr {$cpu + [dict get $r cpu]}]
         lappend trace [list [format %.6g $vlp] [format %.4g [dict get $r drift]]]
         dict set r settle_runs $i; dict set r cpu $cpu; dict set r settle_trace $trace
@@ -58,12 +64,14 @@ proc ::sledtaps::bench::settle_loop {run_once vlp0 tolerance repeats} {
             dict set r settled 1; dict set r settled_by agreement; return $r
         }
         set prev $r
-        # still ringing: the loop's faster states (they start from the operating point, only
-        # vlp is set) need longer; a repeat from the same state with the same settling would
-        # give the same run (tt 27 C, 100 MHz, 0.8 V: ringing after 120 ns, not after 400 ns)
+        # still ringing: the loop's faster states need longer (tt 27 C, 100 MHz, 0.8 V, runs
+        # from vlp alone: ringing after 120 ns, not after 400 ns)
         if {$ringing} { set scale [expr {min(2 * $scale, 8)}] }
         lappend runs [list $vlp [dict get $r drift] [dict get $r vlp_final]]
         set vlp [next_state $runs]
+        # no secant step: the next run continues the saved state as it was, the state node too
+        # (its value at the run's end, not the last period's average)
+        if {$state ne "" && $vlp == [dict get $r vlp_final]} { set vlp "" }
     }
     error "duty loop not settled after $repeats runs (|drift| > [format %.3g [expr {1000.0 * $tolerance}]] mV, or a high fraction varying by more than $::sledtaps::bench::high_spread_tolerance; trace {vlp0 drift}: $trace)"
 }
@@ -125,7 +133,9 @@ proc ::sledtaps::bench::next_state {runs} {
 #   until the duty loop's state moves by at most rate x (M - 1) T between the first and the
 #   last judged period. Options beyond train_once's: -rate V/ns (default: the namespace's
 #   vlp_rate_tolerance), -repeats (default settle_repeats), -settle_first (periods of settling
-#   of the first run, when it starts from a state far from this vctrl's; default -settle).
+#   of the first run, when it starts from a state far from this vctrl's; default -settle);
+#   -state is the saved state the first run continues (each later run continues the one
+#   before it).
 #   A repeat after a run whose high fractions still rang settles twice as long (settle_loop,
 #   TrainFrom). Result: settle_loop's.
 proc ::sledtaps::bench::settled_train {netlist cell n point rundir period vctrl vlp0 args} {
@@ -136,12 +146,13 @@ proc ::sledtaps::bench::settled_train {netlist cell n point rundir period vctrl 
     set tol [expr {[dict get $o -rate] * ($M - 1) * $period}]
     set rep [dict get $o -repeats]
     set first [expr {[dict exists $o -settle_first] ? [dict get $o -settle_first] : ""}]
-    set o [dict remove $o -rate -repeats -settle_first]
+    set state0 [expr {[dict exists $o -state] ? [dict get $o -state] : ""}]
+    set o [dict remove $o -rate -repeats -settle_first -state]
     if {![dict exists $o -vlp_node] || [dict get $o -vlp_node] eq ""} {
         dict set o -vlp_node [vlp_node $netlist $cell]
     }
     set once [list ::sledtaps::bench::TrainFrom [list $netlist $cell $n $point $rundir $period $vctrl] $o $first]
-    if {[catch {settle_loop $once $vlp0 $tol $rep} r opts]} {
+    if {[catch {settle_loop $once $vlp0 $tol $rep $state0} r opts]} {
         # a run's own error names its run; the loop's says where it did not settle
         if {[string match "duty loop not settled*" $r]} { error "pulse train $point T=${period}ns vctrl=$vctrl: $r" }
         return -options $opts $r
@@ -149,10 +160,11 @@ proc ::sledtaps::bench::settled_train {netlist cell n point rundir period vctrl 
     return $r
 }
 
-# Run number i of settled_train: train_once from state vlp, settling -settle periods times
-# scale (settle_loop doubles it after a run whose high fractions still rang); the first run
-# settles settle_first periods instead when that is not "".
-proc ::sledtaps::bench::TrainFrom {fixed opts settle_first vlp i scale} {
+# Run number i of settled_train: train_once from state vlp, continuing the saved state file
+# 'state' when it is not "", settling -settle periods times scale (settle_loop doubles it after
+# a run whose high fractions still rang); the first run settles settle_first periods instead
+# when that is not "".
+proc ::sledtaps::bench::TrainFrom {fixed opts settle_first vlp i scale {state ""}} {
     lassign $fixed netlist cell n point rundir period vctrl
     if {$i == 1 && $settle_first ne ""} {
         dict set opts -settle $settle_first
@@ -160,5 +172,6 @@ proc ::sledtaps::bench::TrainFrom {fixed opts settle_first vlp i scale} {
         dict set opts -settle [expr {int($scale * [dict get $opts -settle])}]
     }
     dict set opts -repeat $i
+    if {$state ne ""} { dict set opts -state $state }
     return [train_once $netlist $cell $n $point $rundir $period $vctrl $vlp {*}$opts]
 }

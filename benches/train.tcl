@@ -3,43 +3,60 @@
 # its edges (edges.tcl). Sourced by benches/bench.tcl (namespace ::sledtaps::bench).
 
 # train_once netlist cell n point rundir period_ns vctrl vlp0 ?options?
-#   One ngspice run. The duty loop's state node (vlp_node) starts at vlp0 V (.ic); 'in'
-#   carries a 50 % square wave of period T from t0 = 1 ns, vctrl is fixed. After -settle S
-#   periods, -judge M periods are judged; the run goes on -tail_ns more so that the judged
-#   pulses reach tapN. Measured: every rising and falling crossing of in and of each tap at
+#   One ngspice run. The duty loop's state node (vlp_node) starts at vlp0 V (.ic); with
+#   -state, every other node starts where an earlier run of the same netlist ended (its saved
+#   state, state_ic; vlp0 "" keeps the state node as saved too), so that the run continues
+#   that one instead of starting from the
+#   operating point; 'in' carries a 50 % square wave of period T from t0 = 1 ns, vctrl is
+#   fixed. After -settle S periods, -judge M periods are judged; the run goes on -tail_ns more
+#   so that the judged pulses reach tapN, and stops at the next whole period (tstop a
+#   multiple of T: the input is then low and rises 1 ns later, as it does at the start of the
+#   next run), where ngspice saves every node's voltage (wrnodev) for a run that continues it. Measured: every rising and falling crossing of in and of each tap at
 #   vdd/2 (one 'meas ... when' per crossing) and each signal's final level; the average of
 #   v(vlp) over the first and the last judged period (vlp_start, vlp_end) and over the run's
 #   last period (vlp_final, where the next run at the point starts); the average current of
 #   the line's vdd over the M judged periods.
 #   Options: -settle (periods, default 20), -judge (default 8), -tail_ns (default 1.5 T),
-#     -maxstep ps (default T/1000 ps), -kit, -seed ("" or the Monte Carlo sample's seed),
-#     -vlp_node (default: found in the netlist), -kind and -repeat (what the run is for and
-#     its number in a settling loop: recorded in runlog only).
+#     -maxstep ps (default T/-steps ps), -steps (maximum steps per period, default 1000), -kit, -seed ("" or the Monte Carlo sample's seed),
+#     -vlp_node (default: found in the netlist), -state (a state file of an earlier run, or
+#     ""), -kind and -repeat (what the run is for and its number in a settling loop: recorded
+#     in runlog only).
 #   Returns the dict of train_analysis plus vctrl, period, vlp0, vlp_start, vlp_end,
-#   vlp_final, drift (vlp_end - vlp_start, V), current_ua, cpu, run (deck path without .sp).
+#   vlp_final, drift (vlp_end - vlp_start, V), current_ua, cpu, run (deck path without .sp),
+#   state (the saved state file at tstop).
 proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp0 args} {
     set T $period
-    set o [dict merge [dict create -settle 20 -judge 8 -tail_ns [expr {1.5 * $T}] -maxstep "" \
-                           -kit "" -seed "" -vlp_node "" -kind train -repeat 1] $args]
+    set o [dict merge [dict create -settle 20 -judge 8 -tail_ns [expr {1.5 * $T}] -maxstep "" -steps 1000 \
+                           -kit "" -seed "" -vlp_node "" -state "" -kind train -repeat 1] $args]
     set S [dict get $o -settle]; set M [dict get $o -judge]
     foreach {k v} [list -settle $S -judge $M] {
         if {![string is integer -strict $v] || $v < 1} { error "train run: $k must be a whole number of at least 1, got '$v'" }
     }
     set maxstep [dict get $o -maxstep]
-    if {$maxstep eq ""} { set maxstep [expr {1000.0 * $T / 1000.0}] }
+    if {$maxstep eq ""} { set maxstep [expr {1000.0 * $T / [dict get $o -steps]}] }
     set node [dict get $o -vlp_node]
     if {$node eq ""} { set node [vlp_node $netlist $cell] }
     set t0 1.0; set edge 0.05
     set a [expr {$t0 + $S * $T - $T / 4.0}]
-    set tstop [expr {$t0 + ($S + $M) * $T + [dict get $o -tail_ns]}]
+    set tstop [expr {$T * ceil(($t0 + ($S + $M) * $T + [dict get $o -tail_ns]) / $T - 1e-9)}]
     # edge lists long enough for every period of the run plus two
     set K [expr {int(ceil(($tstop - $t0) / $T)) + 2}]
     set vdd $::spec::vdd; set vh [expr {$vdd / 2.0}]
     set name [next_name [format %s_train_%gns $point $T]]
     set res $name.res
     set seed [dict get $o -seed]
-    set L [deck_head "pulse-train bench: $cell $point T=${T}ns vctrl=$vctrl vlp0=$vlp0[expr {$seed ne "" ? " seed=$seed" : ""}]" \
-               $netlist $cell $n $point $vctrl [dict create $node $vlp0] $seed]
+    if {[dict get $o -state] ne ""} {
+        set ic [state_ic [read_state [dict get $o -state]] $node $vlp0]
+        set vlp0 [dict get $ic $node]
+    } elseif {$vlp0 eq ""} {
+        error "train run: no start for the state node (vlp0 \"\" needs -state)"
+    } else {
+        set ic [dict create $node $vlp0]
+    }
+    # ngspice writes the state file's name in lower case
+    set statefile [string tolower $name].state
+    set L [deck_head "pulse-train bench: $cell $point T=${T}ns vctrl=$vctrl vlp0=$vlp0[expr {$seed ne "" ? " seed=$seed" : ""}][expr {[dict get $o -state] ne "" ? " from [file tail [dict get $o -state]]" : ""}]" \
+               $netlist $cell $n $point $vctrl $ic $seed]
     set pw [expr {$T / 2.0 - $edge}]
     lappend L "Vin in 0 PULSE(0 $vdd [ns $t0] [ns $edge] [ns $edge] [ns $pw] [ns $T])"
     lappend L .control [tran_line $maxstep $tstop] "echo \"run 1\" > $res"
@@ -60,7 +77,7 @@ proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp
         }
     }
     foreach key $required { lappend L "if $key = $::sledtaps::bench::sentinel" "  quit 3" end }
-    lappend L "quit 0" .endc .end
+    lappend L "wrnodev $statefile" "quit 0" .endc .end
     set wall0 [clock milliseconds]
     set run [run_deck $rundir $name $point [dict get $o -kit] $L]
     LogRun [dict create point $point kind [dict get $o -kind] repeat [dict get $o -repeat] \
@@ -87,10 +104,12 @@ proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp
         dict set edges $s [list $ups $downs [dict get $vals lv_$s]]
     }
     if {[catch {train_analysis $edges $n $T $t0 $S $M $vh} r]} { error "$what: $r" }
+    set state [file join [dict get $run dir] $statefile]
+    if {![file readable $state] || [file size $state] == 0} { error "$what: no saved state $state" }
     return [dict merge $r [dict create vctrl $vctrl period $T vlp0 $vlp0 \
         vlp_start [dict get $vals vlp_start] vlp_end [dict get $vals vlp_end] \
         vlp_final [dict get $vals vlp_final] \
         drift [expr {[dict get $vals vlp_end] - [dict get $vals vlp_start]}] \
         current_ua [expr {-1e6 * [dict get $vals iavg]}] cpu [dict get $run cpu] \
-        run [file join [dict get $run dir] $name] point $point]]
+        run [file join [dict get $run dir] $name] point $point state $state]]
 }

@@ -61,20 +61,21 @@ namespace eval ::spec {
     variable signoff_corners {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125
                               sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125}
 
-    # The points of the short form (CI): typical and the two points that bound the high fraction
-    # on each side in the full run on the extracted line (make publish JOBS=6 on a fresh clone of
-    # commit cc15c5f, 2026-12-18, all 15 points measured, README.md 'Figures'; the run at
-    # 46082d3, 10 points, found the same bounds):
+    # The points of the short form (CI): typical, and for every row recorded as met
+    # (spec/met.txt) the point that bounded it on each side of its limits in the last full run,
+    # as 'tclsh spec/bound_points.tcl' finds them in that run's verdict (views/line8/check.txt;
+    # tests/spec.test spec-bounds-1.0 fails when one is missing). The full run of commit cc15c5f
+    # (make publish JOBS=6, 2026-12-18, README.md 'Figures'):
     #   tt_27   typical;
-    #   fs_125  the greatest high fraction (0.586, tap 8, 250 MHz): the high side of D.tap_high_time;
-    #   sf_-40  the low side of D.tap_high_time: 0.478 (tap 2); the least measured was sf_27 at
-    #           0.477 (tap 3), 0.001 below it; sf_-40 is also the nominal point of the short
-    #           Monte Carlo, so the short form runs it in any case.
-    # The bounds of the other rows are left to the full form: ss_125 (the longest delay at the top
-    # of the control range, 3.32 ns), sf_125 (the shortest at the bottom, 17.99 ns) and ff_125 (the
-    # highest current, 206.7 uA). With them the short form took 7269 s of ngspice CPU (CI run of
-    # commit 4ec469e, 8 cores), over an hour on a 2-core machine, beyond CI's 60 minutes.
-    variable short_points {tt_27 fs_125 sf_-40}
+    #   fs_125  the greatest high fraction (0.586, tap 8): the high side of D.tap_high_time;
+    #   sf_27   the least high fraction (0.477, tap 3): the low side of D.tap_high_time;
+    #   ss_125  the longest delay at the top of the control range (3.32 ns): D.delay_fast_end;
+    #   sf_125  the shortest delay at the bottom of the control range (17.99 ns): D.delay_slow_end;
+    #   ff_125  the highest current (206.7 uA): D.line_current;
+    #   sf_-40  the nominal point of the short Monte Carlo at sf_mm_-40 (run in any case: a sample
+    #           starts from its nominal point's lock), judged too.
+    # Missing pulses are 0 at every point: any point of the form judges D.tap_pulses as well.
+    variable short_points {tt_27 fs_125 sf_27 ss_125 sf_125 ff_125 sf_-40}
 
     # Monte Carlo of the extracted line (rows D.mc_*): points {point freq_mhz}, the point named
     # '<corner>_mm_<temp>' (the kit's mismatch section of that corner), the line locked at that
@@ -83,7 +84,9 @@ namespace eval ::spec {
     # so seeds run mc_first_seed .. mc_first_seed + count - 1 in either form.
     variable mc_points {{sf_mm_-40 100} {fs_mm_125 250}}
     variable mc_samples 40
-    variable mc_short_points {{sf_mm_-40 100}}
+    # Short form: both Monte Carlo points, since each bounds one side of D.mc_tap_high_time in
+    # the full run (sf_mm_-40 the low side, 0.4653; fs_mm_125 the high side, 0.57).
+    variable mc_short_points {{sf_mm_-40 100} {fs_mm_125 250}}
     variable mc_short_samples 8
     variable mc_first_seed 1
 

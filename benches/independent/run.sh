@@ -1,20 +1,27 @@
 #!/bin/sh
 # Runs the hand-written independent deck line8_settled.sp on a netlist under test.
-#   sh benches/independent/run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS
+#   sh benches/independent/run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS [VLP0]
 # POINT: <corner>_<temp> (e.g. sf_-40). VLP_NODE: the duty loop's state node as named from the
 # deck's top (e.g. xdut.xduty.vlp for the compiler's schematic netlist). Fills the deck's
 # placeholders with sed (model library under $PDK_ROOT and section, temperature, netlist path,
-# the instance line with pins connected by name, the node, the control voltage, the period and
-# the times derived from it), runs ngspice -b in OUTDIR under a 3600 s hang guard (wall time,
-# its expiry a failure; one deck took 540 s alone on a core, and CI runs three on two cores)
+# the instance line with pins connected by name, the node and its start, the control voltage,
+# the period, the maximum step and the times derived from them), runs ngspice -b in OUTDIR
+# under a 3600 s hang guard (wall time, its expiry a failure; a deck settling 1500 ns with a
+# 2 ps step took 540 s alone on a core)
 # and leaves OUTDIR/independent.res ('key value' lines: vlp_a vlp_b line_rise line_fall high8 i_ua).
 # Exits non-zero when anything fails: a missing input or tool, a pin missing from the
 # subcircuit, an ngspice error, a failed measurement, an aborted transient, the hang guard, or
 # a loop state that moved by more than 1 mV over the 8 measured periods (not settled).
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
-[ $# -eq 7 ] || { echo "usage: run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS" >&2; exit 2; }
+[ $# -eq 7 ] || [ $# -eq 8 ] || { echo "usage: run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS [VLP0]" >&2; exit 2; }
 netlist=$1; cell=$2; out=$3; point=$4; vlp=$5; vctrl=$6; period=$7
+# the state node's start: VLP0 (the runner's settled value), settling 600 ns; without it vdd/2,
+# settling 1500 ns
+if [ $# -eq 8 ]; then vlp0=$8; settle=600; else vlp0=0.9; settle=1500; fi
+case "$vlp0" in ''|*[!0-9.]*) echo "bad VLP0: $vlp0" >&2; exit 2;; esac
+# maximum step: T/800 times 0.987 (not a whole fraction of the input's edge times)
+step=$(awk -v T="$period" 'BEGIN { printf "%.4g", 1000 * T / 800 * 0.987 }')
 section=${point%_*}; temp=${point##*_}
 case "$section" in tt|ss|ff|sf|fs) ;; *) echo "bad point: $point" >&2; exit 2;; esac
 [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT not set" >&2; exit 2; }
@@ -42,8 +49,8 @@ xdut=$(awk -v cell="$cell" '
     m = split(need, w, " "); for (i = 1; i <= m; i++) if (!(w[i] in have)) { print "pin " w[i] " missing" > "/dev/stderr"; exit 1 }
     print s " " cell }' "$netlist") || exit 2
 
-# times (ns): input edges at 1 + k T; measuring from the edge instant after 1500 ns
-times=$(awk -v T="$period" 'BEGIN { if (T <= 0) exit 1; k = int(1499 / T) + 1; t0 = 1 + k * T
+# times (ns): input edges at 1 + k T; measuring from the first edge instant after the settling
+times=$(awk -v T="$period" -v S="$settle" 'BEGIN { if (T <= 0) exit 1; k = int((S - 1) / T) + 1; t0 = 1 + k * T
   printf "%.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g", T / 2 - 0.05, t0, t0 + T, t0 + 2 * T,
     t0 + T / 2, t0 + 1.5 * T, t0 + 2.5 * T, t0 + 8 * T, t0 + 9 * T, t0 + 11 * T, t0 + 3 * T }') || { echo "bad period: $period" >&2; exit 2; }
 set -- $times
@@ -51,7 +58,7 @@ sed -e "s|@LIB@|$lib|" -e "s|@SECTION@|$section|" -e "s|@TEMP@|$temp|" -e "s|@NE
     -e "s|@XDUT@|$xdut|" -e "s|@VLP@|$vlp|g" -e "s|@VCTRL@|$vctrl|g" -e "s|@PERIOD@|$period|g" \
     -e "s|@HALF@|$1|" -e "s|@T0@|$2|g" -e "s|@T1@|$3|g" -e "s|@T2@|$4|g" -e "s|@T0H@|$5|g" \
     -e "s|@T1H@|$6|g" -e "s|@T2H@|$7|g" -e "s|@T8@|$8|g" -e "s|@T9@|$9|g" -e "s|@TSTOP@|${10}|" \
-    -e "s|@T3@|${11}|g" \
+    -e "s|@T3@|${11}|g" -e "s|@VLP0@|$vlp0|" -e "s|@STEP@|$step|g" \
     "$here/line8_settled.sp" > "$out/independent.sp"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n' > "$out/.spiceinit"
 cd "$out" || exit 2

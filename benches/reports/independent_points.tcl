@@ -65,8 +65,9 @@ for {set k 0} {$k < [llength $runs]} {incr k $jobs} {
     foreach r [lrange $runs $k [expr {$k + $jobs - 1}]] {
         lassign $r p f
         set vlock [fig lock_vctrl_v f${f}mhz $p]
+        set vlp0 [fig vlp_settled_v f${f}mhz $p]
         lappend pipes $r [open [list | sh [file join $root benches independent run.sh] $netlist sledtaps_line8 \
-            [file join $outdir ${p}_$f] $p $node $vlock [expr {1000.0 / $f}] 2>@1] r]
+            [file join $outdir ${p}_$f] $p $node $vlock [expr {1000.0 / $f}] $vlp0 2>@1] r]
     }
     foreach {r chan} $pipes {
         set log [read $chan]
