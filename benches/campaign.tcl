@@ -65,11 +65,12 @@ proc ::sledtaps::bench::run_defaults {} {
 # duty loop's state that a lock run must reach (lock_search -lock_rate: 0.2 mV per 100 ns, a
 # tenth of the settling rule of the search's steps), lock_settle_ns the settling of the run
 # that reaches it (it continues the step's run); steps, the maximum time steps per period of
-# every run (maximum step T/steps). Why these: benches/README.md, 'Lengths and settling'.
+# every run (maximum step T/steps) but those at the slow range end, which take slow_steps. Why
+# these: benches/README.md, 'Lengths and settling'.
 proc ::sledtaps::bench::form_lengths {form} {
     switch -- $form {
-        full  { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 8 100 5} end_judge {fast 8 slow 3} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 300 steps 250] }
-        short { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 4 100 3} end_judge {fast 6 slow 2} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 300 steps 250] }
+        full  { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 8 100 5} end_judge {fast 8 slow 3} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 300 steps 250 slow_steps 1000] }
+        short { return [dict create cold_ns 600 fast_settle 16 first_ns 400 settle_ns {250 120 100 300} judge {250 4 100 3} end_judge {fast 6 slow 2} fast_period 4.0 slow_period 40.0 lock_rate 2e-6 lock_settle_ns 300 steps 250 slow_steps 1000] }
     }
     error "form must be full or short, not '$form'"
 }
@@ -142,6 +143,7 @@ proc ::sledtaps::bench::run_all {opts} {
     if {![string is integer -strict $n] || $n < 1} { error "bad -size '$n'" }
     set plan [run_plan $o]
     # the maximum steps per period: the form's, unless the run names its own
+    dict set o -steps_asked [dict get $o -steps]
     if {[dict get $o -steps] eq ""} { dict set o -steps [dict get $plan lengths steps] }
     if {![string is integer -strict [dict get $o -steps]] || [dict get $o -steps] < 10} {
         error "-steps must be a whole number of at least 10, got '[dict get $o -steps]'"
@@ -224,6 +226,13 @@ proc ::sledtaps::bench::Hint {o figure item point dflt} {
     return $dflt
 }
 
+# The maximum time steps per period at the slow range end: the form's slow_steps, or the run's
+# own -steps when it names them (a comparison run).
+proc ::sledtaps::bench::SlowSteps {o len} {
+    if {[dict exists $o -steps_asked] && [dict get $o -steps_asked] ne ""} { return [dict get $o -steps_asked] }
+    return [dict get $len slow_steps]
+}
+
 # Options of train runs shared by every task of a run.
 proc ::sledtaps::bench::TrainOptions {o} {
     return [list -kit [dict get $o -kit] -vlp_node [dict get $o -vlp_node] -steps [dict get $o -steps]]
@@ -269,7 +278,7 @@ proc ::sledtaps::bench::EndRun {p which common o plan} {
         set settle [expr {int(ceil([dict get $len cold_ns] / $T))}]
         set c [catch {RangeEnd {*}$common $p $T $::spec::vctrl_min [expr {$::spec::vdd / 2.0}] \
                           -settle $settle -judge [dict get $len end_judge slow] -tail_ns [expr {2.0 * $T}] -kind slow_end \
-                          {*}[TrainOptions $o]} r opts]
+                          {*}[TrainOptions $o] -steps [SlowSteps $o $len]} r opts]
         if {!$c} { dict set r slow_period $T; return $r }
         if {$d >= $slow_doublings || ![string match "line delay (*) not measured*" $r]} { return -options $opts $r }
         set T [expr {2.0 * $T}]
@@ -391,7 +400,7 @@ proc ::sledtaps::bench::point_extras {pres n {freqs {250 100}}} {
         set cpu [expr {$cpu + [dict get $L search_cpu]}]
         lappend x [list lock_vctrl_v f${f}mhz [dict get $L vctrl]]
         lappend x [list lock_search_runs f${f}mhz [dict get $L runs]]
-        if {[lock_slope [dict get $L trace]] ne ""} {
+        if {[dict exists $L trace] && [lock_slope [dict get $L trace]] ne ""} {
             lappend x [list lock_slope_per_ns_v f${f}mhz [lock_slope [dict get $L trace]]]
         }
         lappend x [list vlp_settled_v f${f}mhz [dict get $L vlp_end]]

@@ -2,7 +2,9 @@
 # Sourced by benches/bench.tcl (namespace ::sledtaps::bench).
 
 # Read a result file of 'key value' lines. Returns a dict of numbers; a key whose value is
-# the sentinel or not a number is left out.
+# the sentinel is left out (a measurement that failed: its caller refuses a required one).
+# Blank lines are skipped; any other line that is not a key and a number fails (an unparsed
+# line is never a pass), as does a missing file.
 proc ::sledtaps::bench::read_results {f} {
     variable sentinel
     if {![file readable $f]} { error "result file missing: $f" }
@@ -10,9 +12,12 @@ proc ::sledtaps::bench::read_results {f} {
     set d [dict create]
     foreach line [split $text \n] {
         set toks [regexp -all -inline {\S+} $line]
-        if {[llength $toks] != 2} { continue }
+        if {[llength $toks] == 0} { continue }
         lassign $toks k v
-        if {![string is double -strict $v] || $v == $sentinel} { continue }
+        if {[llength $toks] != 2 || ![string is double -strict $v]} {
+            error "result file $f: unparsed line '[string trim $line]'"
+        }
+        if {$v == $sentinel} { continue }
         dict set d $k [expr {double($v)}]
     }
     return $d

@@ -3,27 +3,27 @@
 # its edges (edges.tcl). Sourced by benches/bench.tcl (namespace ::sledtaps::bench).
 
 # train_once netlist cell n point rundir period_ns vctrl vlp0 ?options?
-#   One ngspice run. The duty loop's state node (vlp_node) starts at vlp0 V (.ic); with
-#   -state, every other node starts where an earlier run of the same netlist ended (its saved
-#   state, state_ic; vlp0 "" keeps the state node as saved too), so that the run continues
-#   that one instead of starting from the
-#   operating point; 'in' carries a 50 % square wave of period T from t0 = 1 ns, vctrl is
-#   fixed. After -settle S periods, -judge M periods are judged; the run goes on -tail_ns more
-#   so that the judged pulses reach tapN, and stops at the next whole period (tstop a
-#   multiple of T: the input is then low and rises 1 ns later, as it does at the start of the
-#   next run), where ngspice saves every node's voltage (wrnodev) for a run that continues it. Measured: every rising and falling crossing of in and of each tap at
-#   vdd/2 (one 'meas ... when' per crossing) and each signal's final level; the average of
-#   v(vlp) over the first and the last judged period (vlp_start, vlp_end) and over the run's
-#   last period (vlp_final, where the next run at the point starts); the average current of
-#   the line's vdd over the M judged periods.
+#   One ngspice run. The duty loop's state node (vlp_node) starts at vlp0 V (.ic). With -state
+#   (the state file an earlier run of the same netlist saved), every other node starts where
+#   that run ended (state_ic), so that the run continues it instead of starting from the
+#   operating point; vlp0 "" then keeps the state node as saved too. 'in' carries a 50 %
+#   square wave of period T from t0 = 1 ns; vctrl is fixed. After -settle S periods, -judge M
+#   periods are judged; the run goes on -tail_ns more so that the judged pulses reach tapN, up
+#   to the next whole period (tstop a multiple of T: the input is then low and rises 1 ns
+#   later, as at the start of the next run), where ngspice saves every node's voltage
+#   (wrnodev) for a run that continues this one. Measured: every rising and falling crossing of
+#   in and of each tap at vdd/2 (one 'meas ... when' per crossing) and each signal's final
+#   level; the average of v(vlp) over the first and the last judged period (vlp_start,
+#   vlp_end) and over the run's last period (vlp_final); the average current of the line's vdd
+#   over the M judged periods.
 #   Options: -settle (periods, default 20), -judge (default 8), -tail_ns (default 1.5 T),
-#     -maxstep ps (default T/-steps ps), -steps (maximum steps per period, default 1000), -kit, -seed ("" or the Monte Carlo sample's seed),
-#     -vlp_node (default: found in the netlist), -state (a state file of an earlier run, or
-#     ""), -kind and -repeat (what the run is for and its number in a settling loop: recorded
-#     in runlog only).
-#   Returns the dict of train_analysis plus vctrl, period, vlp0, vlp_start, vlp_end,
-#   vlp_final, drift (vlp_end - vlp_start, V), current_ua, cpu, run (deck path without .sp),
-#   state (the saved state file at tstop).
+#     -steps (maximum time steps per period, default 1000), -maxstep ps (default T/steps),
+#     -kit, -seed ("" or the Monte Carlo sample's seed), -vlp_node (default: found in the
+#     netlist), -state (a saved state file, or ""), -kind and -repeat (what the run is for and
+#     its number in a settling loop: recorded in runlog only).
+#   Returns the dict of train_analysis plus vctrl, period, vlp0 (the state node's start),
+#   vlp_start, vlp_end, vlp_final, drift (vlp_end - vlp_start, V), current_ua, cpu, run (deck
+#   path without .sp), state (the saved state file at tstop).
 proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp0 args} {
     set T $period
     set o [dict merge [dict create -settle 20 -judge 8 -tail_ns [expr {1.5 * $T}] -maxstep "" -steps 1000 \

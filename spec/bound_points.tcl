@@ -81,18 +81,14 @@ proc ::spec::bounds::missing {verdicts met points} {
     return $out
 }
 
-# Row ids of a record of rows once met (one id a line, '#' comments).
+# Row ids of a record of rows once met: spec/unmet.tcl's reader (one id a line, '#' comments;
+# an unknown or repeated id fails).
 proc ::spec::bounds::read_met {path} {
-    if {![file readable $path]} { error "record of rows once met missing: $path" }
-    set fh [open $path r]; set text [read $fh]; close $fh
-    set ids {}
-    foreach line [split $text \n] {
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "#"} { continue }
-        ::spec::row $t
-        lappend ids $t
+    if {[info procs ::spec::unmet::read_record] eq ""} {
+        variable here
+        source [file join $here unmet.tcl]
     }
-    return $ids
+    ::spec::unmet::read_record $path
 }
 
 proc ::spec::bounds::main {argv} {

@@ -7,7 +7,8 @@
 # the instance line with pins connected by name, the node and its start, the control voltage,
 # the period, the maximum step and the times derived from them), runs ngspice -b in OUTDIR
 # under a 3600 s hang guard (wall time, its expiry a failure; a deck settling 1500 ns with a
-# 2 ps step took 540 s alone on a core)
+# 2 ps step took 540 s alone on a core; INDEPENDENT_HANG_GUARD_S sets another, for the test of
+# its expiry)
 # and leaves OUTDIR/independent.res ('key value' lines: vlp_a vlp_b line_rise line_fall high8 i_ua).
 # Exits non-zero when anything fails: a missing input or tool, a pin missing from the
 # subcircuit, an ngspice error, a failed measurement, an aborted transient, the hang guard, or
@@ -63,8 +64,9 @@ sed -e "s|@LIB@|$lib|" -e "s|@SECTION@|$section|" -e "s|@TEMP@|$temp|" -e "s|@NE
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n' > "$out/.spiceinit"
 cd "$out" || exit 2
 rm -f independent.res
-timeout 3600 ngspice -b independent.sp > independent.log 2> independent.err
+timeout "${INDEPENDENT_HANG_GUARD_S:-3600}" ngspice -b independent.sp > independent.log 2> independent.err
 rc=$?
+[ $rc -ne 124 ] || { echo "hang guard expired after ${INDEPENDENT_HANG_GUARD_S:-3600} s (see $out/independent.log)" >&2; exit 1; }
 [ $rc -eq 0 ] || { echo "ngspice exit status $rc (see $out/independent.log)" >&2; exit 1; }
 if grep -qi -e 'timestep too small' -e 'singular' -e 'aborted' -e 'not parsed' independent.log independent.err; then
   echo "ngspice reported a failed analysis (see $out/independent.log)" >&2; exit 1

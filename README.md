@@ -29,10 +29,15 @@ Two forms of the main job (`FORM=full`, the default of `make signoff`, or `FORM=
 full form runs the post-layout bench at all 15 points of the specification (tt, ss, ff, sf, fs
 at -40, 27 and 125 C) and the 40-sample Monte Carlo at the two points that bound the high
 fraction; the short form, which `make test` and so CI run, runs the points of
-`::spec::short_points` and 8 samples at one point (`spec/spec.tcl` names them and why). The
+`::spec::short_points` (typical and, for every row recorded as met, the point that bounded it
+in the last full run, as `tclsh spec/bound_points.tcl` finds them in `views/line8/check.txt`)
+and 8 samples at each of the two Monte Carlo points (`spec/spec.tcl` names them and why). The
 checker and the unmet list judge the points of the form they are given and say which points
-the short form leaves to the full one. CI does not run the full form (see 'Times on this
-machine' for how long it takes); its last run is the one named under 'Figures'.
+the short form leaves to the full one. The bench starts its runs from the last full run's
+lock points and settled states (`views/line8/sledtaps_line8_extra.txt`, written by `make
+publish`; they choose where runs start, never what counts as settled or locked). CI does not
+run the full form (see 'Times on this machine' for how long it takes); its last run is the one
+named under 'Figures'.
 
 The other sizes (N = 4, 16): their layouts are built and pass the layout sign-off steps (DRC,
 KLayout deck, LVS, guard rings, joins by conductors) in `tests/compiler.test`. The main job's
@@ -47,8 +52,8 @@ UC3.n4 and UC3.n16 on the unmet list).
 |---|---|---|
 | leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`, `duty.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
 | compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
-| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl`; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`), the independent check deck, and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used) |
-| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256) |
+| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl` loads the parts, one job a file: deck writing, the ngspice runner, result reading, the scheduler, the line in a deck, edge analysis, one train run, settling, the lock search; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`; `benches/README.md` lists them), the independent check deck, and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used; `reports/ci_time.md`: where CI's time goes, with `time_report.tcl` and `compare_figures.tcl`) |
+| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256), `bound_points.tcl` (the points that bound each met row in a full run's verdict, which the short form must run) |
 | sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard|joined`, each judging the GDS the compiler delivers; the Magic side `magic_steps.tcl` (reads the GDS into a fresh Magic); `conductors.py` (KLayout: guard rings and joins by conductors) with its parser `conductors.tcl`; `README.md` says what each step judges and why |
 | tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/` (listed in its README) and GDS damage scripts in `tests/cases/gds_damage/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
 
@@ -86,9 +91,11 @@ sizes were set: `benches/reports/duty_loop_trade.md`.
 
 Control range 0.7 V to 1.5 V (see `spec/spec.tcl` for why). The post-layout bench runs at 15
 points, tt ss ff sf fs at -40, 27 and 125 C (the full form); the short form runs tt 27 C and
-the two points that bounded the high fraction in the full run (fs 125 C above, sf -40 C below),
-and the Monte Carlo runs at those two points; the bounds of the delay and current rows (ss 125,
-sf 125, ff 125 C) are left to the full form, for CI's time (`spec/spec.tcl` says why).
+the points that bounded each met row in the full run: fs 125 C and sf 27 C (the greatest and
+least high fraction), ss 125 C (the longest delay at the top of the control range), sf 125 C
+(the shortest at the bottom), ff 125 C (the highest current), and sf -40 C, the nominal point
+of the Monte Carlo at sf_mm -40 C; the Monte Carlo runs at sf_mm -40 C and fs_mm 125 C, which
+bound its high fraction below and above (`spec/spec.tcl` says why).
 
 How the stage and buffer sizes were chosen (before the duty loop): the starving devices and
 the buffer's nfet were set from post-layout runs of `benches/run.tcl` on four variants at up to six corners (tt 27, ss 125,

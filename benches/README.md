@@ -1,10 +1,23 @@
 # sled-taps benches
 
 ngspice benches of the delay line with its duty-cycle loop, written as ngspice decks and
-control scripts from Tcl (`bench.tcl`, namespace `::sledtaps::bench`, which sources
-`campaign.tcl`, the points and the figures files, and `mc.tcl`, the Monte Carlo reductions), a
-runner over the specification's points and Monte Carlo (`run.tcl`) and a hand-written
-independent check (`independent/`). Models: the kit's combined library under `$PDK_ROOT`
+control scripts from Tcl, a runner over the specification's points and Monte Carlo (`run.tcl`)
+and a hand-written independent check (`independent/`). `bench.tcl` loads the parts, one job a
+file, all in namespace `::sledtaps::bench`:
+
+| file | job | used by |
+|---|---|---|
+| `deck.tcl` | deck writing: points and model sections, the kit's library, numbers in ns, the tran line, meas lines with their sentinel, deck names, netlist readers | any bench |
+| `ngspice.tcl` | running ngspice: run folders, the shell wrapper (`.libsave` once per folder, hang guard, CPU time), the judgement of a finished run, the run log | any bench |
+| `results.tcl` | result files (`key value`) and saved states (`wrnodev`) | any bench |
+| `sched.tcl` | the scheduler: coroutine tasks, worker folders, futures | any bench |
+| `line_deck.tcl` | the line in a deck: pins by name, tap loads, deck head, the duty loop's state node, the `.ic` of a continued run | the line's benches |
+| `edges.tcl` | figures from edge crossings, and the judgements (later, earlier, farthest from half, worst count) | the line's benches |
+| `train.tcl` | one pulse-train run (`train_once`) | the line's benches |
+| `settle.tcl` | the duty loop settled (`settle_loop`, `settled_train`) | the line's benches |
+| `lock.tcl` | the lock search (`lock_search`, `lock_slope`) | the line's benches |
+| `campaign.tcl` | the points, the forms' lengths, the tasks, start hints, the figures files | `run.tcl` |
+| `mc.tcl` | Monte Carlo reductions and the samples file | `run.tcl` | Models: the kit's combined library under `$PDK_ROOT`
 (sky130A), sections tt/ss/ff/sf/fs and, for the Monte Carlo, their `_mm` sections; ngspice one
 thread per run.
 
@@ -12,6 +25,7 @@ thread per run.
 
     tclsh benches/run.tcl -netlist F -cell sledtaps_line8 -size 8 -out DIR ?-jobs J? ?-short?
                           ?-points LIST? ?-mc_points LIST|none? ?-mc_samples K? ?-mc_first_seed S? ?-kit NAME?
+                          ?-hints FILE|none? ?-steps K?
 
 - `-netlist`: the schematic netlist the compiler writes, or the extracted one from Magic. The
   line is connected by pin name (read from the netlist's `.subckt` line, continuation lines
@@ -28,8 +42,17 @@ thread per run.
   added to the points run when the form lacks it: a sample starts from its lock.
   `-points`, `-mc_points` (`none`: no Monte Carlo), `-mc_samples`, `-mc_first_seed` replace
   the specification's for a scratch run; `-corners` is taken as `-points`.
+- `-hints`: start hints, an earlier run's `extra.txt` (the Makefile passes the last full run's,
+  `views/line<N>/sledtaps_line<N>_extra.txt`, when it exists; `make publish` writes it): each
+  point's settled state at the top of the control range, and per lock frequency the lock vctrl,
+  the settled state and the slope d(1/d)/dvctrl near the lock point. They choose where runs start
+  (the fast end's state node, the lock search's first step and state node, its second step by
+  Newton); what counts as settled and as locked is the same with or without them. A missing or
+  garbled hints file is an error; `none` (the default) runs without.
+- `-steps`: the maximum time steps per period of every run (maximum step T/K) instead of the
+  form's (250; below), for comparison runs.
 
-Output (the three files are deleted before anything runs): `DIR/figures.txt`, head `# run:
+Output (the four files are deleted before anything runs): `DIR/figures.txt`, head `# run:
 <command>; netlist <path relative to the repository>; commit <...>; date <UTC>`, the netlist's
 `# build:` line when it carries one, and `# form: full|short`; then one line per figure
 `<figure> <item> <point> <value>`: per point `line_delay_at_vctrl_max_ns`,
@@ -48,7 +71,10 @@ greatest lock vctrl and high fraction, the worst |step - T/N| in ps (`mc_step_wo
 the period and the CPU seconds. `DIR/mc_samples.txt` (same head, then a column line): one line
 per sample: point, frequency, seed, lock vctrl, least and greatest high fraction and their taps,
 most missing pulses of any tap, search runs, and the N rising steps tap(k-1) -> tapK (ps) of
-the lock run.
+the lock run. `DIR/runs.txt`: every ngspice run of a train, one line each (point, kind: slow
+end, fast end, lock step or long run, Monte Carlo step or long run; settling repeat, period,
+vctrl, seed, settle and judged periods, tstop, CPU and wall seconds), which
+`benches/reports/time_report.tcl` sums (`reports/ci_time.md`).
 
 Exit status: 0 when every run worked and the written figures file holds every figure of the
 form (checked by re-reading the file, `# form:` line included); 1 otherwise; 2 on a usage error.
@@ -61,22 +87,31 @@ netlist: in the line's subcircuit and, recursively, in every subcircuit it insta
 netlist defines, every net whose name ends in `vlp` and is not a pin of the subcircuit it
 appears in. The compiler's schematic netlist gives `xdut.xduty.vlp`; a flattened extracted
 netlist gives `xdut.<its net ending in vlp>`. None, or more than one, is an error naming them.
-Every deck sets it with `.ic v(<node>)=<V>` and `.options noopiter`: with an `.ic` alone,
+Every deck sets it with `.ic v(<node>)=<V>` (a run that continues another sets every node,
+below) and `.options noopiter`: with an `.ic` alone,
 ngspice's first Newton iteration of the operating point ran off to a spurious solution (the
 node between the duty cell's two series xhigh_po resistors at -1.3e15 V, where the body
 resistance, which grows with the voltage across it, lets a floating node solve the equations;
 tt 27 C, 2026-12-17); starting from gmin stepping found the right one.
 
-## The bench (`bench.tcl`)
+## The line's bench
 
 Shared conditions: vdd 1.8 V (the specification's); each tap loaded by one inverter of the
 buffer leaf's devices (read from the buffer's leaf schematic), supplied by a separate source
 so that the current measured is the line's; edges judged at vdd/2; `in` driven by an ideal
 source (the line's conditioning pair shapes tap0).
 
-- `train_once`: one run. The state starts at the given vlp; a 50 % square wave of period T on
-  `in` from 1 ns at fixed vctrl; S settle periods, M judged periods, then a tail for the judged
-  pulses to reach tapN. Edge times come from one `meas ... when` per crossing of `in` and every
+- `train_once` (`train.tcl`): one run. The state starts at the given vlp; with `-state` (the
+  state file an earlier run of the same netlist saved) every other node starts where that run
+  ended, so that the run continues it (vlp "" keeps the state node as saved too); the nodes
+  the deck drives (`vdd vddl vss vctrl in`) and device-internal nodes (names with `#`) are left
+  out. A 50 % square wave of period T on `in` from 1 ns at fixed vctrl; S settle periods, M
+  judged periods, then a tail for the judged pulses to reach tapN, up to the next whole period
+  (tstop a multiple of T: the input is then low and rises 1 ns later, as at the start of the
+  next run); there ngspice saves every node's voltage (`wrnodev`, the run's `state`). A run
+  continued from a saved state gives the edges of one unbroken run: on the schematic line at
+  tt 27 C, 250 MHz, a run of 28 ns and its continuation against one run of 56 ns agreed within
+  0.05 ps in the line delays and 1 uV in the state node (test bench-9.5). Edge times come from one `meas ... when` per crossing of `in` and every
   tap. Measured: per tap the missing pulses (input edges less tap edges in an M-period window
   placed by the tap's phase; more edges than the input is an error) and the high fraction of
   each judged period; delays along the chain (for each judged input edge, the first tap0 edge
@@ -86,18 +121,17 @@ source (the line's conditioning pair shapes tap0).
   period); a pulse lost while the run settled does not disturb them. Also the line's average
   vdd current over the judged periods and vlp averaged over the first and the last judged
   period (`drift` = their difference) and over the run's last period (`vlp_final`). Maximum
-  step T/1000 x 0.9731 (see below).
-- `settled_train` (`settle_loop`): runs are repeated until the run is settled (next
-  section), at most 10 runs (`settle_repeats`), else an error. Only vlp is set at a run's start; the loop's faster
-  states (the pfet bias above all) start from the operating point and can ring for a few
-  hundred ns: a repeat after a run whose high fractions still rang settles twice as long (up
-  to 8 times). A repeat starts from where the run before ended; after two runs that drifted the
-  same way and slowly (the second by more than half the first), at the secant estimate of where
-  the drift is zero (at most 3 times the last run's own move beyond its end), since the state
-  can relax with a time constant near the 1 us low-pass one (at the top of the control range);
-  where the loop rings the runs simply continue. A run that lost a pulse is returned unsettled
-  (a lock step takes it as slower than T). Each settled train returns its final state: the
-  next run at that point starts there (warm start).
+  step T/steps x 0.9731 (steps: the form's, 250; see below).
+- `settled_train` (`settle_loop`, `settle.tcl`): runs are repeated until the run is settled
+  (next section), at most 10 runs (`settle_repeats`), else an error. Each repeat continues the
+  run before it (its saved state); after two runs that drifted the same way and slowly (the
+  second by more than half the first), the state node alone is moved to the secant estimate of
+  where the drift is zero (at most 3 times the last run's own move beyond its end), since the
+  state can relax with a time constant near the 1 us low-pass one (at the top of the control
+  range); where the loop rings the runs simply continue. A repeat after a run whose high
+  fractions still rang settles twice as long (up to 8 times). A run that lost a pulse is
+  returned unsettled (a lock step takes it as slower than T). Each settled train returns its
+  saved state: the next train at that point continues it.
 - Range ends: the slow end at vctrl_min with a 40 ns train, the first run at a point, from
   vlp = vdd/2 with 600 ns of settling; where the line loses pulses of that period (at -40 C
   and at fs 27 C on the extracted line, 2026-12-17, the full run at commit 46082d3: a starved
@@ -108,21 +142,26 @@ source (the line's conditioning pair shapes tap0).
   while at 320 ns every tap keeps every pulse, with line delays 93.6 ns rising and 136 ns
   falling and tap 8 high for 0.648 of the period (exploratory 16 us runs from vlp = 0.9 V,
   2026-12-17, decks written apart from the bench). The closed loop must not start from the
-  bottom of the control range there (a note for the start control of the loop issue); then the fast end at
-  vctrl_max with a 250 MHz (4 ns) train from the slow end's state. Both settled, both need
+  bottom of the control range there (a note for the start control of the loop issue); then the
+  fast end at vctrl_max with a 250 MHz (4 ns) train continuing the slow end's saved state (the
+  state node at its hint when there is one). Both settled, both need
   their rising and falling line delays. Figures: the fast end the later of rise and fall
   (D.delay_fast_end), the slow end the earlier (D.delay_slow_end).
 - `lock_search`: the vctrl at which the rising line delay (the edge the phase detector
   compares) equals T, by regula falsi (Illinois rule) on 1/d - 1/T between the two range ends
   (their rising delays must bracket T, else an error: no lock point in the range); each step
-  a settled train at that frequency, started from the state the previous step ended at (the
-  first step from the range end nearer in period, with 400 ns of settling); a step that lost
-  a pulse counts as slower than T. It stops at the first settled run within 0.2 % of T and
-  fails after 10 steps. That run's figures are the frequency's: missing pulses, high
-  fractions, current (no separate pulse-train run).
+  a settled train at that frequency, continuing the run the previous step ended with (the
+  first step continues the saved state of the range end nearer in period: with a hint, at the
+  hint's lock vctrl and state node, settling the later runs' length; without one, at the
+  secant of the range ends, settling 400 ns); with a slope near the lock point (a hint's, or
+  for a Monte Carlo sample the nominal search's own, `lock_slope`) the second step is a Newton
+  step from the first; a step that lost a pulse counts as slower than T. It stops at the first
+  settled run within 0.2 % of T and fails after 10 steps. That run's figures are the
+  frequency's: missing pulses, high fractions, current (no separate pulse-train run).
 - Monte Carlo sample (`campaign.tcl`, `SampleTask`): the point's `_mm` section with
   `.option seed=<seed>` in the deck (the notes' seeded Monte Carlo; no `setseed`), a lock
-  search at the point's frequency started at the nominal point's lock vctrl and settled state,
+  search at the point's frequency started at the nominal point's lock vctrl, continuing the
+  nominal lock run's saved state, its second step by Newton with the nominal search's slope,
   bracketed by the nominal point's range ends. A seeded `_mm` section saved with `.libsave`
   gave per seed the same device currents run to run and different ones between seeds (sf_mm,
   seeds 1, 2, 1, 2026-12-17).
@@ -137,13 +176,23 @@ that finished; when one is missing, the first two are written as missing (a figu
 sample cannot stand without it) and the run fails.
 
 Failures: a failed `meas` leaves a sentinel (-999) and the control script quits with status
-3; the Tcl side refuses a result file lacking a key; every run is checked for its exit status,
+3; the Tcl side refuses a result file lacking a key or holding a line that is not a key and a
+number, and a run without its saved state; every run is checked for its exit status,
 the hang guard (`timeout 900`; its expiry is a failure), and 'Timestep too small',
 'singular', aborted or unparsed circuits, unknown subcircuits and missing include files in
 its output. A missing tool, model library (e.g. the made-up kit `nokit`), netlist, pin, state
 node or figure is an error, never a zero. Every run is bounded by its tstop and maximum step.
 The maximum step written is the nominal one times 0.9731: a pulse-train run with a 4 ps step
 and an input edge at 33 ns aborted with 'Timestep too small', with 3.9 ps it ran.
+
+Maximum step T/250 (the forms' `steps`): a run's CPU time follows its count of time steps
+(about 1 ms each on the extracted line, whatever the period), and the time step control
+resolves the edges within that bound. At tt 27 C on the extracted line, from the same hints
+(scratch runs of `run.tcl -points tt_27 -short`, 2026-12-18), T/250 against T/1000: range-end
+delays within 0.05 % (top, 4 ns train) and 0.16 % (bottom, 40 ns train), lock delays within
+0.03 % (250 MHz) and 0.07 % (100 MHz), high fractions within 0.0002 of T, currents within
+0.02 %; T/500 halved the CPU saving and the differences shrank to about a quarter. The full
+form's figures before and after, at every point: `reports/ci_time.md`.
 
 Parallel runs: a bench called with run folder "" inside a scheduler task (a Tcl coroutine)
 takes a free worker folder, runs ngspice in the background and yields until it ends; called
@@ -172,60 +221,70 @@ Why the spread as well: after a change of vctrl the faster states rang while vlp
 (tt 27 C, 100 MHz, 0.8 V, 120 ns of settling: tap 8 at 0.521, 0.505, 0.494 of T over three
 periods with vlp within 0.2 mV; after 400 ns: 0.5064, 0.5063, 0.5062).
 
-The lock run is settled tighter. Each run starts from an .ic on vlp alone, and the other nodes
-start from the operating point, so every run begins with the same kick to vlp (about 5 mV down
-at tt 27 C, 250 MHz) and then relaxes with about 120 ns. Runs of one length from there reach a
-fixed point of their own, short of where a long run settles, and two such runs agree with each
-other. At tt 27 C, 250 MHz (short form, commit d30d06a) the search's lock run ended at vlp
+The lock run is settled tighter. Until runs continued their saved states, each run started
+from an .ic on vlp alone, and the other nodes from the operating point, so every run began
+with the same kick to vlp (about 5 mV down at tt 27 C, 250 MHz) and then relaxed with about
+120 ns. Runs of one length from there reached a fixed point of their own, short of where a long
+run settles, and two such runs agreed with each other. At tt 27 C, 250 MHz (short form, commit d30d06a) the search's lock run ended at vlp
 0.9033 V, settled by agreement while still moving 3 mV per 100 ns; one 1000 ns run from the same
 state (an exploratory deck, 2026-12-18) went to 0.9065 V, and the falling line delay from
 4.06 ns to 4.012 ns, tap 8's high fraction from 0.515 to 0.500, the values of the independent
 deck (4.0125 ns, 0.5003). So a lock run whose vlp still moves faster than 0.2 mV per 100 ns
-(`lock_rate`) is run again at its vctrl for 500 ns (`lock_settle_ns`), settled by that rate
-or by two such long runs that agree (`lock_search -lock_rate`): in a 500 ns run the kick has
-decayed (four times its 120 ns), so two that agree stand where the state settles, as where the
-loop is at the end of its range (fs 125 C at 100 MHz, vlp 1.046 V, moving 0.28 mV over two
-periods in 500 ns runs). The range ends keep the looser rule.
+(`lock_rate`) is run on at its vctrl, continuing it, for 300 ns (`lock_settle_ns`; 500 ns
+while runs restarted from vlp alone), settled by that rate or by two such long runs that agree
+(`lock_search -lock_rate`), as where the loop is at the end of its range (fs 125 C at 100 MHz,
+vlp 1.046 V, moving 0.28 mV over two periods in 500 ns runs). The range ends keep the looser
+rule. Since each run continues the one before, a chain of settling runs is one unbroken
+simulation: what a run measures no longer depends on how the chain was cut into runs.
 
 | length | full | short | why |
 |---|---|---|---|
 | settling of a point's first run (slow end, vctrl_min, from vdd/2) | 600 ns | 600 ns | from vdd/2 at 0.7 V, tt 27 C, the state rang (period about 300 ns) and stayed within 1 mV from about 600 ns on |
-| settling at the fast end (vctrl_max, from the slow end's state) | 16 periods | 16 | the state relaxes slowly there (about 5 mV per 80 ns at tt 27 C); the secant step takes it the rest of the way |
-| settling of a lock search's first run | 400 ns | 400 ns | its state comes from a range end at another vctrl |
+| settling at the fast end (vctrl_max, continuing the slow end's state) | 16 periods | 16 | the state relaxes slowly there (about 5 mV per 80 ns at tt 27 C); the secant step, or the hint, takes it the rest of the way |
+| settling of a lock search's first run without a hint | 400 ns | 400 ns | its state comes from a range end at another vctrl (with a hint: the later runs' length) |
 | settling of later runs, 250 / 100 MHz | 120 / 300 ns | 120 / 300 ns | at 250 MHz, 1.05 V the state stayed within 1 mV from 60 ns on; at 100 MHz, 0.8 V the bias rang after 120 ns, not after 400 ns |
 | judged periods at 250 / 100 MHz | 8 / 5 | 4 / 3 | |
 | judged periods at the fast / slow range end | 8 / 3 | 6 / 2 | at the fast end with 2 periods the tolerance (0.08 mV) was below the state's period-to-period wobble and the settling runs wandered (sf -40 C, fs 125 C) |
-| settling of a lock run whose state still moves faster than 0.2 mV per 100 ns | 500 ns | 500 ns | the kick each run starts with decays with about 120 ns (tt 27 C, 250 MHz) |
+| settling of a lock run whose state still moves faster than 0.2 mV per 100 ns | 300 ns | 300 ns | it continues the step's run (no kick); 500 ns while runs restarted from vlp alone, whose kick decayed with about 120 ns (tt 27 C, 250 MHz) |
+| maximum time steps per period | 250 | 250 | the figures move by at most 0.16 % against 1000 (above); a run's CPU follows its step count |
 
-CPU time per run (schematic line, tt 27 C, one thread, on this machine while other jobs ran):
-about 0.7 to 0.8 s per simulated period at 250 MHz, 100 MHz and 25 MHz alike (0.17, 0.08 and
-0.02 s per ns): the time points follow the edges.
+CPU time per run (extracted line, one thread, on this machine while other jobs ran): about
+1 ms per time step whatever the period: with T/1000 about 0.17 s per simulated ns at 250 MHz
+and 0.09 at 100 MHz; with T/250 a quarter of that.
 
 ## Independent check (`independent/`)
 
 `line8_settled.sp` is a hand-written ngspice deck (not generated by `bench.tcl`) for the
 8-stage line at a given point, control voltage and period, with its own loads, sources, steps
-(2 ps) and measurements, and its own settling: the state starts at vdd/2 and 1500 ns pass
-before anything is measured (700 ns until commit d30d06a: at fs 125 C, 250 MHz the state was
-then still 3.5 mV short of where a 3 us run settles, and the falling delay 0.44 % long); then the state's average over one period at the start and 8 periods
-later (run.sh refuses a change of more than 1 mV), the rising and falling line delays tap0 ->
+(T/800 x 0.987) and measurements, and its own settling: the state starts at the value the
+runner settled at (run.sh's 8th argument) and 600 ns pass before anything is measured, the
+other nodes from the operating point (so the deck starts with the kick the runner's continued
+runs no longer have, and lets it decay over five of its 120 ns); without that argument the
+state starts at vdd/2 and 1500 ns pass (700 ns until commit d30d06a: at fs 125 C, 250 MHz the
+state was then still 3.5 mV short of where a 3 us run settles). Then the state's average over
+one period at the start and 8 periods later (run.sh refuses a change of more than 1 mV), the rising and falling line delays tap0 ->
 tap8 (each over 3 pulses, by `meas ... td=`), tap8's high time over 4 pulses / T, and the
 line's current over 8 periods. `sh benches/independent/run.sh NETLIST CELL OUTDIR POINT
-VLP_NODE VCTRL PERIOD_NS` fills its placeholders with sed (model library and section,
-temperature, netlist, an instance line built by pin name with awk, the node, the voltage, the
-period and the times), runs ngspice and checks the results. The bench tests run it at the
-runner's lock vctrl at sf_-40 (100 MHz), fs_125 (250 MHz) and tt_27 (250 MHz) on the
-schematic line and at tt_27 on the extracted one, and compare within 1 % (delays, current)
-and 0.012 of T beyond the runner's own spread (high fraction: the settling criterion bounds
-it to about 1.1 % of T).
+VLP_NODE VCTRL PERIOD_NS [VLP0]` fills its placeholders with sed (model library and section,
+temperature, netlist, an instance line built by pin name with awk, the node and its start, the
+voltage, the period, the step and the times), runs ngspice under a hang guard and checks the
+results: a missing model library, a result that is not a number and an expired hang guard
+each fail it (test bench-5.10). The bench tests run it on the main job's extracted line at the
+runner's lock vctrl and settled state at tt_27 (250 MHz), sf_-40 (100 MHz) and fs_125
+(250 MHz), and compare within 0.2 % (delays), 1 % (current) and 0.012 of T beyond the
+runner's own spread (tap 8's high fraction: the settling criterion bounds it to about 1.1 % of
+T).
 
 ## Bounding points
 
 The 15 points of the full form cover the grid the former pre-layout corner sweep ran
 (tt/ss/ff x -40/27/125 C) and sf/fs besides; the sweep script was retired with this change
 (its last report, `reports/prelayout_corners.md`, names the commit it ran at). The short
-form's points are the specification's `short_points`, to be replaced by the points that bound
-each row in a full run on the extracted line.
+form's points are the specification's `short_points` and `mc_short_points`: typical and, for
+every row recorded as met, the point that bounded it on each side in the last full run, as
+`tclsh spec/bound_points.tcl` finds them in that run's committed verdict
+(`views/line8/check.txt`); test spec-bounds-1.0 fails when one of them is missing from the
+short form.
 
 ## Not done here
 
