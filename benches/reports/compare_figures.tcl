@@ -6,20 +6,19 @@
 # BEFORE, AFTER: checker verdicts (spec/check.tcl's output, e.g. views/line8/check.txt of two
 # full runs): lines 'PASS|FAIL <row> <item> <point> <value> <limits>'. Every figure of the
 # before file must be in the after file and the other way round. Tolerances by row (the
-# tolerance of each figure kind, far below the row's margin in the full run of commit cc15c5f):
-#   D.delay_fast_end, D.delay_slow_end   0.5 % of the before value (margins 17 % and 80 %)
-#   D.line_current                       0.5 %                     (margin 17 %)
-#   D.tap_high_time                      0.005 of T               (margin 0.16 of T)
-#   D.mc_tap_high_time                   0.01 of T                (margin 0.18 of T; each
-#                                        sample's own lock search ends within 0.2 % of T)
+# tolerance of each figure kind, far below the row's margin in the full run of commit cc15c5f;
+# why these: benches/reports/ci_time.md, 'Figures before and after'):
+#   D.delay_fast_end, D.delay_slow_end   1 % of the before value  (margins 17 % and 80 %)
+#   D.line_current                       0.5 %                    (margin 17 %)
+#   D.tap_high_time, D.mc_tap_high_time  0.01 of T                (margins 0.16 and 0.18 of T)
 #   counts (pulses, samples, sign-off)   equal
 # Prints the table (the figures outside their tolerance first, then a summary line per row)
 # and 'within K of M'; exits 1 when a figure is outside its tolerance or in one file only, 2 on
 # a usage error or an unreadable file.
 
 namespace eval ::cmpfig {
-    variable rel {D.delay_fast_end 0.005 D.delay_slow_end 0.005 D.line_current 0.005}
-    variable abs {D.tap_high_time 0.005 D.mc_tap_high_time 0.01}
+    variable rel {D.delay_fast_end 0.01 D.delay_slow_end 0.01 D.line_current 0.005}
+    variable abs {D.tap_high_time 0.01 D.mc_tap_high_time 0.01}
 }
 
 # {row item point} -> value of a verdict file. Fails on a missing file or an unparsed

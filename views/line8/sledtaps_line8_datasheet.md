@@ -6,11 +6,11 @@ loop inside the line holds the taps' high time near half a period.
 
 Figures measured by the benches of sled-taps (ngspice, kit sky130A combined models), run:
 
-    tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit cc15c5f; date 2026-12-18T02:48:17Z
+    tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1 -hints {views/line8/sledtaps_line8_extra.txt} -steps 250; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 523b174; date 2026-12-18T08:34:01Z
 
 Netlist: post-layout, from Magic's extraction of a flattened copy of the delivered GDS
 with capacitance only (C-only, no resistance extraction), as the sign-off flow runs it.
-Layout measured (the figures file's build line): gds sha256 09dee414447805df17a7df605675a038dc46e9264af8b3a4ddd32d7823bb7ebd sledtaps_line8.gds.
+Layout measured (the figures file's build line): gds sha256 d8ea0607176c1b4f417a8104430960b6799375b956d35dcae56ef6f4454c34a6 sledtaps_line8.gds.
 
 Form: **full** (the main job): every point of the specification and the Monte Carlo with 40 samples at each Monte Carlo point.
 
@@ -49,41 +49,41 @@ Least and greatest high fraction: over every tap, both frequencies and every cou
 
 | point | line delay at 1.5 V (ns) | line delay at 0.7 V (ns) | current (uA) | least high fraction | greatest high fraction | high fraction farthest from 0.5 | most missing pulses |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 2.761 | 33.263 | 189.07 | 0.4839 (tap2) | 0.5135 (tap7) | 0.4839 (tap2) | 0 (tap0) |
-| tt_-40 | 2.5811 | 58.447 | 185.7 | 0.4817 (tap2) | 0.5082 (tap7) | 0.4817 (tap2) | 0 (tap0) |
-| tt_125 | 3.0015 | 21.492 | 199.9 | 0.4918 (tap2) | 0.5315 (tap8) | 0.5315 (tap8) | 0 (tap0) |
-| ss_-40 | 2.8762 | 78.48 | 185.19 | 0.4832 (tap2) | 0.5084 (tap7) | 0.4832 (tap2) | 0 (tap0) |
-| ss_27 | 3.077 | 40.737 | 187.87 | 0.4863 (tap2) | 0.515 (tap7) | 0.515 (tap7) | 0 (tap0) |
-| ss_125 | 3.3204 | 24.406 | 195.76 | 0.4943 (tap2) | 0.5351 (tap8) | 0.5351 (tap8) | 0 (tap0) |
-| ff_-40 | 2.3121 | 44.44 | 186.5 | 0.4793 (tap2) | 0.5084 (tap7) | 0.4793 (tap2) | 0 (tap0) |
-| ff_27 | 2.4956 | 27.647 | 191.36 | 0.4813 (tap2) | 0.5135 (tap7) | 0.4813 (tap2) | 0 (tap0) |
-| ff_125 | 2.7322 | 19.132 | 206.69 | 0.4897 (tap2) | 0.5295 (tap8) | 0.5295 (tap8) | 0 (tap0) |
-| sf_-40 | 2.6659 | 39.69 | 186.27 | 0.4777 (tap2) | 0.4991 (tap7) | 0.4777 (tap2) | 0 (tap0) |
-| sf_27 | 2.7942 | 25.366 | 189.07 | 0.4767 (tap3) | 0.5002 (tap7) | 0.4767 (tap3) | 0 (tap0) |
-| sf_125 | 2.9629 | 17.993 | 198.92 | 0.4803 (tap3) | 0.5085 (tap8) | 0.4803 (tap3) | 0 (tap0) |
-| fs_-40 | 2.513 | 94.613 | 185.04 | 0.4888 (tap2) | 0.524 (tap7) | 0.524 (tap7) | 0 (tap0) |
-| fs_27 | 2.7421 | 45.771 | 189.09 | 0.495 (tap2) | 0.5401 (tap8) | 0.5401 (tap8) | 0 (tap0) |
-| fs_125 | 3.0436 | 26.511 | 201.14 | 0.5105 (tap0) | 0.5855 (tap8) | 0.5855 (tap8) | 0 (tap0) |
+| tt_27 | 2.7471 | 33.263 | 189.08 | 0.4839 (tap2) | 0.5146 (tap7) | 0.4839 (tap2) | 0 (tap0) |
+| tt_-40 | 2.5674 | 58.427 | 185.7 | 0.4818 (tap2) | 0.5081 (tap7) | 0.4818 (tap2) | 0 (tap0) |
+| tt_125 | 2.9885 | 21.492 | 199.91 | 0.4919 (tap2) | 0.5316 (tap8) | 0.5316 (tap8) | 0 (tap0) |
+| ss_-40 | 2.8765 | 78.49 | 185.17 | 0.4838 (tap2) | 0.5086 (tap7) | 0.4838 (tap2) | 0 (tap0) |
+| ss_27 | 3.0705 | 40.74 | 187.87 | 0.4866 (tap2) | 0.5155 (tap7) | 0.5155 (tap7) | 0 (tap0) |
+| ss_125 | 3.3175 | 24.406 | 195.79 | 0.4944 (tap2) | 0.5348 (tap8) | 0.5348 (tap8) | 0 (tap0) |
+| ff_-40 | 2.3026 | 44.443 | 186.53 | 0.4795 (tap2) | 0.5082 (tap7) | 0.4795 (tap2) | 0 (tap0) |
+| ff_27 | 2.4782 | 27.647 | 191.4 | 0.4814 (tap2) | 0.5134 (tap7) | 0.4814 (tap2) | 0 (tap0) |
+| ff_125 | 2.7186 | 19.132 | 206.71 | 0.4898 (tap2) | 0.5289 (tap8) | 0.5289 (tap8) | 0 (tap0) |
+| sf_-40 | 2.6579 | 39.69 | 186.26 | 0.4772 (tap3) | 0.5003 (tap7) | 0.4772 (tap3) | 0 (tap0) |
+| sf_27 | 2.7805 | 25.366 | 189.1 | 0.477 (tap3) | 0.5003 (tap7) | 0.477 (tap3) | 0 (tap0) |
+| sf_125 | 2.964 | 17.993 | 198.93 | 0.4802 (tap3) | 0.5085 (tap8) | 0.4802 (tap3) | 0 (tap0) |
+| fs_-40 | 2.514 | 94.613 | 185.04 | 0.4889 (tap2) | 0.5237 (tap7) | 0.5237 (tap7) | 0 (tap0) |
+| fs_27 | 2.7433 | 45.771 | 189.1 | 0.4951 (tap2) | 0.5389 (tap8) | 0.5389 (tap8) | 0 (tap0) |
+| fs_125 | 3.0448 | 26.511 | 201.16 | 0.51025 (tap0) | 0.5799 (tap8) | 0.5799 (tap8) | 0 (tap0) |
 
 High fraction per tap (the value farthest from 0.5 over both frequencies and every counted period; row D.tap_high_time):
 
 | point | tap0 | tap1 | tap2 | tap3 | tap4 | tap5 | tap6 | tap7 | tap8 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.4964 | 0.4897 | 0.4839 | 0.4848 | 0.4911 | 0.49575 | 0.5063 | 0.5135 | 0.5127 |
-| tt_-40 | 0.49525 | 0.4877 | 0.4817 | 0.4829 | 0.48675 | 0.48825 | 0.49 | 0.4915 | 0.4895 |
-| tt_125 | 0.50325 | 0.4966 | 0.4918 | 0.4936 | 0.507 | 0.51225 | 0.521 | 0.5306 | 0.5315 |
-| ss_-40 | 0.49575 | 0.4884 | 0.4832 | 0.4849 | 0.48975 | 0.491 | 0.49275 | 0.5084 | 0.493 |
-| ss_27 | 0.4973 | 0.4913 | 0.4863 | 0.4879 | 0.494 | 0.5007 | 0.5081 | 0.515 | 0.5146 |
-| ss_125 | 0.5035 | 0.50375 | 0.4943 | 0.508 | 0.51325 | 0.51925 | 0.52575 | 0.5335 | 0.5351 |
-| ff_-40 | 0.4943 | 0.4858 | 0.4793 | 0.4801 | 0.48525 | 0.48725 | 0.48925 | 0.49125 | 0.48925 |
-| ff_27 | 0.4949 | 0.4877 | 0.4813 | 0.4821 | 0.489 | 0.49375 | 0.5055 | 0.5135 | 0.5128 |
-| ff_125 | 0.5035 | 0.4948 | 0.4897 | 0.4916 | 0.5035 | 0.5092 | 0.5193 | 0.5288 | 0.5295 |
-| sf_-40 | 0.493 | 0.4847 | 0.4777 | 0.4778 | 0.4822 | 0.484 | 0.48525 | 0.48625 | 0.484 |
-| sf_27 | 0.4925 | 0.4846 | 0.4773 | 0.4767 | 0.4815 | 0.4872 | 0.49 | 0.49175 | 0.4905 |
-| sf_125 | 0.4945 | 0.4876 | 0.4808 | 0.4803 | 0.486 | 0.4933 | 0.50225 | 0.5084 | 0.5085 |
-| fs_-40 | 0.49825 | 0.493 | 0.4888 | 0.491 | 0.4935 | 0.5071 | 0.5158 | 0.524 | 0.5233 |
-| fs_27 | 0.5025 | 0.4984 | 0.495 | 0.4988 | 0.5084 | 0.5185 | 0.5292 | 0.539 | 0.5401 |
-| fs_125 | 0.5126 | 0.513 | 0.5127 | 0.5195 | 0.5346 | 0.551 | 0.568 | 0.5813 | 0.5855 |
+| tt_27 | 0.4964 | 0.4896 | 0.4839 | 0.4849 | 0.4911 | 0.49575 | 0.5072 | 0.5146 | 0.5138 |
+| tt_-40 | 0.49525 | 0.4878 | 0.4818 | 0.4831 | 0.4865 | 0.48825 | 0.48975 | 0.4915 | 0.4895 |
+| tt_125 | 0.503 | 0.4967 | 0.4919 | 0.4938 | 0.5065 | 0.51175 | 0.5211 | 0.5305 | 0.5316 |
+| ss_-40 | 0.4955 | 0.4889 | 0.4838 | 0.4856 | 0.4895 | 0.491 | 0.49275 | 0.5086 | 0.49275 |
+| ss_27 | 0.4974 | 0.4914 | 0.4866 | 0.4882 | 0.4942 | 0.501 | 0.5085 | 0.5155 | 0.515 |
+| ss_125 | 0.50325 | 0.50325 | 0.4944 | 0.50725 | 0.51225 | 0.5185 | 0.5245 | 0.5333 | 0.5348 |
+| ff_-40 | 0.4944 | 0.4861 | 0.4795 | 0.4804 | 0.4855 | 0.4875 | 0.4895 | 0.49175 | 0.4895 |
+| ff_27 | 0.495 | 0.4878 | 0.4814 | 0.4822 | 0.4891 | 0.49375 | 0.5055 | 0.5134 | 0.5128 |
+| ff_125 | 0.50325 | 0.495 | 0.4898 | 0.4918 | 0.503 | 0.5091 | 0.519 | 0.5284 | 0.5289 |
+| sf_-40 | 0.493 | 0.4844 | 0.4773 | 0.4772 | 0.4817 | 0.48375 | 0.485 | 0.48625 | 0.48375 |
+| sf_27 | 0.4926 | 0.4848 | 0.4777 | 0.477 | 0.4818 | 0.4877 | 0.49 | 0.49175 | 0.4905 |
+| sf_125 | 0.4945 | 0.4878 | 0.4807 | 0.4802 | 0.4861 | 0.4933 | 0.50175 | 0.5083 | 0.5085 |
+| fs_-40 | 0.49825 | 0.4932 | 0.4889 | 0.49125 | 0.49325 | 0.5069 | 0.5156 | 0.5237 | 0.5229 |
+| fs_27 | 0.5027 | 0.4984 | 0.4951 | 0.49875 | 0.508 | 0.5179 | 0.5285 | 0.5381 | 0.5389 |
+| fs_125 | 0.5122 | 0.512 | 0.51175 | 0.5176 | 0.5319 | 0.5472 | 0.5633 | 0.5762 | 0.5799 |
 
 ## Monte Carlo (mismatch)
 
@@ -92,47 +92,47 @@ Limits: mc_tap_high_fraction 0.25 .. 0.75 T (row D.mc_tap_high_time); mc_tap_mis
 
 | point | frequency (MHz) | samples measured | high fraction farthest from 0.5 | most missing pulses |
 |---|---|---|---|---|
-| sf_mm_-40 | 100 | 40 | 0.4653 | 0 |
-| fs_mm_125 | 250 | 40 | 0.57 | 0 |
+| sf_mm_-40 | 100 | 40 | 0.4651 | 0 |
+| fs_mm_125 | 250 | 40 | 0.568 | 0 |
 
 Informative figures of the same samples (the benches' informative file, as written):
 
 | figure | item | point | value |
 |---|---|---|---|
-| mc_lock_vctrl_least_v | - | sf_mm_-40 | 0.84344 |
-| mc_lock_vctrl_greatest_v | - | sf_mm_-40 | 0.84613 |
-| mc_tap_high_fraction_least | - | sf_mm_-40 | 0.4653 |
-| mc_tap_high_fraction_greatest | - | sf_mm_-40 | 0.5144 |
+| mc_lock_vctrl_least_v | - | sf_mm_-40 | 0.84326 |
+| mc_lock_vctrl_greatest_v | - | sf_mm_-40 | 0.84619 |
+| mc_tap_high_fraction_least | - | sf_mm_-40 | 0.4651 |
+| mc_tap_high_fraction_greatest | - | sf_mm_-40 | 0.5139 |
 | mc_step_worst_error_ps | - | sf_mm_-40 | 42 |
 | mc_period_ns | - | sf_mm_-40 | 10 |
-| mc_cpu_s | - | sf_mm_-40 | 3250.2 |
-| mc_lock_vctrl_least_v | - | fs_mm_125 | 1.0834 |
-| mc_lock_vctrl_greatest_v | - | fs_mm_125 | 1.0882 |
-| mc_tap_high_fraction_least | - | fs_mm_125 | 0.50525 |
-| mc_tap_high_fraction_greatest | - | fs_mm_125 | 0.57 |
+| mc_cpu_s | - | sf_mm_-40 | 803.26 |
+| mc_lock_vctrl_least_v | - | fs_mm_125 | 1.0837 |
+| mc_lock_vctrl_greatest_v | - | fs_mm_125 | 1.0885 |
+| mc_tap_high_fraction_least | - | fs_mm_125 | 0.50475 |
+| mc_tap_high_fraction_greatest | - | fs_mm_125 | 0.568 |
 | mc_step_worst_error_ps | - | fs_mm_125 | 13 |
 | mc_period_ns | - | fs_mm_125 | 4 |
-| mc_cpu_s | - | fs_mm_125 | 16327 |
+| mc_cpu_s | - | fs_mm_125 | 1693.7 |
 
 ## More figures of the same run (informative)
 
 | point | line_delay_rise_at_vctrl_max_ns (ns) | line_delay_fall_at_vctrl_max_ns (ns) | line_delay_rise_at_vctrl_min_ns (ns) | line_delay_fall_at_vctrl_min_ns (ns) | lock_vctrl_v (f250mhz) (V) | lock_line_delay_rise_ns (f250mhz) (ns) | lock_line_delay_fall_ns (f250mhz) (ns) | lock_vctrl_v (f100mhz) (V) | lock_line_delay_rise_ns (f100mhz) (ns) | lock_line_delay_fall_ns (f100mhz) (ns) | line_supply_current_f100mhz_ua (uA) | in -> tap0 rise / fall at the 250 MHz lock point (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 2.4909 | 2.761 | 33.263 | 34.64 | 1.0795 | 4.001 | 4.0137 | 0.8407 | 10.001 | 10.162 | 76.646 | 0.483 / 0.47237 |
-| tt_-40 | 2.3251 | 2.5811 | 58.447 | 62.255 | 1.0741 | 3.9973 | 3.975 | 0.86577 | 10.002 | 10.106 | 73.184 | 0.487 / 0.468 |
-| tt_125 | 2.6238 | 3.0015 | 21.492 | 22.36 | 1.0764 | 4.001 | 4.085 | 0.80968 | 9.999 | 10.299 | 90.508 | 0.467 / 0.48 |
-| ss_-40 | 2.5722 | 2.8762 | 78.48 | 89.26 | 1.1159 | 4 | 3.989 | 0.88938 | 10.003 | 10.109 | 72.622 | 0.478 / 0.461 |
-| ss_27 | 2.7527 | 3.077 | 40.737 | 42.74 | 1.125 | 4.001 | 4.0328 | 0.86293 | 10.007 | 10.179 | 74.774 | 0.475 / 0.467 |
-| ss_125 | 2.8761 | 3.3204 | 24.406 | 25.618 | 1.1196 | 4 | 4.1253 | 0.82691 | 10.007 | 10.333 | 84.855 | 0.465 / 0.47863 |
-| ff_-40 | 2.1002 | 2.3121 | 44.44 | 46.187 | 1.0369 | 3.999 | 3.975 | 0.84335 | 10.001 | 10.124 | 74.251 | 0.494 / 0.475 |
-| ff_27 | 2.2587 | 2.4956 | 27.647 | 28.292 | 1.0416 | 4.001 | 4.007 | 0.82076 | 9.9996 | 10.178 | 79.558 | 0.488 / 0.476 |
-| ff_125 | 2.4005 | 2.7322 | 19.132 | 19.772 | 1.0436 | 4.0004 | 4.063 | 0.7946 | 9.998 | 10.28 | 98.019 | 0.464 / 0.478 |
-| sf_-40 | 2.419 | 2.6659 | 39.69 | 40.57 | 1.0647 | 4 | 3.9636 | 0.84469 | 10.002 | 10.036 | 73.444 | 0.491 / 0.46363 |
-| sf_27 | 2.569 | 2.7942 | 25.51 | 25.366 | 1.0721 | 4.001 | 3.9882 | 0.82099 | 9.9998 | 10.06 | 76.437 | 0.489 / 0.464 |
-| sf_125 | 2.6827 | 2.9629 | 17.995 | 17.993 | 1.0705 | 4 | 4.035 | 0.79109 | 9.999 | 10.139 | 89.015 | 0.475 / 0.464 |
-| fs_-40 | 2.2603 | 2.513 | 94.613 | 135.27 | 1.0862 | 3.999 | 4.0057 | 0.88647 | 10.003 | 10.239 | 72.966 | 0.484 / 0.477 |
-| fs_27 | 2.4384 | 2.7421 | 45.771 | 59.1 | 1.09 | 3.999 | 4.057 | 0.86012 | 10 | 10.374 | 76.918 | 0.478 / 0.485 |
-| fs_125 | 2.5906 | 3.0436 | 26.511 | 32.336 | 1.0853 | 4.001 | 4.1744 | 0.82786 | 10.01 | 10.734 | 92.04 | 0.459 / 0.501 |
+| tt_27 | 2.4926 | 2.7471 | 33.263 | 34.64 | 1.0796 | 4.001 | 4.0144 | 0.8408 | 10.002 | 10.17 | 76.647 | 0.482 / 0.471 |
+| tt_-40 | 2.3265 | 2.5674 | 58.427 | 61.932 | 1.0742 | 3.998 | 3.975 | 0.86582 | 10.001 | 10.107 | 73.203 | 0.486 / 0.467 |
+| tt_125 | 2.6252 | 2.9885 | 21.492 | 22.36 | 1.0766 | 4 | 4.083 | 0.80983 | 9.9942 | 10.293 | 90.5 | 0.467 / 0.479 |
+| ss_-40 | 2.5733 | 2.8765 | 78.49 | 89.25 | 1.1159 | 4 | 3.9889 | 0.88936 | 10.006 | 10.111 | 72.611 | 0.477 / 0.45913 |
+| ss_27 | 2.754 | 3.0705 | 40.74 | 42.73 | 1.1251 | 4.0009 | 4.0329 | 0.86301 | 10.008 | 10.184 | 74.783 | 0.47413 / 0.46513 |
+| ss_125 | 2.8776 | 3.3175 | 24.406 | 25.618 | 1.12 | 3.999 | 4.119 | 0.82703 | 10.006 | 10.33 | 84.856 | 0.464 / 0.477 |
+| ff_-40 | 2.102 | 2.3026 | 44.443 | 46.15 | 1.037 | 3.998 | 3.9766 | 0.84345 | 10.001 | 10.121 | 74.28 | 0.494 / 0.474 |
+| ff_27 | 2.2602 | 2.4782 | 27.647 | 28.292 | 1.0419 | 3.998 | 4.004 | 0.8209 | 9.997 | 10.175 | 79.58 | 0.487 / 0.475 |
+| ff_125 | 2.4025 | 2.7186 | 19.132 | 19.772 | 1.0438 | 4 | 4.062 | 0.79465 | 9.996 | 10.275 | 97.998 | 0.464 / 0.477 |
+| sf_-40 | 2.4196 | 2.6579 | 39.69 | 40.6 | 1.0647 | 4.0012 | 3.965 | 0.84471 | 10.004 | 10.035 | 73.464 | 0.49 / 0.462 |
+| sf_27 | 2.571 | 2.7805 | 25.51 | 25.366 | 1.0723 | 4.001 | 3.988 | 0.82109 | 10.001 | 10.065 | 76.471 | 0.488 / 0.463 |
+| sf_125 | 2.6837 | 2.964 | 17.995 | 17.993 | 1.0706 | 4 | 4.0336 | 0.79118 | 9.998 | 10.138 | 89.017 | 0.475 / 0.463 |
+| fs_-40 | 2.2616 | 2.514 | 94.613 | 135.26 | 1.0863 | 3.999 | 4.005 | 0.88651 | 10.007 | 10.241 | 72.982 | 0.482 / 0.475 |
+| fs_27 | 2.44 | 2.7433 | 45.771 | 59.103 | 1.09 | 4 | 4.056 | 0.86024 | 10.002 | 10.364 | 76.932 | 0.477 / 0.484 |
+| fs_125 | 2.5924 | 3.0448 | 26.511 | 32.381 | 1.0855 | 4 | 4.169 | 0.82812 | 10.002 | 10.679 | 91.965 | 0.459 / 0.5 |
 
 ## Verdict of the specification checker
 
@@ -146,28 +146,28 @@ PASS SO.drc_klayout - - 0 <=0
 PASS SO.lvs - - 1 >=1
 PASS SO.pex - - 0 <=0
 PASS SO.joined - - 0 <=0
-PASS D.delay_fast_end - tt_-40 2.58109 <=4.0
-PASS D.delay_fast_end - tt_27 2.76099 <=4.0
-PASS D.delay_fast_end - tt_125 3.0015 <=4.0
-PASS D.delay_fast_end - ss_-40 2.87624 <=4.0
-PASS D.delay_fast_end - ss_27 3.077 <=4.0
-PASS D.delay_fast_end - ss_125 3.3204 <=4.0
-PASS D.delay_fast_end - ff_-40 2.31214 <=4.0
-PASS D.delay_fast_end - ff_27 2.49559 <=4.0
-PASS D.delay_fast_end - ff_125 2.73217 <=4.0
-PASS D.delay_fast_end - sf_-40 2.66587 <=4.0
-PASS D.delay_fast_end - sf_27 2.79425 <=4.0
-PASS D.delay_fast_end - sf_125 2.96287 <=4.0
-PASS D.delay_fast_end - fs_-40 2.513 <=4.0
-PASS D.delay_fast_end - fs_27 2.7421 <=4.0
-PASS D.delay_fast_end - fs_125 3.04364 <=4.0
-PASS D.delay_slow_end - tt_-40 58.447 >=10.0
+PASS D.delay_fast_end - tt_-40 2.56741 <=4.0
+PASS D.delay_fast_end - tt_27 2.74709 <=4.0
+PASS D.delay_fast_end - tt_125 2.9885 <=4.0
+PASS D.delay_fast_end - ss_-40 2.87649 <=4.0
+PASS D.delay_fast_end - ss_27 3.0705 <=4.0
+PASS D.delay_fast_end - ss_125 3.31752 <=4.0
+PASS D.delay_fast_end - ff_-40 2.30265 <=4.0
+PASS D.delay_fast_end - ff_27 2.4782 <=4.0
+PASS D.delay_fast_end - ff_125 2.71865 <=4.0
+PASS D.delay_fast_end - sf_-40 2.65794 <=4.0
+PASS D.delay_fast_end - sf_27 2.78051 <=4.0
+PASS D.delay_fast_end - sf_125 2.96395 <=4.0
+PASS D.delay_fast_end - fs_-40 2.514 <=4.0
+PASS D.delay_fast_end - fs_27 2.7433 <=4.0
+PASS D.delay_fast_end - fs_125 3.0448 <=4.0
+PASS D.delay_slow_end - tt_-40 58.4273 >=10.0
 PASS D.delay_slow_end - tt_27 33.2627 >=10.0
 PASS D.delay_slow_end - tt_125 21.4917 >=10.0
-PASS D.delay_slow_end - ss_-40 78.48 >=10.0
-PASS D.delay_slow_end - ss_27 40.7367 >=10.0
+PASS D.delay_slow_end - ss_-40 78.49 >=10.0
+PASS D.delay_slow_end - ss_27 40.74 >=10.0
 PASS D.delay_slow_end - ss_125 24.406 >=10.0
-PASS D.delay_slow_end - ff_-40 44.44 >=10.0
+PASS D.delay_slow_end - ff_-40 44.4433 >=10.0
 PASS D.delay_slow_end - ff_27 27.647 >=10.0
 PASS D.delay_slow_end - ff_125 19.1323 >=10.0
 PASS D.delay_slow_end - sf_-40 39.69 >=10.0
@@ -313,157 +313,157 @@ PASS D.tap_pulses tap8 fs_27 0 <=0
 PASS D.tap_pulses tap8 fs_125 0 <=0
 PASS D.tap_high_time tap0 tt_-40 0.49525 >=0.25,<=0.75
 PASS D.tap_high_time tap0 tt_27 0.4964 >=0.25,<=0.75
-PASS D.tap_high_time tap0 tt_125 0.50325 >=0.25,<=0.75
-PASS D.tap_high_time tap0 ss_-40 0.49575 >=0.25,<=0.75
-PASS D.tap_high_time tap0 ss_27 0.4973 >=0.25,<=0.75
-PASS D.tap_high_time tap0 ss_125 0.5035 >=0.25,<=0.75
-PASS D.tap_high_time tap0 ff_-40 0.4943 >=0.25,<=0.75
-PASS D.tap_high_time tap0 ff_27 0.4949 >=0.25,<=0.75
-PASS D.tap_high_time tap0 ff_125 0.5035 >=0.25,<=0.75
+PASS D.tap_high_time tap0 tt_125 0.503 >=0.25,<=0.75
+PASS D.tap_high_time tap0 ss_-40 0.4955 >=0.25,<=0.75
+PASS D.tap_high_time tap0 ss_27 0.4974 >=0.25,<=0.75
+PASS D.tap_high_time tap0 ss_125 0.50325 >=0.25,<=0.75
+PASS D.tap_high_time tap0 ff_-40 0.4944 >=0.25,<=0.75
+PASS D.tap_high_time tap0 ff_27 0.495 >=0.25,<=0.75
+PASS D.tap_high_time tap0 ff_125 0.50325 >=0.25,<=0.75
 PASS D.tap_high_time tap0 sf_-40 0.493 >=0.25,<=0.75
-PASS D.tap_high_time tap0 sf_27 0.4925 >=0.25,<=0.75
+PASS D.tap_high_time tap0 sf_27 0.4926 >=0.25,<=0.75
 PASS D.tap_high_time tap0 sf_125 0.4945 >=0.25,<=0.75
 PASS D.tap_high_time tap0 fs_-40 0.49825 >=0.25,<=0.75
-PASS D.tap_high_time tap0 fs_27 0.5025 >=0.25,<=0.75
-PASS D.tap_high_time tap0 fs_125 0.5126 >=0.25,<=0.75
-PASS D.tap_high_time tap1 tt_-40 0.4877 >=0.25,<=0.75
-PASS D.tap_high_time tap1 tt_27 0.4897 >=0.25,<=0.75
-PASS D.tap_high_time tap1 tt_125 0.4966 >=0.25,<=0.75
-PASS D.tap_high_time tap1 ss_-40 0.4884 >=0.25,<=0.75
-PASS D.tap_high_time tap1 ss_27 0.4913 >=0.25,<=0.75
-PASS D.tap_high_time tap1 ss_125 0.50375 >=0.25,<=0.75
-PASS D.tap_high_time tap1 ff_-40 0.4858 >=0.25,<=0.75
-PASS D.tap_high_time tap1 ff_27 0.4877 >=0.25,<=0.75
-PASS D.tap_high_time tap1 ff_125 0.4948 >=0.25,<=0.75
-PASS D.tap_high_time tap1 sf_-40 0.4847 >=0.25,<=0.75
-PASS D.tap_high_time tap1 sf_27 0.4846 >=0.25,<=0.75
-PASS D.tap_high_time tap1 sf_125 0.4876 >=0.25,<=0.75
-PASS D.tap_high_time tap1 fs_-40 0.493 >=0.25,<=0.75
+PASS D.tap_high_time tap0 fs_27 0.5027 >=0.25,<=0.75
+PASS D.tap_high_time tap0 fs_125 0.5122 >=0.25,<=0.75
+PASS D.tap_high_time tap1 tt_-40 0.4878 >=0.25,<=0.75
+PASS D.tap_high_time tap1 tt_27 0.4896 >=0.25,<=0.75
+PASS D.tap_high_time tap1 tt_125 0.4967 >=0.25,<=0.75
+PASS D.tap_high_time tap1 ss_-40 0.4889 >=0.25,<=0.75
+PASS D.tap_high_time tap1 ss_27 0.4914 >=0.25,<=0.75
+PASS D.tap_high_time tap1 ss_125 0.50325 >=0.25,<=0.75
+PASS D.tap_high_time tap1 ff_-40 0.4861 >=0.25,<=0.75
+PASS D.tap_high_time tap1 ff_27 0.4878 >=0.25,<=0.75
+PASS D.tap_high_time tap1 ff_125 0.495 >=0.25,<=0.75
+PASS D.tap_high_time tap1 sf_-40 0.4844 >=0.25,<=0.75
+PASS D.tap_high_time tap1 sf_27 0.4848 >=0.25,<=0.75
+PASS D.tap_high_time tap1 sf_125 0.4878 >=0.25,<=0.75
+PASS D.tap_high_time tap1 fs_-40 0.4932 >=0.25,<=0.75
 PASS D.tap_high_time tap1 fs_27 0.4984 >=0.25,<=0.75
-PASS D.tap_high_time tap1 fs_125 0.513 >=0.25,<=0.75
-PASS D.tap_high_time tap2 tt_-40 0.4817 >=0.25,<=0.75
+PASS D.tap_high_time tap1 fs_125 0.512 >=0.25,<=0.75
+PASS D.tap_high_time tap2 tt_-40 0.4818 >=0.25,<=0.75
 PASS D.tap_high_time tap2 tt_27 0.4839 >=0.25,<=0.75
-PASS D.tap_high_time tap2 tt_125 0.4918 >=0.25,<=0.75
-PASS D.tap_high_time tap2 ss_-40 0.4832 >=0.25,<=0.75
-PASS D.tap_high_time tap2 ss_27 0.4863 >=0.25,<=0.75
-PASS D.tap_high_time tap2 ss_125 0.4943 >=0.25,<=0.75
-PASS D.tap_high_time tap2 ff_-40 0.4793 >=0.25,<=0.75
-PASS D.tap_high_time tap2 ff_27 0.4813 >=0.25,<=0.75
-PASS D.tap_high_time tap2 ff_125 0.4897 >=0.25,<=0.75
-PASS D.tap_high_time tap2 sf_-40 0.4777 >=0.25,<=0.75
-PASS D.tap_high_time tap2 sf_27 0.4773 >=0.25,<=0.75
-PASS D.tap_high_time tap2 sf_125 0.4808 >=0.25,<=0.75
-PASS D.tap_high_time tap2 fs_-40 0.4888 >=0.25,<=0.75
-PASS D.tap_high_time tap2 fs_27 0.495 >=0.25,<=0.75
-PASS D.tap_high_time tap2 fs_125 0.5127 >=0.25,<=0.75
-PASS D.tap_high_time tap3 tt_-40 0.4829 >=0.25,<=0.75
-PASS D.tap_high_time tap3 tt_27 0.4848 >=0.25,<=0.75
-PASS D.tap_high_time tap3 tt_125 0.4936 >=0.25,<=0.75
-PASS D.tap_high_time tap3 ss_-40 0.4849 >=0.25,<=0.75
-PASS D.tap_high_time tap3 ss_27 0.4879 >=0.25,<=0.75
-PASS D.tap_high_time tap3 ss_125 0.508 >=0.25,<=0.75
-PASS D.tap_high_time tap3 ff_-40 0.4801 >=0.25,<=0.75
-PASS D.tap_high_time tap3 ff_27 0.4821 >=0.25,<=0.75
-PASS D.tap_high_time tap3 ff_125 0.4916 >=0.25,<=0.75
-PASS D.tap_high_time tap3 sf_-40 0.4778 >=0.25,<=0.75
-PASS D.tap_high_time tap3 sf_27 0.4767 >=0.25,<=0.75
-PASS D.tap_high_time tap3 sf_125 0.4803 >=0.25,<=0.75
-PASS D.tap_high_time tap3 fs_-40 0.491 >=0.25,<=0.75
-PASS D.tap_high_time tap3 fs_27 0.4988 >=0.25,<=0.75
-PASS D.tap_high_time tap3 fs_125 0.5195 >=0.25,<=0.75
-PASS D.tap_high_time tap4 tt_-40 0.48675 >=0.25,<=0.75
+PASS D.tap_high_time tap2 tt_125 0.4919 >=0.25,<=0.75
+PASS D.tap_high_time tap2 ss_-40 0.4838 >=0.25,<=0.75
+PASS D.tap_high_time tap2 ss_27 0.4866 >=0.25,<=0.75
+PASS D.tap_high_time tap2 ss_125 0.4944 >=0.25,<=0.75
+PASS D.tap_high_time tap2 ff_-40 0.4795 >=0.25,<=0.75
+PASS D.tap_high_time tap2 ff_27 0.4814 >=0.25,<=0.75
+PASS D.tap_high_time tap2 ff_125 0.4898 >=0.25,<=0.75
+PASS D.tap_high_time tap2 sf_-40 0.4773 >=0.25,<=0.75
+PASS D.tap_high_time tap2 sf_27 0.4777 >=0.25,<=0.75
+PASS D.tap_high_time tap2 sf_125 0.4807 >=0.25,<=0.75
+PASS D.tap_high_time tap2 fs_-40 0.4889 >=0.25,<=0.75
+PASS D.tap_high_time tap2 fs_27 0.4951 >=0.25,<=0.75
+PASS D.tap_high_time tap2 fs_125 0.51175 >=0.25,<=0.75
+PASS D.tap_high_time tap3 tt_-40 0.4831 >=0.25,<=0.75
+PASS D.tap_high_time tap3 tt_27 0.4849 >=0.25,<=0.75
+PASS D.tap_high_time tap3 tt_125 0.4938 >=0.25,<=0.75
+PASS D.tap_high_time tap3 ss_-40 0.4856 >=0.25,<=0.75
+PASS D.tap_high_time tap3 ss_27 0.4882 >=0.25,<=0.75
+PASS D.tap_high_time tap3 ss_125 0.50725 >=0.25,<=0.75
+PASS D.tap_high_time tap3 ff_-40 0.4804 >=0.25,<=0.75
+PASS D.tap_high_time tap3 ff_27 0.4822 >=0.25,<=0.75
+PASS D.tap_high_time tap3 ff_125 0.4918 >=0.25,<=0.75
+PASS D.tap_high_time tap3 sf_-40 0.4772 >=0.25,<=0.75
+PASS D.tap_high_time tap3 sf_27 0.477 >=0.25,<=0.75
+PASS D.tap_high_time tap3 sf_125 0.4802 >=0.25,<=0.75
+PASS D.tap_high_time tap3 fs_-40 0.49125 >=0.25,<=0.75
+PASS D.tap_high_time tap3 fs_27 0.49875 >=0.25,<=0.75
+PASS D.tap_high_time tap3 fs_125 0.5176 >=0.25,<=0.75
+PASS D.tap_high_time tap4 tt_-40 0.4865 >=0.25,<=0.75
 PASS D.tap_high_time tap4 tt_27 0.4911 >=0.25,<=0.75
-PASS D.tap_high_time tap4 tt_125 0.507 >=0.25,<=0.75
-PASS D.tap_high_time tap4 ss_-40 0.48975 >=0.25,<=0.75
-PASS D.tap_high_time tap4 ss_27 0.494 >=0.25,<=0.75
-PASS D.tap_high_time tap4 ss_125 0.51325 >=0.25,<=0.75
-PASS D.tap_high_time tap4 ff_-40 0.48525 >=0.25,<=0.75
-PASS D.tap_high_time tap4 ff_27 0.489 >=0.25,<=0.75
-PASS D.tap_high_time tap4 ff_125 0.5035 >=0.25,<=0.75
-PASS D.tap_high_time tap4 sf_-40 0.4822 >=0.25,<=0.75
-PASS D.tap_high_time tap4 sf_27 0.4815 >=0.25,<=0.75
-PASS D.tap_high_time tap4 sf_125 0.486 >=0.25,<=0.75
-PASS D.tap_high_time tap4 fs_-40 0.4935 >=0.25,<=0.75
-PASS D.tap_high_time tap4 fs_27 0.5084 >=0.25,<=0.75
-PASS D.tap_high_time tap4 fs_125 0.5346 >=0.25,<=0.75
+PASS D.tap_high_time tap4 tt_125 0.5065 >=0.25,<=0.75
+PASS D.tap_high_time tap4 ss_-40 0.4895 >=0.25,<=0.75
+PASS D.tap_high_time tap4 ss_27 0.4942 >=0.25,<=0.75
+PASS D.tap_high_time tap4 ss_125 0.51225 >=0.25,<=0.75
+PASS D.tap_high_time tap4 ff_-40 0.4855 >=0.25,<=0.75
+PASS D.tap_high_time tap4 ff_27 0.4891 >=0.25,<=0.75
+PASS D.tap_high_time tap4 ff_125 0.503 >=0.25,<=0.75
+PASS D.tap_high_time tap4 sf_-40 0.4817 >=0.25,<=0.75
+PASS D.tap_high_time tap4 sf_27 0.4818 >=0.25,<=0.75
+PASS D.tap_high_time tap4 sf_125 0.4861 >=0.25,<=0.75
+PASS D.tap_high_time tap4 fs_-40 0.49325 >=0.25,<=0.75
+PASS D.tap_high_time tap4 fs_27 0.508 >=0.25,<=0.75
+PASS D.tap_high_time tap4 fs_125 0.5319 >=0.25,<=0.75
 PASS D.tap_high_time tap5 tt_-40 0.48825 >=0.25,<=0.75
 PASS D.tap_high_time tap5 tt_27 0.49575 >=0.25,<=0.75
-PASS D.tap_high_time tap5 tt_125 0.51225 >=0.25,<=0.75
+PASS D.tap_high_time tap5 tt_125 0.51175 >=0.25,<=0.75
 PASS D.tap_high_time tap5 ss_-40 0.491 >=0.25,<=0.75
-PASS D.tap_high_time tap5 ss_27 0.5007 >=0.25,<=0.75
-PASS D.tap_high_time tap5 ss_125 0.51925 >=0.25,<=0.75
-PASS D.tap_high_time tap5 ff_-40 0.48725 >=0.25,<=0.75
+PASS D.tap_high_time tap5 ss_27 0.501 >=0.25,<=0.75
+PASS D.tap_high_time tap5 ss_125 0.5185 >=0.25,<=0.75
+PASS D.tap_high_time tap5 ff_-40 0.4875 >=0.25,<=0.75
 PASS D.tap_high_time tap5 ff_27 0.49375 >=0.25,<=0.75
-PASS D.tap_high_time tap5 ff_125 0.5092 >=0.25,<=0.75
-PASS D.tap_high_time tap5 sf_-40 0.484 >=0.25,<=0.75
-PASS D.tap_high_time tap5 sf_27 0.4872 >=0.25,<=0.75
+PASS D.tap_high_time tap5 ff_125 0.5091 >=0.25,<=0.75
+PASS D.tap_high_time tap5 sf_-40 0.48375 >=0.25,<=0.75
+PASS D.tap_high_time tap5 sf_27 0.4877 >=0.25,<=0.75
 PASS D.tap_high_time tap5 sf_125 0.4933 >=0.25,<=0.75
-PASS D.tap_high_time tap5 fs_-40 0.5071 >=0.25,<=0.75
-PASS D.tap_high_time tap5 fs_27 0.5185 >=0.25,<=0.75
-PASS D.tap_high_time tap5 fs_125 0.551 >=0.25,<=0.75
-PASS D.tap_high_time tap6 tt_-40 0.49 >=0.25,<=0.75
-PASS D.tap_high_time tap6 tt_27 0.5063 >=0.25,<=0.75
-PASS D.tap_high_time tap6 tt_125 0.521 >=0.25,<=0.75
+PASS D.tap_high_time tap5 fs_-40 0.5069 >=0.25,<=0.75
+PASS D.tap_high_time tap5 fs_27 0.5179 >=0.25,<=0.75
+PASS D.tap_high_time tap5 fs_125 0.5472 >=0.25,<=0.75
+PASS D.tap_high_time tap6 tt_-40 0.48975 >=0.25,<=0.75
+PASS D.tap_high_time tap6 tt_27 0.5072 >=0.25,<=0.75
+PASS D.tap_high_time tap6 tt_125 0.5211 >=0.25,<=0.75
 PASS D.tap_high_time tap6 ss_-40 0.49275 >=0.25,<=0.75
-PASS D.tap_high_time tap6 ss_27 0.5081 >=0.25,<=0.75
-PASS D.tap_high_time tap6 ss_125 0.52575 >=0.25,<=0.75
-PASS D.tap_high_time tap6 ff_-40 0.48925 >=0.25,<=0.75
+PASS D.tap_high_time tap6 ss_27 0.5085 >=0.25,<=0.75
+PASS D.tap_high_time tap6 ss_125 0.5245 >=0.25,<=0.75
+PASS D.tap_high_time tap6 ff_-40 0.4895 >=0.25,<=0.75
 PASS D.tap_high_time tap6 ff_27 0.5055 >=0.25,<=0.75
-PASS D.tap_high_time tap6 ff_125 0.5193 >=0.25,<=0.75
-PASS D.tap_high_time tap6 sf_-40 0.48525 >=0.25,<=0.75
+PASS D.tap_high_time tap6 ff_125 0.519 >=0.25,<=0.75
+PASS D.tap_high_time tap6 sf_-40 0.485 >=0.25,<=0.75
 PASS D.tap_high_time tap6 sf_27 0.49 >=0.25,<=0.75
-PASS D.tap_high_time tap6 sf_125 0.50225 >=0.25,<=0.75
-PASS D.tap_high_time tap6 fs_-40 0.5158 >=0.25,<=0.75
-PASS D.tap_high_time tap6 fs_27 0.5292 >=0.25,<=0.75
-PASS D.tap_high_time tap6 fs_125 0.568 >=0.25,<=0.75
+PASS D.tap_high_time tap6 sf_125 0.50175 >=0.25,<=0.75
+PASS D.tap_high_time tap6 fs_-40 0.5156 >=0.25,<=0.75
+PASS D.tap_high_time tap6 fs_27 0.5285 >=0.25,<=0.75
+PASS D.tap_high_time tap6 fs_125 0.5633 >=0.25,<=0.75
 PASS D.tap_high_time tap7 tt_-40 0.4915 >=0.25,<=0.75
-PASS D.tap_high_time tap7 tt_27 0.5135 >=0.25,<=0.75
-PASS D.tap_high_time tap7 tt_125 0.5306 >=0.25,<=0.75
-PASS D.tap_high_time tap7 ss_-40 0.5084 >=0.25,<=0.75
-PASS D.tap_high_time tap7 ss_27 0.515 >=0.25,<=0.75
-PASS D.tap_high_time tap7 ss_125 0.5335 >=0.25,<=0.75
-PASS D.tap_high_time tap7 ff_-40 0.49125 >=0.25,<=0.75
-PASS D.tap_high_time tap7 ff_27 0.5135 >=0.25,<=0.75
-PASS D.tap_high_time tap7 ff_125 0.5288 >=0.25,<=0.75
+PASS D.tap_high_time tap7 tt_27 0.5146 >=0.25,<=0.75
+PASS D.tap_high_time tap7 tt_125 0.5305 >=0.25,<=0.75
+PASS D.tap_high_time tap7 ss_-40 0.5086 >=0.25,<=0.75
+PASS D.tap_high_time tap7 ss_27 0.5155 >=0.25,<=0.75
+PASS D.tap_high_time tap7 ss_125 0.5333 >=0.25,<=0.75
+PASS D.tap_high_time tap7 ff_-40 0.49175 >=0.25,<=0.75
+PASS D.tap_high_time tap7 ff_27 0.5134 >=0.25,<=0.75
+PASS D.tap_high_time tap7 ff_125 0.5284 >=0.25,<=0.75
 PASS D.tap_high_time tap7 sf_-40 0.48625 >=0.25,<=0.75
 PASS D.tap_high_time tap7 sf_27 0.49175 >=0.25,<=0.75
-PASS D.tap_high_time tap7 sf_125 0.5084 >=0.25,<=0.75
-PASS D.tap_high_time tap7 fs_-40 0.524 >=0.25,<=0.75
-PASS D.tap_high_time tap7 fs_27 0.539 >=0.25,<=0.75
-PASS D.tap_high_time tap7 fs_125 0.5813 >=0.25,<=0.75
+PASS D.tap_high_time tap7 sf_125 0.5083 >=0.25,<=0.75
+PASS D.tap_high_time tap7 fs_-40 0.5237 >=0.25,<=0.75
+PASS D.tap_high_time tap7 fs_27 0.5381 >=0.25,<=0.75
+PASS D.tap_high_time tap7 fs_125 0.5762 >=0.25,<=0.75
 PASS D.tap_high_time tap8 tt_-40 0.4895 >=0.25,<=0.75
-PASS D.tap_high_time tap8 tt_27 0.5127 >=0.25,<=0.75
-PASS D.tap_high_time tap8 tt_125 0.5315 >=0.25,<=0.75
-PASS D.tap_high_time tap8 ss_-40 0.493 >=0.25,<=0.75
-PASS D.tap_high_time tap8 ss_27 0.5146 >=0.25,<=0.75
-PASS D.tap_high_time tap8 ss_125 0.5351 >=0.25,<=0.75
-PASS D.tap_high_time tap8 ff_-40 0.48925 >=0.25,<=0.75
+PASS D.tap_high_time tap8 tt_27 0.5138 >=0.25,<=0.75
+PASS D.tap_high_time tap8 tt_125 0.5316 >=0.25,<=0.75
+PASS D.tap_high_time tap8 ss_-40 0.49275 >=0.25,<=0.75
+PASS D.tap_high_time tap8 ss_27 0.515 >=0.25,<=0.75
+PASS D.tap_high_time tap8 ss_125 0.5348 >=0.25,<=0.75
+PASS D.tap_high_time tap8 ff_-40 0.4895 >=0.25,<=0.75
 PASS D.tap_high_time tap8 ff_27 0.5128 >=0.25,<=0.75
-PASS D.tap_high_time tap8 ff_125 0.5295 >=0.25,<=0.75
-PASS D.tap_high_time tap8 sf_-40 0.484 >=0.25,<=0.75
+PASS D.tap_high_time tap8 ff_125 0.5289 >=0.25,<=0.75
+PASS D.tap_high_time tap8 sf_-40 0.48375 >=0.25,<=0.75
 PASS D.tap_high_time tap8 sf_27 0.4905 >=0.25,<=0.75
 PASS D.tap_high_time tap8 sf_125 0.5085 >=0.25,<=0.75
-PASS D.tap_high_time tap8 fs_-40 0.5233 >=0.25,<=0.75
-PASS D.tap_high_time tap8 fs_27 0.5401 >=0.25,<=0.75
-PASS D.tap_high_time tap8 fs_125 0.5855 >=0.25,<=0.75
-PASS D.line_current - tt_-40 185.699 <=250
-PASS D.line_current - tt_27 189.07 <=250
-PASS D.line_current - tt_125 199.897 <=250
-PASS D.line_current - ss_-40 185.194 <=250
-PASS D.line_current - ss_27 187.869 <=250
-PASS D.line_current - ss_125 195.764 <=250
-PASS D.line_current - ff_-40 186.505 <=250
-PASS D.line_current - ff_27 191.364 <=250
-PASS D.line_current - ff_125 206.694 <=250
-PASS D.line_current - sf_-40 186.268 <=250
-PASS D.line_current - sf_27 189.075 <=250
-PASS D.line_current - sf_125 198.92 <=250
-PASS D.line_current - fs_-40 185.043 <=250
-PASS D.line_current - fs_27 189.093 <=250
-PASS D.line_current - fs_125 201.139 <=250
+PASS D.tap_high_time tap8 fs_-40 0.5229 >=0.25,<=0.75
+PASS D.tap_high_time tap8 fs_27 0.5389 >=0.25,<=0.75
+PASS D.tap_high_time tap8 fs_125 0.5799 >=0.25,<=0.75
+PASS D.line_current - tt_-40 185.696 <=250
+PASS D.line_current - tt_27 189.08 <=250
+PASS D.line_current - tt_125 199.91 <=250
+PASS D.line_current - ss_-40 185.172 <=250
+PASS D.line_current - ss_27 187.868 <=250
+PASS D.line_current - ss_125 195.792 <=250
+PASS D.line_current - ff_-40 186.531 <=250
+PASS D.line_current - ff_27 191.4 <=250
+PASS D.line_current - ff_125 206.71 <=250
+PASS D.line_current - sf_-40 186.257 <=250
+PASS D.line_current - sf_27 189.096 <=250
+PASS D.line_current - sf_125 198.927 <=250
+PASS D.line_current - fs_-40 185.045 <=250
+PASS D.line_current - fs_27 189.104 <=250
+PASS D.line_current - fs_125 201.157 <=250
 PASS D.line_area - - 0.003571 <=0.006
-PASS D.mc_tap_high_time - sf_mm_-40 0.4653 >=0.25,<=0.75
-PASS D.mc_tap_high_time - fs_mm_125 0.57 >=0.25,<=0.75
+PASS D.mc_tap_high_time - sf_mm_-40 0.4651 >=0.25,<=0.75
+PASS D.mc_tap_high_time - fs_mm_125 0.568 >=0.25,<=0.75
 PASS D.mc_tap_pulses - sf_mm_-40 0 <=0
 PASS D.mc_tap_pulses - fs_mm_125 0 <=0
 PASS D.mc_samples - sf_mm_-40 40 >=40,<=40
@@ -499,13 +499,13 @@ WORST PASS SO.drc_klayout worst 0 at - -, limit <=0 count; 0 of 1 figures fail o
 WORST PASS SO.lvs worst 1 at - -, limit >=1 bool; 0 of 1 figures fail or are missing
 WORST PASS SO.pex worst 0 at - -, limit <=0 count; 0 of 1 figures fail or are missing
 WORST PASS SO.joined worst 0 at - -, limit <=0 count; 0 of 1 figures fail or are missing
-WORST PASS D.delay_fast_end worst 3.3204 at - ss_125, limit <=4.0 ns; 0 of 15 figures fail or are missing
+WORST PASS D.delay_fast_end worst 3.31752 at - ss_125, limit <=4.0 ns; 0 of 15 figures fail or are missing
 WORST PASS D.delay_slow_end worst 17.9927 at - sf_125, limit >=10.0 ns; 0 of 15 figures fail or are missing
 WORST PASS D.tap_pulses worst 0 at tap0 tt_-40, limit <=0 count; 0 of 135 figures fail or are missing
-WORST PASS D.tap_high_time worst 0.5855 at tap8 fs_125, limit >=0.25,<=0.75 T; 0 of 135 figures fail or are missing
-WORST PASS D.line_current worst 206.694 at - ff_125, limit <=250 uA; 0 of 15 figures fail or are missing
+WORST PASS D.tap_high_time worst 0.5799 at tap8 fs_125, limit >=0.25,<=0.75 T; 0 of 135 figures fail or are missing
+WORST PASS D.line_current worst 206.71 at - ff_125, limit <=250 uA; 0 of 15 figures fail or are missing
 WORST PASS D.line_area worst 0.003571 at - -, limit <=0.006 mm2; 0 of 1 figures fail or are missing
-WORST PASS D.mc_tap_high_time worst 0.57 at - fs_mm_125, limit >=0.25,<=0.75 T; 0 of 2 figures fail or are missing
+WORST PASS D.mc_tap_high_time worst 0.568 at - fs_mm_125, limit >=0.25,<=0.75 T; 0 of 2 figures fail or are missing
 WORST PASS D.mc_tap_pulses worst 0 at - sf_mm_-40, limit <=0 count; 0 of 2 figures fail or are missing
 WORST PASS D.mc_samples worst 40 at - sf_mm_-40, limit >=40,<=40 count; 0 of 2 figures fail or are missing
 check: size 8, form full, 15 gating rows, 328 figures PASS, 0 FAIL (missing counted as FAIL); 25 rows not built; files: build/line8/signoff/drc.fig, build/line8/signoff/klayout.fig, build/line8/signoff/lvs.fig, build/line8/signoff/pex.fig, build/line8/signoff/guard.fig, build/line8/signoff/joined.fig, build/line8/bench/figures.txt
