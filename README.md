@@ -108,33 +108,36 @@ line: with 1.6 um the least high fraction at tap 8 was 0.18 (ff -40), with 1.3 u
 margin on both sides of the 0.25 .. 0.75 row.
 
 ## Figures of the 8-stage line (post-layout)
-From the full form of the main job, `make publish JOBS=6` on a fresh clone of commit cc15c5f
-(2026-12-18, on 6 of this machine's 8 cores while a CI run took the other 2; bench part
-5368 s wall, 89 min): post-layout netlist from Magic's C-only extraction of a flattened copy of
-the delivered GDS (coupling capacitance included, no resistance), kit sky130A combined models,
-vdd 1.8 V, each tap loaded by one inverter of the buffer's devices, the duty loop settled in
-every run (`benches/README.md`). All 15 points and both 40-sample Monte Carlo points were
-measured and the checker passed every figure (328, `views/line8/check.txt`); the views in
-`views/line8/` (datasheet, Verilog, LEF, the checker's verdict, the Monte Carlo samples) are
-from this run.
+From the full form of the main job, `make publish JOBS=6` on a fresh clone of commit 523b174
+(2026-12-18, `taskset -c 2-7`, 6 of this machine's 8 cores, while a CI run took the other 2;
+bench part 729 s wall, 4046 s of ngspice CPU), its runs started from the hints of a first full
+run of the same benches (commit 2101e78, 13 of the 15 points; `benches/reports/ci_time.md`):
+post-layout netlist from Magic's C-only extraction of a flattened copy of the delivered GDS
+(coupling capacitance included, no resistance), kit sky130A combined models, vdd 1.8 V, each
+tap loaded by one inverter of the buffer's devices, the duty loop settled in every run, maximum
+step T/250 (T/1000 at the slow range end) (`benches/README.md`). All 15 points and both
+40-sample Monte Carlo points were measured and the checker passed every figure (328,
+`views/line8/check.txt`); the views in `views/line8/` (datasheet, Verilog, LEF, the checker's
+verdict, the Monte Carlo samples, the informative figures that later runs start from) are from
+this run.
 
 | point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | slow-end train (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.484 (2) | 0.513 (7) | 0 | 2.761 | 33.26 | 40 | 189.1 | 1.0795 / 0.8407 |
-| tt_-40 | 0.482 (2) | 0.508 (7) | 0 | 2.581 | 58.45 | 80 | 185.7 | 1.0741 / 0.8658 |
-| tt_125 | 0.492 (2) | 0.531 (8) | 0 | 3.002 | 21.49 | 40 | 199.9 | 1.0764 / 0.8097 |
-| ss_-40 | 0.483 (2) | 0.508 (7) | 0 | 2.876 | 78.48 | 80 | 185.2 | 1.1159 / 0.8894 |
-| ss_27 | 0.486 (2) | 0.515 (7) | 0 | 3.077 | 40.74 | 40 | 187.9 | 1.1250 / 0.8629 |
-| ss_125 | 0.494 (2) | 0.535 (8) | 0 | 3.320 | 24.41 | 40 | 195.8 | 1.1196 / 0.8269 |
-| ff_-40 | 0.479 (2) | 0.508 (7) | 0 | 2.312 | 44.44 | 40 | 186.5 | 1.0369 / 0.8434 |
-| ff_27 | 0.481 (2) | 0.513 (7) | 0 | 2.496 | 27.65 | 40 | 191.4 | 1.0416 / 0.8208 |
-| ff_125 | 0.490 (2) | 0.529 (8) | 0 | 2.732 | 19.13 | 40 | 206.7 | 1.0436 / 0.7946 |
-| sf_-40 | 0.478 (2) | 0.499 (7) | 0 | 2.666 | 39.69 | 40 | 186.3 | 1.0647 / 0.8447 |
-| sf_27 | 0.477 (3) | 0.500 (7) | 0 | 2.794 | 25.37 | 40 | 189.1 | 1.0721 / 0.8210 |
-| sf_125 | 0.480 (3) | 0.508 (8) | 0 | 2.963 | 17.99 | 40 | 198.9 | 1.0705 / 0.7911 |
-| fs_-40 | 0.489 (2) | 0.524 (7) | 0 | 2.513 | 94.61 | 320 | 185.0 | 1.0862 / 0.8865 |
-| fs_27 | 0.495 (2) | 0.540 (8) | 0 | 2.742 | 45.77 | 80 | 189.1 | 1.0900 / 0.8601 |
-| fs_125 | 0.510 (0) | 0.586 (8) | 0 | 3.044 | 26.51 | 40 | 201.1 | 1.0853 / 0.8279 |
+| tt_27 | 0.484 (2) | 0.515 (7) | 0 | 2.747 | 33.26 | 40 | 189.1 | 1.0796 / 0.8408 |
+| tt_-40 | 0.482 (2) | 0.508 (7) | 0 | 2.567 | 58.43 | 80 | 185.7 | 1.0742 / 0.8658 |
+| tt_125 | 0.492 (2) | 0.532 (8) | 0 | 2.989 | 21.49 | 40 | 199.9 | 1.0766 / 0.8098 |
+| ss_-40 | 0.484 (2) | 0.509 (7) | 0 | 2.876 | 78.49 | 80 | 185.2 | 1.1159 / 0.8894 |
+| ss_27 | 0.487 (2) | 0.515 (7) | 0 | 3.071 | 40.74 | 40 | 187.9 | 1.1251 / 0.8630 |
+| ss_125 | 0.494 (2) | 0.535 (8) | 0 | 3.318 | 24.41 | 40 | 195.8 | 1.1200 / 0.8270 |
+| ff_-40 | 0.479 (2) | 0.508 (7) | 0 | 2.303 | 44.44 | 40 | 186.5 | 1.0370 / 0.8435 |
+| ff_27 | 0.481 (2) | 0.513 (7) | 0 | 2.478 | 27.65 | 40 | 191.4 | 1.0419 / 0.8209 |
+| ff_125 | 0.490 (2) | 0.529 (8) | 0 | 2.719 | 19.13 | 40 | 206.7 | 1.0438 / 0.7946 |
+| sf_-40 | 0.477 (3) | 0.500 (7) | 0 | 2.658 | 39.69 | 40 | 186.3 | 1.0647 / 0.8447 |
+| sf_27 | 0.477 (3) | 0.500 (7) | 0 | 2.781 | 25.37 | 40 | 189.1 | 1.0723 / 0.8211 |
+| sf_125 | 0.480 (3) | 0.508 (8) | 0 | 2.964 | 17.99 | 40 | 198.9 | 1.0706 / 0.7912 |
+| fs_-40 | 0.489 (2) | 0.524 (7) | 0 | 2.514 | 94.61 | 320 | 185.0 | 1.0863 / 0.8865 |
+| fs_27 | 0.495 (2) | 0.539 (8) | 0 | 2.743 | 45.77 | 80 | 189.1 | 1.0900 / 0.8602 |
+| fs_125 | 0.510 (0) | 0.580 (8) | 0 | 3.045 | 26.51 | 40 | 201.2 | 1.0855 / 0.8281 |
 
 Limits: high fraction 0.25 .. 0.75 (D.tap_high_time), missing pulses 0 (D.tap_pulses), 1.5 V
 delay <= 4 ns (D.delay_fast_end), 0.7 V delay >= 10 ns (D.delay_slow_end), current <= 250 uA
@@ -144,31 +147,31 @@ delay <= 4 ns (D.delay_fast_end), 0.7 V delay >= 10 ns (D.delay_slow_end), curre
 ends'); at fs -40 C the line at 0.7 V passes no train shorter than 320 ns. Before the duty loop
 the same rows gave tap 8 between 0.28 (ff -40 C) and 0.68 (ss 125 C) at the four corners then
 signed off, and the issue measured 0.20 (sf -40 C) and 0.82 (fs 125 C). The previous full run
-(commit 46082d3, the lock runs settled less, `benches/README.md` 'Lengths and settling') gave
-the same least high fractions, delays and currents (within 0.1 uA); its greatest high
-fractions were up to 0.013 higher (ss 125 C: 0.548, now 0.535).
+(commit cc15c5f, whose runs restarted from the duty loop's state node alone) gave every figure
+within 1 % (delays), 0.01 of T (high fractions) and 0.5 % (currents) of these; the largest
+differences, the delay at 1.5 V (up to 0.7 % lower now, ff 27 C) and tap 8's greatest high
+fraction at fs 125 C (0.586, now 0.580), are where its runs stood short of the settled state
+(`benches/reports/ci_time.md`, 'Figures before and after').
 
 Monte Carlo of the same run (the kit's `_mm` sections, seeds 1 to 40, each sample locked by
-its own search): sf_mm -40 C at 100 MHz, high fraction 0.4653 .. 0.5144, no missing pulse,
-lock vctrl 0.84344 .. 0.84613 V; fs_mm 125 C at 250 MHz, 0.50525 .. 0.57, no missing pulse,
-lock vctrl 1.0834 .. 1.0882 V; 40 samples each (D.mc_tap_high_time, D.mc_tap_pulses,
-D.mc_samples, now in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: worst
+its own search): sf_mm -40 C at 100 MHz, high fraction 0.4651 .. 0.5139, no missing pulse,
+lock vctrl 0.84326 .. 0.84619 V; fs_mm 125 C at 250 MHz, 0.50475 .. 0.568, no missing pulse,
+lock vctrl 1.0837 .. 1.0885 V; 40 samples each (D.mc_tap_high_time, D.mc_tap_pulses,
+D.mc_samples, in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: worst
 |step - T/8| 13 ps at 250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C); each sample's
 eight steps are in `views/line8/sledtaps_line8_mc_samples.txt`.
 
 Against the independent deck: CI's `tests/bench.test` holds the short form's lock figures
-(tt 27 C at 250 MHz, sf -40 C at 100 MHz, fs 125 C at 250 MHz) against the hand-written deck
-within 0.2 % (delays) and 1 % (current). `benches/reports/independent_points.tcl` does the same
-at every point of a run and both frequencies; it was not run on this full run (left for lack of
-time: 30 decks of about 9 minutes each). Runs made: on a short-form run of tt 27, fs -40,
-fs 125 and sf -40 C (commit cc15c5f's bench on the same layout, 2026-12-18) with the deck then
-settling 700 ns, 6 of 8 agreed within 0.2 %; fs 125 C at 250 MHz was 0.27 % apart in the
-falling delay (the deck's state still 3.5 mV from settled) and at 100 MHz the deck refused its
-own run (state moving 1.2 mV over 8 periods). With 1500 ns of settling the deck gave, by hand
-at those lock points, 4.1696 ns falling at 250 MHz (runner 4.1760, 0.15 %) and 10.689 ns at
-100 MHz (runner 10.729, 0.38 %: there the loop works near the end of its range and the
-runner's two 500 ns lock runs that agree stop short of the settled state; a 3 us run settled
-at 4.1688 ns for 250 MHz).
+(tt 27 C at 250 MHz, sf -40 C at 100 MHz, fs 125 C at 250 MHz) against the hand-written deck,
+run at the runner's lock vctrl and settled state, within 0.2 % (delays) and 1 % (current).
+`benches/reports/independent_points.tcl` does the same at every point of a run and both
+frequencies; on this full run (30 decks, 2026-12-18, `benches/reports/ci_time.md`) 29 of 30
+agreed within 0.2 %; fs 125 C at 100 MHz did not: falling delay 10.6786 ns (runner) against
+10.7041 ns (deck), 0.24 %. There the duty loop works near the end of its range and relaxes with
+its filter's 1 us, and the deck's own start has not decayed in its 600 ns; the deck of the
+previous full run, from vdd/2 for 1500 ns, gave 10.689 ns there. That point is not one CI
+compares; the deck's settling there is left for the issue that puts every gated figure against
+the deck.
 
 Sign-off of the same build, all on the delivered GDS: layout 139.555 um x 25.590 um = 0.003571
 mm2 (D.line_area, limit 0.006 mm2; the bounding box of the flattened top cell, as the DRC step
@@ -195,18 +198,19 @@ What these figures do not cover: jitter, the closed loop (lock points are search
 voltages), supply variation and resistance extraction.
 
 ## Times on this machine
-- Main job, full form: `make publish JOBS=6` on a fresh clone of commit cc15c5f, 6 cores
-  (2026-12-18): the bench runner's part 5368 s wall, 31160 s of ngspice CPU (15 points 11584 s;
-  Monte Carlo 3250 s at sf_mm -40 C, 16327 s at fs_mm 125 C, where most lock runs took the
-  longer settling). CI does not run it: on 2 cores it would take over four hours.
-- `bash .ci/run` (`make test`, the short form) on a fresh clone, pinned to 2 cores
-  (`taskset -c 6,7`, empty HOME, while the full run used the other 6): commit d30d06a 2268 s
-  (bench part 1170 s wall, 2331 s of ngspice CPU; 1757 tests passed, bench-8.3 and bench-8.4
-  failed as listed misses); commit cc15c5f, the code CI runs now (lock runs settled longer,
-  independent deck settling 1500 ns), 3421 s (bench part 1643 s wall, 3168 s CPU; 1760 passed,
-  0 failed), of which the three independent decks took about 14 minutes side by side. That is
-  within CI's 60 minutes with little to spare. A 4 ps step for the deck (commit 8154dec) made
-  every deck abort at 36 ns ('Timestep too small') and was taken back.
+- Main job, full form: `make publish JOBS=6` on a fresh clone of commit 523b174 (`taskset -c
+  2-7`, 2026-12-18, while a CI run took 2 other cores): the bench runner's part 729 s wall, 4046 s
+  of ngspice CPU (15 points 1549 s; Monte Carlo 803 s at sf_mm -40 C, 1694 s at fs_mm 125 C),
+  starting from the hints of a first full run of the same benches. The same run of commit
+  cc15c5f, before the runs continued their saved states, took 5368 s wall and 31160 s CPU.
+  CI does not run the full form.
+- `bash .ci/run` (`make test`, the short form: 7 points, 2 x 8 Monte Carlo samples, three
+  independent decks) on a fresh clone, pinned to 2 cores, empty HOME, the other cores busy:
+  commit c223bf8 1087 s (main job 556 s, of which the bench 545 s wall and 1077 s of ngspice CPU;
+  tests 531 s, of which `tests/bench.test` 280 s; 1781 passed, 0 failed). Before the change,
+  commit 38c8b69 (3 points, 8 samples) took 3349 s on the same machine the same morning (bench
+  1698 s, `tests/bench.test` 1399 s). Where the time goes, run by run, and what changed:
+  `benches/reports/ci_time.md`.
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted

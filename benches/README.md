@@ -273,7 +273,9 @@ each fail it (test bench-5.10). The bench tests run it on the main job's extract
 runner's lock vctrl and settled state at tt_27 (250 MHz), sf_-40 (100 MHz) and fs_125
 (250 MHz), and compare within 0.2 % (delays), 1 % (current) and 0.012 of T beyond the
 runner's own spread (tap 8's high fraction: the settling criterion bounds it to about 1.1 % of
-T).
+T). On the full run of commit 523b174, `reports/independent_points.tcl` ran the deck at all 15
+points and both frequencies: 29 of 30 within 0.2 %; at fs 125 C, 100 MHz, where the loop works
+near the end of its range, the falling delay was 0.24 % apart (`reports/ci_time.md`).
 
 ## Bounding points
 
