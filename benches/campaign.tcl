@@ -142,12 +142,14 @@ proc ::sledtaps::bench::run_all {opts} {
     set n [dict get $o -size]
     if {![string is integer -strict $n] || $n < 1} { error "bad -size '$n'" }
     set plan [run_plan $o]
-    # the maximum steps per period: the form's, unless the run names its own
-    dict set o -steps_asked [dict get $o -steps]
-    if {[dict get $o -steps] eq ""} { dict set o -steps [dict get $plan lengths steps] }
-    if {![string is integer -strict [dict get $o -steps]] || [dict get $o -steps] < 10} {
-        error "-steps must be a whole number of at least 10, got '[dict get $o -steps]'"
+    # the maximum steps per period of every run and of the slow range end's runs: the form's,
+    # unless the run names its own for both
+    set asked [dict get $o -steps]
+    if {$asked ne "" && (![string is integer -strict $asked] || $asked < 10)} {
+        error "-steps must be a whole number of at least 10, got '$asked'"
     }
+    dict set o -steps [expr {$asked eq "" ? [dict get $plan lengths steps] : $asked}]
+    dict set o -slow_steps [expr {$asked eq "" ? [dict get $plan lengths slow_steps] : $asked}]
     set side [expr {2 * [llength [dict get $plan points]] + [llength [dict get $plan mc_seeds]] * [llength [dict get $plan mc]]}]
     set jobs [worker_count [dict get $o -jobs] $side]
     check_tools
@@ -194,43 +196,29 @@ proc ::sledtaps::bench::run_all {opts} {
     return [dict create plan $plan results $res mc $mcres errors $errors]
 }
 
-# Start hints: the figures file of an earlier run's informative figures (extra.txt, lines
-# '<figure> <item> <point> <value>'; the committed one of the last full run is
-# views/line<N>/sledtaps_line<N>_extra.txt), or "none". Hints only choose where a run starts
-# (the lock search's first step, the state node's first value); what counts as settled and as
-# locked is the same with or without them. Returns a dict {figure item point} -> value. Fails
-# on a missing file or an unparsed line (never a silent cold start).
+# Start hints: an earlier run's informative figures file (extra.txt; the committed one of the
+# last full run is views/line<N>/sledtaps_line<N>_extra.txt), or "none". Hints only choose
+# where a run starts (the lock search's first step, the state node's first value); what counts
+# as settled and as locked is the same with or without them. Read by the figures files' own
+# reader (::sledtaps::views::read_figures: a missing file, a first line other than '# run:',
+# an unparsed or repeated line fail; never a silent cold start). Returns its data dict,
+# {figure {item {point value}}}, empty for none.
 proc ::sledtaps::bench::read_hints {path} {
     if {$path eq "none" || $path eq ""} { return [dict create] }
-    if {![file readable $path]} { error "hints file missing: $path" }
-    set fh [open $path r]; set lines [split [read $fh] \n]; close $fh
-    set d [dict create]
-    foreach line $lines {
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "#"} { continue }
-        set toks [regexp -all -inline {\S+} $t]
-        if {[llength $toks] != 4 || ![string is double -strict [lindex $toks 3]]} {
-            error "hints file $path: unparsed line '$t'"
-        }
-        dict set d [lrange $toks 0 2] [lindex $toks 3]
+    if {[info procs ::sledtaps::views::read_figures] eq ""} {
+        variable root
+        source [file join $root compiler views.tcl]
     }
-    return $d
+    return [dict get [::sledtaps::views::read_figures $path] data]
 }
 
-# The hint {figure item point} of a run's options (read_hints), or dflt when there is none.
+# The hint for figure, item and point in a run's options (read_hints), or dflt when there is
+# none.
 proc ::sledtaps::bench::Hint {o figure item point dflt} {
-    set key [list $figure $item $point]
-    if {[dict exists $o -hint_figures] && [dict exists [dict get $o -hint_figures] $key]} {
-        return [dict get [dict get $o -hint_figures] $key]
+    if {[dict exists $o -hint_figures] && [dict exists [dict get $o -hint_figures] $figure $item $point]} {
+        return [dict get [dict get $o -hint_figures] $figure $item $point]
     }
     return $dflt
-}
-
-# The maximum time steps per period at the slow range end: the form's slow_steps, or the run's
-# own -steps when it names them (a comparison run).
-proc ::sledtaps::bench::SlowSteps {o len} {
-    if {[dict exists $o -steps_asked] && [dict get $o -steps_asked] ne ""} { return [dict get $o -steps_asked] }
-    return [dict get $len slow_steps]
 }
 
 # Options of train runs shared by every task of a run.
@@ -278,7 +266,7 @@ proc ::sledtaps::bench::EndRun {p which common o plan} {
         set settle [expr {int(ceil([dict get $len cold_ns] / $T))}]
         set c [catch {RangeEnd {*}$common $p $T $::spec::vctrl_min [expr {$::spec::vdd / 2.0}] \
                           -settle $settle -judge [dict get $len end_judge slow] -tail_ns [expr {2.0 * $T}] -kind slow_end \
-                          {*}[TrainOptions $o] -steps [SlowSteps $o $len]} r opts]
+                          {*}[TrainOptions $o] -steps [dict get $o -slow_steps]} r opts]
         if {!$c} { dict set r slow_period $T; return $r }
         if {$d >= $slow_doublings || ![string match "line delay (*) not measured*" $r]} { return -options $opts $r }
         set T [expr {2.0 * $T}]
@@ -400,9 +388,8 @@ proc ::sledtaps::bench::point_extras {pres n {freqs {250 100}}} {
         set cpu [expr {$cpu + [dict get $L search_cpu]}]
         lappend x [list lock_vctrl_v f${f}mhz [dict get $L vctrl]]
         lappend x [list lock_search_runs f${f}mhz [dict get $L runs]]
-        if {[dict exists $L trace] && [lock_slope [dict get $L trace]] ne ""} {
-            lappend x [list lock_slope_per_ns_v f${f}mhz [lock_slope [dict get $L trace]]]
-        }
+        set slope [expr {[dict exists $L trace] ? [lock_slope [dict get $L trace]] : ""}]
+        if {$slope ne ""} { lappend x [list lock_slope_per_ns_v f${f}mhz $slope] }
         lappend x [list vlp_settled_v f${f}mhz [dict get $L vlp_end]]
         lappend x [list vlp_drift_mv f${f}mhz [expr {1000.0 * [dict get $L drift]}]]
         foreach dir {rise fall} {

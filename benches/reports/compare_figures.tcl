@@ -21,19 +21,13 @@ namespace eval ::cmpfig {
     variable abs {D.tap_high_time 0.01 D.mc_tap_high_time 0.01}
 }
 
-# {row item point} -> value of a verdict file. Fails on a missing file or an unparsed
-# PASS/FAIL line.
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] spec bound_points.tcl]
+
+# {row item point} -> value of a verdict file, read by spec/bound_points.tcl's reader (a
+# missing file, an unparsed PASS/FAIL line or none at all fail).
 proc ::cmpfig::read {path} {
-    if {![file readable $path]} { error "verdict missing: $path" }
-    set fh [open $path r]; set text [::read $fh]; close $fh
     set d [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(PASS|FAIL) } $line]} { continue }
-        set t [regexp -all -inline {\S+} $line]
-        if {[llength $t] != 6 || ![string is double -strict [lindex $t 4]]} { error "$path: unparsed line '$line'" }
-        dict set d [lrange $t 1 3] [lindex $t 4]
-    }
-    if {![dict size $d]} { error "$path: no PASS or FAIL line" }
+    foreach v [::spec::bounds::read_verdicts $path] { dict set d [lrange $v 0 2] [lindex $v 3] }
     return $d
 }
 
