@@ -2,8 +2,9 @@
 #   make signoff        the main job: build the N-stage line (default N = 8) and sign off the
 #                       GDS it delivers (DRC, LVS, parasitic extraction, guard rings, joins by
 #                       conductors, post-layout bench at every point of the specification and
-#                       the Monte Carlo, specification check, datasheet and Verilog from the
-#                       measured figures, the unmet list)
+#                       the Monte Carlo, the independent deck at every point of the bench,
+#                       specification check, datasheet and Verilog from the measured figures,
+#                       the unmet list)
 #   make test           the main job in its short form (FORM=short: the short points and the
 #                       short Monte Carlo of spec/spec.tcl), then every test (tests/*.test),
 #                       then the unmet list; exits non-zero if any gate or test failed
@@ -31,10 +32,11 @@ D := build/line$(N)
 TOP := sledtaps_line$(N)
 SOURCES := $(wildcard cells/*) $(wildcard compiler/*.tcl) spec/spec.tcl
 GDS := $(D)/$(TOP).gds
-FIGS = $(foreach s,drc klayout lvs pex guard joined,$(D)/signoff/$(s).fig) $(D)/bench/figures.txt
+FIGS = $(foreach s,drc klayout lvs pex guard joined,$(D)/signoff/$(s).fig) $(D)/bench/figures.txt \
+       $(D)/independent/independent.txt
 
 .NOTPARALLEL:
-.PHONY: signoff compile drc klayout lvs pex guard joined bench check views publish unmet test clean
+.PHONY: signoff compile drc klayout lvs pex guard joined bench independent check views publish unmet test clean
 
 signoff: check views unmet
 
@@ -62,7 +64,12 @@ HINTS := $(or $(wildcard views/line$(N)/$(TOP)_extra.txt),none)
 bench: pex
 	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS) $(SHORT_FLAG) -hints $(HINTS)
 
-check: drc klayout lvs pex guard joined bench
+# the bench's figures against the hand-written independent deck at every point the bench ran
+# (benches/independent/check.tcl); its count of disagreements is row SO.independent
+independent: bench
+	tclsh benches/independent/check.tcl -bench $(D)/bench -netlist $(D)/signoff/$(TOP)_pex.spice -out $(D)/independent -jobs $(JOBS)
+
+check: drc klayout lvs pex guard joined bench independent
 	tclsh spec/check.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)
 
 views: check

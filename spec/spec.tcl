@@ -240,6 +240,10 @@ namespace eval ::spec {
         -text {every net that the extraction joins through an nwell or the substrate is also one piece through diffusion, poly, local interconnect, metals, contacts and vias, and each top-level pin name lands on one conductor net: the count of nets joined only through a well or the substrate plus pin names split over several conductor nets} \
         -figure nets_joined_through_well -unit count -max 0 -built yes \
         -note {signoff/signoff.tcl -step joined (signoff/conductors.py in KLayout) on the delivered GDS}
+    Row SO.independent -kind signoff -source {statement of work, CI rules: each reported figure compared with an independent simulation tightly enough to catch a factor of 2, a swapped edge or sense, and min for max; issue "Every gated figure of the line against an independent simulation"} \
+        -text {every gated figure of the line that the bench measured (range-end delays of both edges and the gated one, missing pulses and the least, greatest and gated high fraction of every tap at each lock frequency, the current, each lock point's delays, and the Monte Carlo samples that bound a reported figure: lock, steps, high fractions, missing pulses) against the hand-written independent deck at every point of the form: the count of comparisons that differ beyond their tolerance or could not be made} \
+        -figure independent_disagreements -unit count -max 0 -built yes \
+        -note {benches/independent/check.tcl (make independent); kinds and tolerances in benches/independent/compare.tcl}
 
     # ---- Design targets derived from binding rows (the spine: the 8-stage line) ----
     Row D.delay_fast_end -kind derived -source UC1.lock \

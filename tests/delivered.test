@@ -179,7 +179,9 @@ test delivered-stale-check {every step passes on a copy; then the GDS is cut in 
     set fh [open $gds wb]; puts -nonewline $fh [string range $bin 0 [expr {[string length $bin] / 2}]]; close $fh
     lassign [step "" klayout $d 8] again
     lassign [run [file join $::sledtaps::testlib::root spec check.tcl] -size 8 -gds $gds {*}$figs] after out
-    list $first [regexp -line {^FAIL SO\.} $out0] $again [file exists [file join $d signoff klayout.fig]] $after \
+    # the six steps' rows pass (SO.independent, whose figure comes from the bench's step, is
+    # not given here)
+    list $first [regexp -line {^FAIL SO\.(drc_magic|drc_klayout|lvs|pex|joined) } $out0] $again [file exists [file join $d signoff klayout.fig]] $after \
         [string match "*made from another build*" $out]
 } -result {{0 0 0 0 0 0} 0 1 0 2 1}
 
