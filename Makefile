@@ -11,8 +11,9 @@
 #   make unmet          print the unmet list for the figures in build/lineN
 #   make publish        the main job, then copy datasheet, Verilog, LEF, the checker's
 #                       verdict, the Monte Carlo samples (each sample's lock point, high
-#                       fractions and untrimmed phase steps) and the informative figures
-#                       (extra.txt: the bench's start hints for later runs) into views/lineN
+#                       fractions and untrimmed phase steps), the informative figures
+#                       (extra.txt: the bench's start hints for later runs) and the
+#                       independent check's table (independent.md) into views/lineN
 #                       (committed)
 # Variables: N (4, 8 or 16), JOBS (parallel ngspice runs, one thread each; default 2),
 # FORM (full or short; default full: the bench, the checker and the unmet list judge the
@@ -81,6 +82,7 @@ publish: views
 	cp $(D)/$(TOP)_datasheet.md $(D)/$(TOP).v $(D)/$(TOP).lef $(D)/check.txt views/line$(N)/
 	cp $(D)/bench/mc_samples.txt views/line$(N)/$(TOP)_mc_samples.txt
 	cp $(D)/bench/extra.txt views/line$(N)/$(TOP)_extra.txt
+	cp $(D)/independent/comparison.md views/line$(N)/$(TOP)_independent.md
 
 unmet:
 	tclsh spec/unmet.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)

@@ -349,6 +349,12 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
         lappend L $line
     }
     lappend L ""
+    lappend L "## Independent check" ""
+    if {[regexp -line {^(PASS|FAIL) SO\.independent - - (\S+)} $check -> verdict count]} {
+        lappend L "Every figure above that a row judges (range-end delays of both edges, each tap's missing pulses and least, greatest and judged high fraction at both frequencies, the currents, the lock points' delays) and, at each Monte Carlo point, the samples that bound its figures were run again at the same control voltage on the same netlist in a hand-written ngspice deck, whose figures come from its waveforms (benches/independent). Comparisons that did not agree within their tolerances, or could not be made: $count (row SO.independent: $verdict). The largest difference per kind and point: `views/line$n/sledtaps_line${n}_independent.md` when published, else the build's independent/comparison.md." ""
+    } else {
+        lappend L "Not judged: the checker's output has no figure of row SO.independent (the independent deck did not run for these figures)." ""
+    }
     lappend L "## Verdict of the specification checker" "" "The checker's output, as it was written:" "" "```" $check "```" ""
     lappend L "## Not run for these figures" ""
     set notrun {}

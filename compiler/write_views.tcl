@@ -1,7 +1,9 @@
 # sled-taps compiler: write the views that come from measured figures, after sign-off:
 #   tclsh compiler/write_views.tcl -size N -design DIR ?-form full|short?
-# Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl) and the sign-off figures
-# DIR/signoff/{drc,klayout,lvs,pex,guard,joined}.fig, each tied to DIR/sledtaps_lineN.gds,
+# Reads DIR/bench/figures.txt and DIR/bench/extra.txt (benches/run.tcl), the sign-off figures
+# DIR/signoff/{drc,klayout,lvs,pex,guard,joined}.fig and the independent check's
+# DIR/independent/independent.txt (benches/independent/check.tcl), each tied to
+# DIR/sledtaps_lineN.gds (the Makefile's FIGS, the same files),
 # runs the specification check on them in the form of the figures (-form, default the form
 # named by the '# form:' line of figures.txt; a -form that differs from that line is an error)
 # for the datasheet (its output kept in DIR/check.txt), and
@@ -28,6 +30,7 @@ if {[catch {
     if {$form ne $file_form} { error "-form $form, but $figs holds figures of the $file_form form" }
     set signoff_figs {}
     foreach s {drc klayout lvs pex guard joined} { lappend signoff_figs [file join $design signoff $s.fig] }
+    lappend signoff_figs [file join $design independent independent.txt]
     catch {exec [info nameofexecutable] [file join $::sledtaps::root spec check.tcl] -size $n -form $form \
                -gds [file join $design $top.gds] {*}$signoff_figs $figs 2>@1} check_output
     set check_file [file join $design check.txt]

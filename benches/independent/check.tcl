@@ -19,22 +19,20 @@
 # above 0); 1 when they could not be (a runner file missing or garbled, no netlist, no build
 # line); 2 on a usage error. A deck that fails is counted, never skipped.
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here compare.tcl]
+source [file join [file dirname [file normalize [info script]]] compare.tcl]
 
-proc usage {msg} {
+# Print a message (and with status 2 the usage) on stderr and exit with status.
+proc stop {status msg} {
     puts stderr "check.tcl: $msg"
-    puts stderr "usage: tclsh benches/independent/check.tcl -bench DIR -netlist F -out DIR ?-jobs J?"
-    exit 2
+    if {$status == 2} { puts stderr "usage: tclsh benches/independent/check.tcl -bench DIR -netlist F -out DIR ?-jobs J?" }
+    exit $status
 }
 set o [dict create -jobs 2]
-set args $argv
-while {[llength $args]} {
-    set a [lindex $args 0]
-    if {$a ni {-bench -netlist -out -jobs} || [llength $args] < 2} { usage "bad argument '$a'" }
-    dict set o $a [lindex $args 1]; set args [lrange $args 2 end]
+foreach {a v} $argv {
+    if {$a ni {-bench -netlist -out -jobs} || $v eq ""} { stop 2 "bad argument '$a'" }
+    dict set o $a $v
 }
-foreach k {-bench -netlist -out} { if {![dict exists $o $k]} { usage "missing $k" } }
+foreach k {-bench -netlist -out} { if {![dict exists $o $k]} { stop 2 "missing $k" } }
 set out [file normalize [dict get $o -out]]
 file mkdir $out
 foreach f {comparison.md lines.txt independent.txt} { file delete -force [file join $out $f] }
@@ -45,10 +43,7 @@ if {[catch {
     set netlist [file normalize [dict get $o -netlist]]
     set build [::spec::build::read_line $netlist *]
     set runs [::sledtaps::independent::deck_runs $bench]
-} msg]} {
-    puts stderr "check.tcl: cannot compare: $msg"
-    exit 1
-}
+} msg]} { stop 1 "cannot compare: $msg" }
 puts "check.tcl: [llength $runs] deck runs, [dict get $o -jobs] at a time"
 set decks [::sledtaps::independent::run_decks $runs $netlist [file join $out decks] [dict get $o -jobs]]
 set lines [::sledtaps::independent::compare $bench $runs $decks]

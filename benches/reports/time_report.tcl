@@ -6,7 +6,8 @@
 # train, with its point, kind, settling repeat, period, settle and judged periods, simulated
 # time (tstop), CPU and wall seconds. -log: the output of '.ci/run' (or 'make test'), from which
 # the main job's and the tests' wall times ('== time:' lines of the Makefile), the bench runner's
-# summary and each test file's wall time ('test file wall times (s):' of tests/all.tcl) are read;
+# summary, the independent check's summary (benches/independent/check.tcl) and each test file's
+# wall time ('test file wall times (s):' of tests/all.tcl) are read;
 # lines may carry a leading epoch time stamp. Prints the report on stdout. Fails on a missing
 # file, an unparsed run line, or a log without the lines it needs.
 
@@ -59,7 +60,8 @@ proc ::timereport::kind_only {r} { kind_group [dict get $r kind] }
 proc ::timereport::point_only {r} { dict get $r point }
 
 # Stage times from a CI log: a dict with 'main' and 'tests' (s), 'bench' (the runner's summary
-# line: {cpu wall}) and 'files' (a list of {file s}). Fails when a needed line is missing.
+# line: {cpu wall}), 'independent' (the independent check's: {decks wall}) and 'files' (a list
+# of {file s}). Fails when a needed line is missing.
 proc ::timereport::read_log {path} {
     if {![file readable $path]} { error "log missing: $path" }
     set fh [open $path r]; set text [read $fh]; close $fh
@@ -70,6 +72,7 @@ proc ::timereport::read_log {path} {
         if {[regexp {^== time: tests (\d+) s} $line -> s]} { dict set d tests $s }
         if {[regexp {^== \.ci/run finished in (\d+) s} $line -> s]} { dict set d ci $s }
         if {[regexp {ngspice CPU ([0-9.]+) s; wall ([0-9.]+) s} $line -> c w]} { dict set d bench [list $c $w] }
+        if {[regexp {^check\.tcl: \d+ of \d+ comparison lines agree; (\d+) decks in ([0-9.]+) s} $line -> n w]} { dict set d independent [list $n $w] }
         if {[regexp {^test file wall times \(s\): (.*)$} $line -> list]} {
             foreach item [split $list ,] {
                 if {![regexp {^\s*(\S+) ([0-9.]+)\s*$} $item -> f s]} { error "log $path: unparsed test time '$item'" }
@@ -77,7 +80,7 @@ proc ::timereport::read_log {path} {
             }
         }
     }
-    foreach k {main tests bench} {
+    foreach k {main tests bench independent} {
         if {![dict exists $d $k]} { error "log $path: no line for '$k'" }
     }
     if {[llength [dict get $d files]] == 0} { error "log $path: no test file wall times" }
@@ -95,6 +98,8 @@ proc ::timereport::report {runs log title} {
         lappend L "| main job, short form (make signoff FORM=short: build, sign-off, bench, checker, views) | [dict get $log main] |"
         lassign [dict get $log bench] bc bw
         lappend L "| of which the bench runner (ngspice CPU [fmt $bc] s) | [fmt $bw] |"
+        lassign [dict get $log independent] dn dw
+        lappend L "| of which the independent decks ($dn decks; their CPU by kind in build/line8/independent/comparison.md) | [fmt $dw] |"
         lappend L "| tests (tclsh tests/all.tcl) | [dict get $log tests] |"
         foreach f [dict get $log files] { lappend L "| - [lindex $f 0] | [fmt [lindex $f 1]] |" }
         lappend L ""
