@@ -73,19 +73,20 @@ proc ::sledtaps::bench::mc_extras {samples n period} {
 
 # The column heads of the samples file.
 proc ::sledtaps::bench::mc_samples_header {n} {
-    set h "# point freq_mhz seed lock_vctrl_v least_high_fraction least_tap greatest_high_fraction greatest_tap missing_pulses search_runs vlp_settled_v"
+    set h "# point freq_mhz seed lock_vctrl_v least_high_fraction least_tap greatest_high_fraction greatest_tap missing_pulses search_runs vlp_settled_v line_rise_ns"
     for {set k 1} {$k <= $n} {incr k} { append h " step_tap[expr {$k - 1}]_tap${k}_ps" }
     return $h
 }
 
 # One line of the samples file: point, frequency, seed, lock vctrl, least and greatest high
 # fraction with their taps, the most missing pulses of any tap, search runs, the duty loop's
-# state at the lock run's end (V: where the independent deck starts the sample), and the N
-# rising steps tap(k-1) -> tapK (ps) of the lock run ('-' where they do not stand).
+# state at the lock run's end (V: where the independent deck starts the sample), the rising
+# line delay tap0 -> tapN of the lock run (ns: within the search's tolerance of the period),
+# and the N rising steps tap(k-1) -> tapK (ps) of the lock run ('-' where they do not stand).
 proc ::sledtaps::bench::mc_sample_line {p f s r n} {
     lassign [mc_sample_extremes $r] lo lotap hi hitap
-    set line [format "%s %s %s %.6g %.6g %s %.6g %s %d %d %.6g" $p $f $s [dict get $r vctrl] $lo $lotap $hi $hitap \
-                  [worst_count [dict values [dict get $r missing]]] [dict get $r runs] [dict get $r vlp_end]]
+    set line [format "%s %s %s %.6g %.6g %s %.6g %s %d %d %.6g %.6g" $p $f $s [dict get $r vctrl] $lo $lotap $hi $hitap \
+                  [worst_count [dict values [dict get $r missing]]] [dict get $r runs] [dict get $r vlp_end] [dict get $r line_rise]]
     for {set k 1} {$k <= $n} {incr k} {
         if {[dict exists $r steps_ps tap$k]} {
             append line [format " %.2f" [dict get $r steps_ps tap$k]]

@@ -14,14 +14,16 @@
 # Comparisons (compare), one line per item, each with its kind:
 #   range_end_delay  rising and falling line delay at each range end, and the gated figure
 #                    (the later at the top of the range, the earlier at the bottom)
-#   lock_delay       rising and falling line delay and in -> tap0 at each lock point (the
-#                    Verilog model's delays come from these)
+#   lock_delay       rising and falling line delay at each lock point
+#   tap0_delay       rising and falling in -> tap0 at each lock point (the Verilog model's
+#                    delays come from these and the lock delays)
 #   missing_pulses   per tap and frequency, and the gated figure (the most over frequencies)
 #   high_fraction    per tap and frequency the least and the greatest, and the gated figure
 #                    (the farthest from half over both frequencies)
 #   current          at each frequency, and the gated figure (at the first, 250 MHz)
-#   mc_sample        per sample run: the deck's rising line delay against the period (the
-#                    sample locked), every rising step, the least and greatest high fraction,
+#   mc_sample        per sample run: the rising line delay at its lock vctrl (the lock: the
+#                    runner's is within its search's 0.2 % of the period), every rising step,
+#                    the least and greatest high fraction,
 #                    the most missing pulses; and the Monte Carlo figure the sample bounds
 #                    (mc_tap_high_fraction, mc_step_worst_error_ps, mc_tap_missing_pulses)
 # Tolerances (tolerances), against the deck's value: range-end line delays 0.5 %, lock line
@@ -70,7 +72,8 @@ proc ::sledtaps::independent::read_bench {dir} {
 
 # The samples file: a list of dicts, one per sample line, keyed by the column line's names
 # (the comment line that starts '# point freq_mhz seed'). Fails on a missing file, no column
-# line, or a line with another number of columns.
+# line, a column the comparison reads missing from it, or a line with another number of
+# columns.
 proc ::sledtaps::independent::read_samples {path} {
     if {![file readable $path]} { error "samples file not readable: $path" }
     set fh [open $path]; set lines [split [string trimright [read $fh]] \n]; close $fh
@@ -86,6 +89,9 @@ proc ::sledtaps::independent::read_samples {path} {
         lappend out $d
     }
     if {$cols eq ""} { error "$path: no column line ('# point freq_mhz seed ...')" }
+    foreach c {lock_vctrl_v least_high_fraction greatest_high_fraction missing_pulses vlp_settled_v line_rise_ns} {
+        if {$c ni $cols} { error "$path: no column $c (a samples file of an older runner)" }
+    }
     return $out
 }
 
@@ -314,7 +320,7 @@ proc ::sledtaps::independent::compare {bench runs decks} {
             set id ${p}_lock$f
             foreach dir {rise fall} {
                 lappend L [Line lock_delay $p "f$f $dir" [Get $x lock_line_delay_${dir}_ns f${f}mhz $p] [D $decks $id line_${dir}_ns] rel $td]
-                lappend L [Line lock_delay $p "f$f in->tap0 $dir" [Get $x lock${f}_in_to_tap_${dir}_ns tap0 $p] [D $decks $id ${dir}_tap0_ns] abs $t0]
+                lappend L [Line tap0_delay $p "f$f in->tap0 $dir" [Get $x lock${f}_in_to_tap_${dir}_ns tap0 $p] [D $decks $id ${dir}_tap0_ns] abs $t0]
             }
             lappend L [Line current $p "f$f" [Get $x line_supply_current_f${f}mhz_ua - $p] [D $decks $id i_ua] rel $ti]
             for {set k 0} {$k <= $n} {incr k} {
@@ -345,8 +351,7 @@ proc ::sledtaps::independent::compare {bench runs decks} {
         foreach smp [dict get $bench samples] {
             if {[dict get $smp point] eq $p && [dict get $smp seed] == $s} { set sample $smp }
         }
-        lappend L [Line mc_sample $p "seed $s locked: line rise / period" 1.0 \
-                       [expr {[D $decks $id line_rise_ns] eq "" ? "" : [D $decks $id line_rise_ns] / $T}] rel $td]
+        lappend L [Line mc_sample $p "seed $s lock: rising line delay" [dict get $sample line_rise_ns] [D $decks $id line_rise_ns] rel $td]
         set highs {}; set miss {}; set worst ""
         for {set k 0} {$k <= $n} {incr k} {
             lappend highs [D $decks $id high_min_tap$k] [D $decks $id high_max_tap$k]
@@ -424,10 +429,14 @@ proc ::sledtaps::independent::Weight {l} {
     return [expr {[dict get $l diff] / $tol}]
 }
 
-# Markdown: the table of the largest difference per kind and point, then every line that does
-# not agree, then the summary line 'agree K of M'.
+# Markdown: the largest difference per point and kind as a share of its tolerance (matrix),
+# the table of the largest difference per kind and point with its item, then every line that
+# does not agree, then the summary line 'agree K of M'. Differences in the table: % for the
+# relative tolerances (delays, currents, the lock), the fraction of T for high fractions, ns
+# for in -> tap0, ps for steps, the count for missing pulses.
 proc ::sledtaps::independent::report {lines head} {
-    set out [list $head "" "| kind | point | lines | not agreeing | largest difference | item | runner | deck | tolerance |" "|---|---|---|---|---|---|---|---|---|"]
+    set out [list $head "" "Largest difference per point and kind, as a share of its tolerance:" "" [matrix $lines] "" \
+                 "| kind | point | lines | not agreeing | largest difference | item | runner | deck | tolerance |" "|---|---|---|---|---|---|---|---|---|"]
     foreach row [largest $lines] {
         lassign $row kind p count bad l
         set tol [expr {[dict get $l rule] eq "rel" ? "[expr {100.0 * [dict get $l tol]}] %" : [dict get $l rule] eq "eq" ? "equal" : [dict get $l tol]}]
@@ -464,5 +473,29 @@ proc ::sledtaps::independent::cost_table {runs decks} {
         lappend out [format "| %s | %d | %d | %.0f |" $w $k [expr {[dict exists $failed $w] ? [dict get $failed $w] : 0}] $c]
     }
     lappend out [format "| all | %d | | %.0f |" [llength $runs] $total]
+    return [join $out \n]
+}
+
+# Markdown: per point (rows) and kind (columns) the largest difference as a share of its
+# tolerance (largest's line; for counts, 0 when equal); '-' where a kind has no line at a
+# point, 'NOT' where a line there does not agree.
+proc ::sledtaps::independent::matrix {lines} {
+    set kinds {range_end_delay lock_delay tap0_delay current missing_pulses high_fraction mc_sample}
+    set cell [dict create]; set points {}
+    foreach row [largest $lines] {
+        lassign $row kind p count bad l
+        if {$p ni $points} { lappend points $p }
+        if {$bad} {
+            dict set cell $p $kind "NOT ([DiffText $l])"
+        } else {
+            dict set cell $p $kind [format %.2f [Weight $l]]
+        }
+    }
+    set out [list "| point | [join $kinds { | }] |" "|---[string repeat {|---} [llength $kinds]]|"]
+    foreach p $points {
+        set row "| $p |"
+        foreach k $kinds { append row " [expr {[dict exists $cell $p $k] ? [dict get $cell $p $k] : "-"}] |" }
+        lappend out $row
+    }
     return [join $out \n]
 }
