@@ -23,9 +23,9 @@
 #   current          at each frequency, and the gated figure (at the first, 250 MHz)
 #   mc_sample        per sample run: the rising line delay at its lock vctrl (the lock: the
 #                    runner's is within its search's 0.2 % of the period), every rising step,
-#                    the least and greatest high fraction,
-#                    the most missing pulses; and the Monte Carlo figure the sample bounds
-#                    (mc_tap_high_fraction, mc_step_worst_error_ps, mc_tap_missing_pulses)
+#                    the least and greatest high fraction, the most missing pulses; and the
+#                    Monte Carlo figure the sample bounds (mc_tap_high_fraction,
+#                    mc_step_worst_error_ps, mc_tap_missing_pulses)
 # Tolerances (tolerances), against the deck's value: range-end line delays 0.5 %, lock line
 # delays and the sample's lock 0.25 %, in -> tap0 15 ps, high fractions 0.004 of T, currents
 # 0.5 %, steps 3 ps, counts equal. Seen on the short form of the extracted line of commit
@@ -37,7 +37,7 @@
 # currents within 0.1 %, steps within 1.6 ps. So a factor of 2 fails every kind; a rising
 # figure given for a falling one fails where the two differ by more than twice the tolerance
 # (at most range ends, by 4 % to 17 %; at a lock point, where the duty loop brings them
-# together, by up to 4 %; in -> tap0 by up to 120 ps); a least given for a greatest fails where
+# together, by up to 4.2 %; in -> tap0 by up to 120 ps); a least given for a greatest fails where
 # they differ by more than 0.008.
 # A comparison whose runner figure or deck result is missing, or whose deck failed, is a line
 # with verdict 'not compared', which counts as a disagreement: never a pass.

@@ -21,7 +21,8 @@ Icarus Verilog and Verilator, and the kit under `$PDK_ROOT`, come with the machi
     make test           # the main job's short form, then every test, then the unmet list
 
 `bash .ci/run` installs what the tests use (`apt-get update`, then make, patch, tcl, tcllib,
-git, coreutils), fails with the tool's name if an EDA tool or sha256sum is missing, and runs
+git, coreutils, python3 with numpy for the independent deck's post-processing), fails with the
+tool's name if an EDA tool, sha256sum or numpy is missing, and runs
 `make test` with an empty HOME. `JOBS=` sets how many ngspice runs go in parallel (one thread
 each; `.ci/run` passes the core count).
 
@@ -52,14 +53,15 @@ UC3.n4 and UC3.n16 on the unmet list).
 |---|---|---|
 | leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`, `duty.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
 | compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
-| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl` loads the parts, one job a file: deck writing, the ngspice runner, result reading, the scheduler, the line in a deck, edge analysis, one train run, settling, the lock search; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`; `benches/README.md` lists them), the independent check deck, and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used; `reports/ci_time.md`: where CI's time goes, with `time_report.tcl` and `compare_figures.tcl`) |
+| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl` loads the parts, one job a file: deck writing, the ngspice runner, result reading, the scheduler, the line in a deck, edge analysis, one train run, settling, the lock search; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`; `benches/README.md` lists them), the independent check (`independent/`: a hand-written deck, its numpy post-processing and the comparison that `make independent` runs at every point of the bench), and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used; `reports/ci_time.md`: where CI's time goes, with `time_report.tcl` and `compare_figures.tcl`) |
 | specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256), `bound_points.tcl` (the points that bound each met row in a full run's verdict, which the short form must run) |
 | sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard|joined`, each judging the GDS the compiler delivers; the Magic side `magic_steps.tcl` (reads the GDS into a fresh Magic); `conductors.py` (KLayout: guard rings and joins by conductors) with its parser `conductors.tcl`; `README.md` says what each step judges and why |
 | tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/` (listed in its README) and GDS damage scripts in `tests/cases/gds_damage/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
 
 Everything a build writes goes to `build/line<N>/` (not committed): `mag/`, the GDS, LEF,
 schematic netlist, `signoff/` (reports, the extracted and post-layout netlists, figures),
-`bench/` (run folders, figures), the Verilog model and the datasheet.
+`bench/` (run folders, figures), `independent/` (the independent deck's runs, its comparison
+with the bench's figures and the row's figure), the Verilog model and the datasheet.
 
 Sign-off judges the GDS that is delivered, `build/line<N>/sledtaps_line<N>.gds`: Magic DRC, LVS
 and parasitic extraction read it into a fresh Magic (the `.mag` files are intermediates), and
@@ -117,9 +119,14 @@ post-layout netlist from Magic's C-only extraction of a flattened copy of the de
 tap loaded by one inverter of the buffer's devices, the duty loop settled in every run, maximum
 step T/250 (T/1000 at the slow range end) (`benches/README.md`). All 15 points and both
 40-sample Monte Carlo points were measured and the checker passed every figure (328,
-`views/line8/check.txt`); the views in `views/line8/` (datasheet, Verilog, LEF, the checker's
-verdict, the Monte Carlo samples, the informative figures that later runs start from) are from
-this run.
+`views/line8/check.txt` of that run). The views now in `views/line8/` (datasheet, Verilog, LEF,
+the checker's verdict, the Monte Carlo samples, the informative figures that later runs start
+from, the independent check's table) are from a later full run of the same benches, `make
+publish JOBS=6` at commit 9ccfc21 (2026-12-18, `taskset -c 2-7`, from the hints of the 523b174
+run): `tclsh benches/reports/compare_figures.tcl` of the two verdicts found 328 of 328 figures
+within the tolerances of `benches/reports/ci_time.md`, the largest difference 0.125 % (D.delay_fast_end at
+ff 27 C: 2.4782 ns, then 2.4751 ns); its verdict has one figure more, row SO.independent
+(below), and passed all 329.
 
 | point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | slow-end train (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -161,17 +168,24 @@ D.mc_samples, in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: 
 |step - T/8| 13 ps at 250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C); each sample's
 eight steps are in `views/line8/sledtaps_line8_mc_samples.txt`.
 
-Against the independent deck: CI's `tests/bench.test` holds the short form's lock figures
-(tt 27 C at 250 MHz, sf -40 C at 100 MHz, fs 125 C at 250 MHz) against the hand-written deck,
-run at the runner's lock vctrl and settled state, within 0.2 % (delays) and 1 % (current).
-`benches/reports/independent_points.tcl` does the same at every point of a run and both
-frequencies; on this full run (30 decks, 2026-12-18, `benches/reports/ci_time.md`) 29 of 30
-agreed within 0.2 %; fs 125 C at 100 MHz did not: falling delay 10.6786 ns (runner) against
-10.7041 ns (deck), 0.24 %. There the duty loop works near the end of its range and relaxes with
-its filter's 1 us, and the deck's own start has not decayed in its 600 ns; the deck of the
-previous full run, from vdd/2 for 1500 ns, gave 10.689 ns there. That point is not one CI
-compares; the deck's settling there is left for the issue that puts every gated figure against
-the deck.
+Against the independent deck (`benches/independent/`, row SO.independent): `make independent`,
+part of the main job in both forms, runs a hand-written ngspice deck, whose figures come from
+its waveforms through numpy, at every point the bench ran: both range ends and both lock points
+of each point, and at each Monte Carlo point the samples that bound its reported figures, each
+at the runner's control voltage and settled state. It compares every gated figure and those
+the views report: range-end delays of both edges (0.5 %), lock line delays (0.25 %), in ->
+tap0 (15 ps), each tap's missing pulses (equal) and least, greatest and judged high fraction
+(0.004 of T), the currents (0.5 %), and per sample the lock delay, the eight steps (3 ps), the
+high fractions, the missing pulses and the Monte Carlo figure it bounds. On the full run of
+commit 9ccfc21: 64 decks, 1387 of 1387 comparison lines agree; the largest difference of each
+kind as a share of its tolerance: range-end delays 0.40 (ss 125 C, the slow end's falling
+delay), lock delays 0.26 (ff 125 C), in -> tap0 0.50 (ff 125 C, 100 MHz: the runner's 40 ps
+step there), currents 0.12, high fractions 0.49 (tt 27 C), missing pulses equal everywhere,
+Monte Carlo samples 0.49 (sf_mm -40 C, a step) (the table per point and kind:
+`views/line8/sledtaps_line8_independent.md`). Planted cases of the tests (a figure doubled,
+rising and falling swapped, least and greatest swapped, a missing pulse hidden, one item just
+past its tolerance, a deck's result removed or garbled) each fail it (`tests/bench.test`,
+bench-6.3 to 6.10).
 
 Sign-off of the same build, all on the delivered GDS: layout 139.555 um x 25.590 um = 0.003571
 mm2 (D.line_area, limit 0.006 mm2; the bounding box of the flattened top cell, as the DRC step
@@ -203,13 +217,18 @@ voltages), supply variation and resistance extraction.
   of ngspice CPU (15 points 1549 s; Monte Carlo 803 s at sf_mm -40 C, 1694 s at fs_mm 125 C),
   starting from the hints of a first full run of the same benches. The same run of commit
   cc15c5f, before the runs continued their saved states, took 5368 s wall and 31160 s CPU.
-  CI does not run the full form.
-- `bash .ci/run` (`make test`, the short form: 7 points, 2 x 8 Monte Carlo samples, three
-  independent decks) on a fresh clone, pinned to 2 cores, empty HOME, the other cores busy:
-  commit c223bf8 1087 s (main job 556 s, of which the bench 545 s wall and 1077 s of ngspice CPU;
-  tests 531 s, of which `tests/bench.test` 280 s; 1781 passed, 0 failed). Before the change,
-  commit 38c8b69 (3 points, 8 samples) took 3349 s on the same machine the same morning (bench
-  1698 s, `tests/bench.test` 1399 s). Where the time goes, run by run, and what changed:
+  The same run of commit 9ccfc21 (the views now committed; `taskset -c 2-7`, while a CI run
+  took the other 2 cores): bench 890 s wall, 5051 s CPU; then the independent check, 64 decks
+  in 253 s wall, 1413 s of ngspice CPU (slow range ends 489 s, fast 290 s, lock points 290 s
+  at 250 MHz and 274 s at 100 MHz, 4 Monte Carlo samples 71 s). CI does not run the full form.
+- `bash .ci/run` (`make test`, the short form: 7 points, 2 x 8 Monte Carlo samples, then the
+  independent check's 32 decks) on a fresh clone, pinned to 2 cores, empty HOME: commit 9ccfc21
+  1563 s while the full form ran on the other 6 cores (main job 1110 s, of which the bench
+  723 s wall and 1428 s of ngspice CPU and the independent decks 340 s; tests 453 s, of which
+  `tests/bench.test` 184 s; 1802 passed, 0 failed). Commit c223bf8, before the independent
+  check ran in the main job, took 1087 s (bench 545 s wall, 1077 s CPU; tests 531 s, of which
+  `tests/bench.test`, with three decks of its own, 280 s); commit 38c8b69 (3 points, 8
+  samples) took 3349 s. Where the time goes, run by run, and what changed:
   `benches/reports/ci_time.md`.
 
 ## What is not built

@@ -70,8 +70,9 @@ least/greatest high fraction per tap, and over both frequencies `tap_high_fracti
 greatest lock vctrl and high fraction, the worst |step - T/N| in ps (`mc_step_worst_error_ps`),
 the period and the CPU seconds. `DIR/mc_samples.txt` (same head, then a column line): one line
 per sample: point, frequency, seed, lock vctrl, least and greatest high fraction and their taps,
-most missing pulses of any tap, search runs, and the N rising steps tap(k-1) -> tapK (ps) of
-the lock run. `DIR/runs.txt`: every ngspice run of a train, one line each (point, kind: slow
+most missing pulses of any tap, search runs, the duty loop's state at the lock run's end and
+its rising line delay (where the independent deck starts the sample, and what it is held
+against), and the N rising steps tap(k-1) -> tapK (ps) of the lock run. `DIR/runs.txt`: every ngspice run of a train, one line each (point, kind: slow
 end, fast end, lock step or long run, Monte Carlo step or long run; settling repeat, period,
 vctrl, seed, settle and judged periods, tstop, CPU and wall seconds), which
 `benches/reports/time_report.tcl` sums (`reports/ci_time.md`).
@@ -290,8 +291,8 @@ SO.independent (at most 0), judged by the checker.
   or earlier one), lock delays (rising and falling line delay, in -> tap0: the Verilog model's
   delays), missing pulses (per tap and frequency, and the gated most), high fractions (least
   and greatest per tap and frequency, and the gated farthest from half), currents, and per
-  sample its lock (the deck's rising line delay against the period), eight steps, least and
-  greatest high fraction, missing pulses and the Monte Carlo figure it bounds. Tolerances:
+  sample its lock (the rising line delay at its lock vctrl), eight steps, least and greatest
+  high fraction, missing pulses and the Monte Carlo figure it bounds. Tolerances:
   range-end delays 0.5 %, lock delays and the sample's lock 0.25 %, in -> tap0 15 ps, high
   fractions 0.004 of T, currents 0.5 %, steps 3 ps, counts equal; a comparison that cannot be
   made (a figure or a deck result missing, a deck that failed) counts as not agreeing.
@@ -329,3 +330,8 @@ short form.
 
 Supply variation, noise and jitter, a closed loop (the lock point is a searched control
 voltage, not a locked loop), sizes other than 8 in the runner's sign-off.
+The independent deck takes its control voltages and its start (the duty loop's state) from
+the runner's figures: it checks what the runner reports at those points, not where the runner
+put them, and a state the runner reported settled that was not is seen only as far as the
+deck's own 24 periods move it (the slow range end at ss 125 C above: 0.5 mV). It is written
+for N = 8 only.

@@ -268,6 +268,7 @@ The two largest differences are where the old runs stood short of the settled st
 
 ## After: the independent deck at every point of the full form
 
+(Superseded by the next issue's check, below: that script and its deck are gone.)
 `tclsh benches/reports/independent_points.tcl` on the bench folder and netlist of the full run
 of commit 523b174, 4 decks side by side (`taskset -c 4-7`, 2026-12-18): 30 decks (15 points,
 250 and 100 MHz), each at the runner's lock vctrl and settled state, 600 ns of settling, T/800.
@@ -291,3 +292,68 @@ deck.
 - The independent deck still starts its other nodes from the operating point (the kick), and
   it takes the runner's settled state as its start; whether that is independent enough, and
   every gated figure against it, is the next issue's.
+
+## Issue "Every gated figure of the line against an independent simulation": the decks' cost
+
+The independent check now runs in the main job of both forms (`make independent`, after the
+bench): a hand-written deck at both range ends and both lock points of every point the bench
+ran and at the Monte Carlo samples that bound its figures (`benches/README.md`, 'Independent
+check'). Each deck: 24 periods of settling (a hold on the duty loop's state fading over 18
+of them), then the judged periods of the form, maximum step T/400 (at most 40 ps until T/1000
+is more), about 12 to 35 s of ngspice CPU. The three decks that `tests/bench.test` ran itself
+(T/800, 600 ns of settling; the file took 280 s at c223bf8, 184 s below) are gone; the tests
+read the main job's comparison instead.
+
+CI at commit 9ccfc21 (`taskset -c 0,1`, 2026-12-18 11:19 to 11:45 UTC, while the full form ran
+on the other 6 cores: its bench took 1428 s of ngspice CPU for the same form against 1077 s
+at c223bf8, a third more):
+
+| stage | wall (s) |
+|---|---|
+| .ci/run in all | 1563 |
+| main job, short form (make signoff FORM=short: build, sign-off, bench, checker, views) | 1110 |
+| of which the bench runner (ngspice CPU 1428 s) | 723 |
+| of which the independent decks (32 decks; their CPU by kind in build/line8/independent/comparison.md) | 340 |
+| tests (tclsh tests/all.tcl) | 453 |
+| - bench.test | 184 |
+| - compiler.test | 26 |
+| - conductors.test | 52 |
+| - delivered.test | 70 |
+| - signoff.test | 116 |
+| - spec.test | 6 |
+
+The independent decks of that run (from its `build/line8/independent/comparison.md`):
+
+| deck runs | count | ngspice CPU s |
+|---|---|---|
+| fast range end | 7 | 124 |
+| slow range end | 7 | 226 |
+| lock 250 MHz | 7 | 123 |
+| lock 100 MHz | 7 | 120 |
+| Monte Carlo sample, 100 MHz | 2 | 33 |
+| Monte Carlo sample, 250 MHz | 2 | 34 |
+| all | 32 | 660 |
+
+The bench's runs of that CI run, By kind:
+
+| kind | runs | repeats | simulated ns | CPU s |
+|---|---|---|---|---|
+| slow end | 11 | 4 | 9400 | 243 |
+| fast end | 9 | 2 | 900 | 89 |
+| lock250 step | 10 | 3 | 1440 | 105 |
+| lock100 step | 9 | 2 | 3150 | 97 |
+| lock100 long | 8 | 2 | 2800 | 84 |
+| lock250 long | 9 | 2 | 2916 | 213 |
+| mc100 step | 20 | 0 | 7000 | 250 |
+| mc250 step | 22 | 4 | 3168 | 213 |
+| mc250 long | 7 | 1 | 2268 | 135 |
+| all | 105 | | 33042 | 1428 |
+
+
+The full form, `make publish JOBS=6` at commit 9ccfc21 (`taskset -c 2-7`, while that CI run
+took the other 2 cores): bench 890 s wall, 5051 s CPU; independent check 64 decks in 253 s
+wall, 1413 s CPU (slow ends 489, fast ends 290, lock 250 MHz 290, lock 100 MHz 274, four Monte
+Carlo samples 71); 1387 of 1387 comparison lines agree (`views/line8/sledtaps_line8_independent.md`).
+
+Left: the slow range end's decks are the dearest (about 32 s each: 29 periods of 40 ns at a
+40 ps step); a hold that fades in fewer periods would cut them, untried here.

@@ -6,11 +6,11 @@ loop inside the line holds the taps' high time near half a period.
 
 Figures measured by the benches of sled-taps (ngspice, kit sky130A combined models), run:
 
-    tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1 -hints {views/line8/sledtaps_line8_extra.txt} -steps 250; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 523b174; date 2026-12-18T08:34:01Z
+    tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1 -hints {views/line8/sledtaps_line8_extra.txt} -steps 250; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 9ccfc21; date 2026-12-18T11:34:26Z
 
 Netlist: post-layout, from Magic's extraction of a flattened copy of the delivered GDS
 with capacitance only (C-only, no resistance extraction), as the sign-off flow runs it.
-Layout measured (the figures file's build line): gds sha256 d8ea0607176c1b4f417a8104430960b6799375b956d35dcae56ef6f4454c34a6 sledtaps_line8.gds.
+Layout measured (the figures file's build line): gds sha256 7b313abbef7140069c31400584961373d39fa384b440b787944e2455c25419a2 sledtaps_line8.gds.
 
 Form: **full** (the main job): every point of the specification and the Monte Carlo with 40 samples at each Monte Carlo point.
 
@@ -49,28 +49,28 @@ Least and greatest high fraction: over every tap, both frequencies and every cou
 
 | point | line delay at 1.5 V (ns) | line delay at 0.7 V (ns) | current (uA) | least high fraction | greatest high fraction | high fraction farthest from 0.5 | most missing pulses |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 2.7471 | 33.263 | 189.08 | 0.4839 (tap2) | 0.5146 (tap7) | 0.4839 (tap2) | 0 (tap0) |
-| tt_-40 | 2.5674 | 58.427 | 185.7 | 0.4818 (tap2) | 0.5081 (tap7) | 0.4818 (tap2) | 0 (tap0) |
-| tt_125 | 2.9885 | 21.492 | 199.91 | 0.4919 (tap2) | 0.5316 (tap8) | 0.5316 (tap8) | 0 (tap0) |
-| ss_-40 | 2.8765 | 78.49 | 185.17 | 0.4838 (tap2) | 0.5086 (tap7) | 0.4838 (tap2) | 0 (tap0) |
-| ss_27 | 3.0705 | 40.74 | 187.87 | 0.4866 (tap2) | 0.5155 (tap7) | 0.5155 (tap7) | 0 (tap0) |
-| ss_125 | 3.3175 | 24.406 | 195.79 | 0.4944 (tap2) | 0.5348 (tap8) | 0.5348 (tap8) | 0 (tap0) |
-| ff_-40 | 2.3026 | 44.443 | 186.53 | 0.4795 (tap2) | 0.5082 (tap7) | 0.4795 (tap2) | 0 (tap0) |
-| ff_27 | 2.4782 | 27.647 | 191.4 | 0.4814 (tap2) | 0.5134 (tap7) | 0.4814 (tap2) | 0 (tap0) |
-| ff_125 | 2.7186 | 19.132 | 206.71 | 0.4898 (tap2) | 0.5289 (tap8) | 0.5289 (tap8) | 0 (tap0) |
-| sf_-40 | 2.6579 | 39.69 | 186.26 | 0.4772 (tap3) | 0.5003 (tap7) | 0.4772 (tap3) | 0 (tap0) |
-| sf_27 | 2.7805 | 25.366 | 189.1 | 0.477 (tap3) | 0.5003 (tap7) | 0.477 (tap3) | 0 (tap0) |
-| sf_125 | 2.964 | 17.993 | 198.93 | 0.4802 (tap3) | 0.5085 (tap8) | 0.4802 (tap3) | 0 (tap0) |
-| fs_-40 | 2.514 | 94.613 | 185.04 | 0.4889 (tap2) | 0.5237 (tap7) | 0.5237 (tap7) | 0 (tap0) |
-| fs_27 | 2.7433 | 45.771 | 189.1 | 0.4951 (tap2) | 0.5389 (tap8) | 0.5389 (tap8) | 0 (tap0) |
-| fs_125 | 3.0448 | 26.511 | 201.16 | 0.51025 (tap0) | 0.5799 (tap8) | 0.5799 (tap8) | 0 (tap0) |
+| tt_27 | 2.7448 | 33.263 | 189.08 | 0.4839 (tap2) | 0.5146 (tap7) | 0.4839 (tap2) | 0 (tap0) |
+| tt_-40 | 2.5647 | 58.427 | 185.7 | 0.4818 (tap2) | 0.5081 (tap7) | 0.4818 (tap2) | 0 (tap0) |
+| tt_125 | 2.9868 | 21.492 | 199.91 | 0.4919 (tap2) | 0.5316 (tap8) | 0.5316 (tap8) | 0 (tap0) |
+| ss_-40 | 2.8766 | 78.49 | 185.17 | 0.4838 (tap2) | 0.5086 (tap7) | 0.4838 (tap2) | 0 (tap0) |
+| ss_27 | 3.0684 | 40.74 | 187.87 | 0.4866 (tap2) | 0.5155 (tap7) | 0.5155 (tap7) | 0 (tap0) |
+| ss_125 | 3.3142 | 24.406 | 195.79 | 0.4944 (tap2) | 0.5348 (tap8) | 0.5348 (tap8) | 0 (tap0) |
+| ff_-40 | 2.3005 | 44.443 | 186.53 | 0.4795 (tap2) | 0.5082 (tap7) | 0.4795 (tap2) | 0 (tap0) |
+| ff_27 | 2.4751 | 27.647 | 191.4 | 0.4814 (tap2) | 0.5134 (tap7) | 0.4814 (tap2) | 0 (tap0) |
+| ff_125 | 2.7162 | 19.132 | 206.71 | 0.4898 (tap2) | 0.5289 (tap8) | 0.5289 (tap8) | 0 (tap0) |
+| sf_-40 | 2.6569 | 39.69 | 186.26 | 0.4772 (tap3) | 0.5003 (tap7) | 0.4772 (tap3) | 0 (tap0) |
+| sf_27 | 2.7777 | 25.366 | 189.1 | 0.477 (tap3) | 0.5003 (tap7) | 0.477 (tap3) | 0 (tap0) |
+| sf_125 | 2.9617 | 17.993 | 198.93 | 0.4802 (tap3) | 0.5085 (tap8) | 0.4802 (tap3) | 0 (tap0) |
+| fs_-40 | 2.514 | 94.613 | 185.04 | 0.4889 (tap2) | 0.5235 (tap7) | 0.5235 (tap7) | 0 (tap0) |
+| fs_27 | 2.7434 | 45.771 | 189.1 | 0.4951 (tap2) | 0.5389 (tap8) | 0.5389 (tap8) | 0 (tap0) |
+| fs_125 | 3.0449 | 26.511 | 201.16 | 0.51025 (tap0) | 0.5799 (tap8) | 0.5799 (tap8) | 0 (tap0) |
 
 High fraction per tap (the value farthest from 0.5 over both frequencies and every counted period; row D.tap_high_time):
 
 | point | tap0 | tap1 | tap2 | tap3 | tap4 | tap5 | tap6 | tap7 | tap8 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.4964 | 0.4896 | 0.4839 | 0.4849 | 0.4911 | 0.49575 | 0.5072 | 0.5146 | 0.5138 |
-| tt_-40 | 0.49525 | 0.4878 | 0.4818 | 0.4831 | 0.4865 | 0.48825 | 0.48975 | 0.4915 | 0.4895 |
+| tt_27 | 0.4964 | 0.4897 | 0.4839 | 0.4849 | 0.4911 | 0.49575 | 0.5072 | 0.5146 | 0.5138 |
+| tt_-40 | 0.49525 | 0.4878 | 0.4818 | 0.4831 | 0.4865 | 0.48825 | 0.49 | 0.4915 | 0.4895 |
 | tt_125 | 0.503 | 0.4967 | 0.4919 | 0.4938 | 0.5065 | 0.51175 | 0.5211 | 0.5305 | 0.5316 |
 | ss_-40 | 0.4955 | 0.4889 | 0.4838 | 0.4856 | 0.4895 | 0.491 | 0.49275 | 0.5086 | 0.49275 |
 | ss_27 | 0.4974 | 0.4914 | 0.4866 | 0.4882 | 0.4942 | 0.501 | 0.5085 | 0.5155 | 0.515 |
@@ -78,10 +78,10 @@ High fraction per tap (the value farthest from 0.5 over both frequencies and eve
 | ff_-40 | 0.4944 | 0.4861 | 0.4795 | 0.4804 | 0.4855 | 0.4875 | 0.4895 | 0.49175 | 0.4895 |
 | ff_27 | 0.495 | 0.4878 | 0.4814 | 0.4822 | 0.4891 | 0.49375 | 0.5055 | 0.5134 | 0.5128 |
 | ff_125 | 0.50325 | 0.495 | 0.4898 | 0.4918 | 0.503 | 0.5091 | 0.519 | 0.5284 | 0.5289 |
-| sf_-40 | 0.493 | 0.4844 | 0.4773 | 0.4772 | 0.4817 | 0.48375 | 0.485 | 0.48625 | 0.48375 |
-| sf_27 | 0.4926 | 0.4848 | 0.4777 | 0.477 | 0.4818 | 0.4877 | 0.49 | 0.49175 | 0.4905 |
+| sf_-40 | 0.493 | 0.4844 | 0.4773 | 0.4772 | 0.4817 | 0.484 | 0.485 | 0.48625 | 0.48375 |
+| sf_27 | 0.4926 | 0.4848 | 0.4777 | 0.477 | 0.4818 | 0.4877 | 0.49 | 0.4915 | 0.4905 |
 | sf_125 | 0.4945 | 0.4878 | 0.4807 | 0.4802 | 0.4861 | 0.4933 | 0.50175 | 0.5083 | 0.5085 |
-| fs_-40 | 0.49825 | 0.4932 | 0.4889 | 0.49125 | 0.49325 | 0.5069 | 0.5156 | 0.5237 | 0.5229 |
+| fs_-40 | 0.49825 | 0.4931 | 0.4889 | 0.49125 | 0.49325 | 0.5068 | 0.5155 | 0.5235 | 0.5227 |
 | fs_27 | 0.5027 | 0.4984 | 0.4951 | 0.49875 | 0.508 | 0.5179 | 0.5285 | 0.5381 | 0.5389 |
 | fs_125 | 0.5122 | 0.512 | 0.51175 | 0.5176 | 0.5319 | 0.5472 | 0.5633 | 0.5762 | 0.5799 |
 
@@ -99,40 +99,44 @@ Informative figures of the same samples (the benches' informative file, as writt
 
 | figure | item | point | value |
 |---|---|---|---|
-| mc_lock_vctrl_least_v | - | sf_mm_-40 | 0.84326 |
+| mc_lock_vctrl_least_v | - | sf_mm_-40 | 0.84347 |
 | mc_lock_vctrl_greatest_v | - | sf_mm_-40 | 0.84619 |
 | mc_tap_high_fraction_least | - | sf_mm_-40 | 0.4651 |
 | mc_tap_high_fraction_greatest | - | sf_mm_-40 | 0.5139 |
 | mc_step_worst_error_ps | - | sf_mm_-40 | 42 |
 | mc_period_ns | - | sf_mm_-40 | 10 |
-| mc_cpu_s | - | sf_mm_-40 | 803.26 |
+| mc_cpu_s | - | sf_mm_-40 | 1076.4 |
 | mc_lock_vctrl_least_v | - | fs_mm_125 | 1.0837 |
 | mc_lock_vctrl_greatest_v | - | fs_mm_125 | 1.0885 |
 | mc_tap_high_fraction_least | - | fs_mm_125 | 0.50475 |
 | mc_tap_high_fraction_greatest | - | fs_mm_125 | 0.568 |
 | mc_step_worst_error_ps | - | fs_mm_125 | 13 |
 | mc_period_ns | - | fs_mm_125 | 4 |
-| mc_cpu_s | - | fs_mm_125 | 1693.7 |
+| mc_cpu_s | - | fs_mm_125 | 2179.4 |
 
 ## More figures of the same run (informative)
 
 | point | line_delay_rise_at_vctrl_max_ns (ns) | line_delay_fall_at_vctrl_max_ns (ns) | line_delay_rise_at_vctrl_min_ns (ns) | line_delay_fall_at_vctrl_min_ns (ns) | lock_vctrl_v (f250mhz) (V) | lock_line_delay_rise_ns (f250mhz) (ns) | lock_line_delay_fall_ns (f250mhz) (ns) | lock_vctrl_v (f100mhz) (V) | lock_line_delay_rise_ns (f100mhz) (ns) | lock_line_delay_fall_ns (f100mhz) (ns) | line_supply_current_f100mhz_ua (uA) | in -> tap0 rise / fall at the 250 MHz lock point (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 2.4926 | 2.7471 | 33.263 | 34.64 | 1.0796 | 4.001 | 4.0144 | 0.8408 | 10.002 | 10.17 | 76.647 | 0.482 / 0.471 |
-| tt_-40 | 2.3265 | 2.5674 | 58.427 | 61.932 | 1.0742 | 3.998 | 3.975 | 0.86582 | 10.001 | 10.107 | 73.203 | 0.486 / 0.467 |
-| tt_125 | 2.6252 | 2.9885 | 21.492 | 22.36 | 1.0766 | 4 | 4.083 | 0.80983 | 9.9942 | 10.293 | 90.5 | 0.467 / 0.479 |
-| ss_-40 | 2.5733 | 2.8765 | 78.49 | 89.25 | 1.1159 | 4 | 3.9889 | 0.88936 | 10.006 | 10.111 | 72.611 | 0.477 / 0.45913 |
-| ss_27 | 2.754 | 3.0705 | 40.74 | 42.73 | 1.1251 | 4.0009 | 4.0329 | 0.86301 | 10.008 | 10.184 | 74.783 | 0.47413 / 0.46513 |
-| ss_125 | 2.8776 | 3.3175 | 24.406 | 25.618 | 1.12 | 3.999 | 4.119 | 0.82703 | 10.006 | 10.33 | 84.856 | 0.464 / 0.477 |
-| ff_-40 | 2.102 | 2.3026 | 44.443 | 46.15 | 1.037 | 3.998 | 3.9766 | 0.84345 | 10.001 | 10.121 | 74.28 | 0.494 / 0.474 |
-| ff_27 | 2.2602 | 2.4782 | 27.647 | 28.292 | 1.0419 | 3.998 | 4.004 | 0.8209 | 9.997 | 10.175 | 79.58 | 0.487 / 0.475 |
-| ff_125 | 2.4025 | 2.7186 | 19.132 | 19.772 | 1.0438 | 4 | 4.062 | 0.79465 | 9.996 | 10.275 | 97.998 | 0.464 / 0.477 |
-| sf_-40 | 2.4196 | 2.6579 | 39.69 | 40.6 | 1.0647 | 4.0012 | 3.965 | 0.84471 | 10.004 | 10.035 | 73.464 | 0.49 / 0.462 |
-| sf_27 | 2.571 | 2.7805 | 25.51 | 25.366 | 1.0723 | 4.001 | 3.988 | 0.82109 | 10.001 | 10.065 | 76.471 | 0.488 / 0.463 |
-| sf_125 | 2.6837 | 2.964 | 17.995 | 17.993 | 1.0706 | 4 | 4.0336 | 0.79118 | 9.998 | 10.138 | 89.017 | 0.475 / 0.463 |
-| fs_-40 | 2.2616 | 2.514 | 94.613 | 135.26 | 1.0863 | 3.999 | 4.005 | 0.88651 | 10.007 | 10.241 | 72.982 | 0.482 / 0.475 |
-| fs_27 | 2.44 | 2.7433 | 45.771 | 59.103 | 1.09 | 4 | 4.056 | 0.86024 | 10.002 | 10.364 | 76.932 | 0.477 / 0.484 |
-| fs_125 | 2.5924 | 3.0448 | 26.511 | 32.381 | 1.0855 | 4 | 4.169 | 0.82812 | 10.002 | 10.679 | 91.965 | 0.459 / 0.5 |
+| tt_27 | 2.4926 | 2.7448 | 33.263 | 34.64 | 1.0796 | 4.001 | 4.0144 | 0.8408 | 10.002 | 10.17 | 76.647 | 0.482 / 0.471 |
+| tt_-40 | 2.3265 | 2.5647 | 58.427 | 61.932 | 1.0742 | 3.998 | 3.975 | 0.86582 | 10.001 | 10.107 | 73.203 | 0.486 / 0.467 |
+| tt_125 | 2.6252 | 2.9868 | 21.492 | 22.36 | 1.0766 | 4 | 4.083 | 0.80983 | 9.9942 | 10.293 | 90.5 | 0.467 / 0.479 |
+| ss_-40 | 2.5733 | 2.8766 | 78.49 | 89.25 | 1.1159 | 4 | 3.9889 | 0.88936 | 10.006 | 10.111 | 72.611 | 0.477 / 0.45913 |
+| ss_27 | 2.754 | 3.0684 | 40.74 | 42.73 | 1.1251 | 4.0009 | 4.0331 | 0.86301 | 10.008 | 10.184 | 74.783 | 0.47413 / 0.46513 |
+| ss_125 | 2.8777 | 3.3142 | 24.406 | 25.618 | 1.12 | 3.999 | 4.119 | 0.82703 | 10.006 | 10.33 | 84.856 | 0.464 / 0.477 |
+| ff_-40 | 2.102 | 2.3005 | 44.443 | 46.15 | 1.037 | 3.998 | 3.9766 | 0.84345 | 10.001 | 10.121 | 74.28 | 0.494 / 0.474 |
+| ff_27 | 2.2602 | 2.4751 | 27.647 | 28.292 | 1.0419 | 3.998 | 4.004 | 0.8209 | 9.997 | 10.175 | 79.58 | 0.487 / 0.475 |
+| ff_125 | 2.4026 | 2.7162 | 19.132 | 19.772 | 1.0438 | 4 | 4.062 | 0.79465 | 9.996 | 10.275 | 97.998 | 0.464 / 0.477 |
+| sf_-40 | 2.4196 | 2.6569 | 39.69 | 40.6 | 1.0647 | 4.0012 | 3.965 | 0.84471 | 10.004 | 10.035 | 73.464 | 0.49 / 0.462 |
+| sf_27 | 2.571 | 2.7777 | 25.51 | 25.366 | 1.0723 | 4.001 | 3.988 | 0.82109 | 10.001 | 10.065 | 76.471 | 0.488 / 0.463 |
+| sf_125 | 2.6837 | 2.9617 | 17.995 | 17.993 | 1.0706 | 4 | 4.0336 | 0.79118 | 9.998 | 10.138 | 89.017 | 0.475 / 0.463 |
+| fs_-40 | 2.2616 | 2.514 | 94.613 | 135.26 | 1.0863 | 3.999 | 4.005 | 0.88651 | 10.007 | 10.239 | 72.981 | 0.482 / 0.475 |
+| fs_27 | 2.44 | 2.7434 | 45.771 | 59.103 | 1.09 | 4 | 4.056 | 0.86024 | 10.002 | 10.364 | 76.932 | 0.477 / 0.484 |
+| fs_125 | 2.5924 | 3.0449 | 26.511 | 32.381 | 1.0855 | 4 | 4.169 | 0.82812 | 10.002 | 10.678 | 91.965 | 0.459 / 0.5 |
+
+## Independent check
+
+Every figure above that a row judges (range-end delays of both edges, each tap's missing pulses and least, greatest and judged high fraction at both frequencies, the currents, the lock points' delays) and, at each Monte Carlo point, the samples that bound its figures were run again at the same control voltage on the same netlist in a hand-written ngspice deck, whose figures come from its waveforms (benches/independent). Comparisons that did not agree within their tolerances, or could not be made: 0 (row SO.independent: PASS). The largest difference per kind and point: `views/line8/sledtaps_line8_independent.md` when published, else the build's independent/comparison.md.
 
 ## Verdict of the specification checker
 
@@ -146,21 +150,22 @@ PASS SO.drc_klayout - - 0 <=0
 PASS SO.lvs - - 1 >=1
 PASS SO.pex - - 0 <=0
 PASS SO.joined - - 0 <=0
-PASS D.delay_fast_end - tt_-40 2.56741 <=4.0
-PASS D.delay_fast_end - tt_27 2.74709 <=4.0
-PASS D.delay_fast_end - tt_125 2.9885 <=4.0
-PASS D.delay_fast_end - ss_-40 2.87649 <=4.0
-PASS D.delay_fast_end - ss_27 3.0705 <=4.0
-PASS D.delay_fast_end - ss_125 3.31752 <=4.0
-PASS D.delay_fast_end - ff_-40 2.30265 <=4.0
-PASS D.delay_fast_end - ff_27 2.4782 <=4.0
-PASS D.delay_fast_end - ff_125 2.71865 <=4.0
-PASS D.delay_fast_end - sf_-40 2.65794 <=4.0
-PASS D.delay_fast_end - sf_27 2.78051 <=4.0
-PASS D.delay_fast_end - sf_125 2.96395 <=4.0
+PASS SO.independent - - 0 <=0
+PASS D.delay_fast_end - tt_-40 2.56466 <=4.0
+PASS D.delay_fast_end - tt_27 2.74481 <=4.0
+PASS D.delay_fast_end - tt_125 2.98683 <=4.0
+PASS D.delay_fast_end - ss_-40 2.8766 <=4.0
+PASS D.delay_fast_end - ss_27 3.06844 <=4.0
+PASS D.delay_fast_end - ss_125 3.3142 <=4.0
+PASS D.delay_fast_end - ff_-40 2.30045 <=4.0
+PASS D.delay_fast_end - ff_27 2.47509 <=4.0
+PASS D.delay_fast_end - ff_125 2.71622 <=4.0
+PASS D.delay_fast_end - sf_-40 2.6569 <=4.0
+PASS D.delay_fast_end - sf_27 2.77768 <=4.0
+PASS D.delay_fast_end - sf_125 2.96174 <=4.0
 PASS D.delay_fast_end - fs_-40 2.514 <=4.0
-PASS D.delay_fast_end - fs_27 2.7433 <=4.0
-PASS D.delay_fast_end - fs_125 3.0448 <=4.0
+PASS D.delay_fast_end - fs_27 2.7434 <=4.0
+PASS D.delay_fast_end - fs_125 3.0449 <=4.0
 PASS D.delay_slow_end - tt_-40 58.4273 >=10.0
 PASS D.delay_slow_end - tt_27 33.2627 >=10.0
 PASS D.delay_slow_end - tt_125 21.4917 >=10.0
@@ -327,7 +332,7 @@ PASS D.tap_high_time tap0 fs_-40 0.49825 >=0.25,<=0.75
 PASS D.tap_high_time tap0 fs_27 0.5027 >=0.25,<=0.75
 PASS D.tap_high_time tap0 fs_125 0.5122 >=0.25,<=0.75
 PASS D.tap_high_time tap1 tt_-40 0.4878 >=0.25,<=0.75
-PASS D.tap_high_time tap1 tt_27 0.4896 >=0.25,<=0.75
+PASS D.tap_high_time tap1 tt_27 0.4897 >=0.25,<=0.75
 PASS D.tap_high_time tap1 tt_125 0.4967 >=0.25,<=0.75
 PASS D.tap_high_time tap1 ss_-40 0.4889 >=0.25,<=0.75
 PASS D.tap_high_time tap1 ss_27 0.4914 >=0.25,<=0.75
@@ -338,7 +343,7 @@ PASS D.tap_high_time tap1 ff_125 0.495 >=0.25,<=0.75
 PASS D.tap_high_time tap1 sf_-40 0.4844 >=0.25,<=0.75
 PASS D.tap_high_time tap1 sf_27 0.4848 >=0.25,<=0.75
 PASS D.tap_high_time tap1 sf_125 0.4878 >=0.25,<=0.75
-PASS D.tap_high_time tap1 fs_-40 0.4932 >=0.25,<=0.75
+PASS D.tap_high_time tap1 fs_-40 0.4931 >=0.25,<=0.75
 PASS D.tap_high_time tap1 fs_27 0.4984 >=0.25,<=0.75
 PASS D.tap_high_time tap1 fs_125 0.512 >=0.25,<=0.75
 PASS D.tap_high_time tap2 tt_-40 0.4818 >=0.25,<=0.75
@@ -395,13 +400,13 @@ PASS D.tap_high_time tap5 ss_125 0.5185 >=0.25,<=0.75
 PASS D.tap_high_time tap5 ff_-40 0.4875 >=0.25,<=0.75
 PASS D.tap_high_time tap5 ff_27 0.49375 >=0.25,<=0.75
 PASS D.tap_high_time tap5 ff_125 0.5091 >=0.25,<=0.75
-PASS D.tap_high_time tap5 sf_-40 0.48375 >=0.25,<=0.75
+PASS D.tap_high_time tap5 sf_-40 0.484 >=0.25,<=0.75
 PASS D.tap_high_time tap5 sf_27 0.4877 >=0.25,<=0.75
 PASS D.tap_high_time tap5 sf_125 0.4933 >=0.25,<=0.75
-PASS D.tap_high_time tap5 fs_-40 0.5069 >=0.25,<=0.75
+PASS D.tap_high_time tap5 fs_-40 0.5068 >=0.25,<=0.75
 PASS D.tap_high_time tap5 fs_27 0.5179 >=0.25,<=0.75
 PASS D.tap_high_time tap5 fs_125 0.5472 >=0.25,<=0.75
-PASS D.tap_high_time tap6 tt_-40 0.48975 >=0.25,<=0.75
+PASS D.tap_high_time tap6 tt_-40 0.49 >=0.25,<=0.75
 PASS D.tap_high_time tap6 tt_27 0.5072 >=0.25,<=0.75
 PASS D.tap_high_time tap6 tt_125 0.5211 >=0.25,<=0.75
 PASS D.tap_high_time tap6 ss_-40 0.49275 >=0.25,<=0.75
@@ -413,7 +418,7 @@ PASS D.tap_high_time tap6 ff_125 0.519 >=0.25,<=0.75
 PASS D.tap_high_time tap6 sf_-40 0.485 >=0.25,<=0.75
 PASS D.tap_high_time tap6 sf_27 0.49 >=0.25,<=0.75
 PASS D.tap_high_time tap6 sf_125 0.50175 >=0.25,<=0.75
-PASS D.tap_high_time tap6 fs_-40 0.5156 >=0.25,<=0.75
+PASS D.tap_high_time tap6 fs_-40 0.5155 >=0.25,<=0.75
 PASS D.tap_high_time tap6 fs_27 0.5285 >=0.25,<=0.75
 PASS D.tap_high_time tap6 fs_125 0.5633 >=0.25,<=0.75
 PASS D.tap_high_time tap7 tt_-40 0.4915 >=0.25,<=0.75
@@ -426,9 +431,9 @@ PASS D.tap_high_time tap7 ff_-40 0.49175 >=0.25,<=0.75
 PASS D.tap_high_time tap7 ff_27 0.5134 >=0.25,<=0.75
 PASS D.tap_high_time tap7 ff_125 0.5284 >=0.25,<=0.75
 PASS D.tap_high_time tap7 sf_-40 0.48625 >=0.25,<=0.75
-PASS D.tap_high_time tap7 sf_27 0.49175 >=0.25,<=0.75
+PASS D.tap_high_time tap7 sf_27 0.4915 >=0.25,<=0.75
 PASS D.tap_high_time tap7 sf_125 0.5083 >=0.25,<=0.75
-PASS D.tap_high_time tap7 fs_-40 0.5237 >=0.25,<=0.75
+PASS D.tap_high_time tap7 fs_-40 0.5235 >=0.25,<=0.75
 PASS D.tap_high_time tap7 fs_27 0.5381 >=0.25,<=0.75
 PASS D.tap_high_time tap7 fs_125 0.5762 >=0.25,<=0.75
 PASS D.tap_high_time tap8 tt_-40 0.4895 >=0.25,<=0.75
@@ -443,10 +448,10 @@ PASS D.tap_high_time tap8 ff_125 0.5289 >=0.25,<=0.75
 PASS D.tap_high_time tap8 sf_-40 0.48375 >=0.25,<=0.75
 PASS D.tap_high_time tap8 sf_27 0.4905 >=0.25,<=0.75
 PASS D.tap_high_time tap8 sf_125 0.5085 >=0.25,<=0.75
-PASS D.tap_high_time tap8 fs_-40 0.5229 >=0.25,<=0.75
+PASS D.tap_high_time tap8 fs_-40 0.5227 >=0.25,<=0.75
 PASS D.tap_high_time tap8 fs_27 0.5389 >=0.25,<=0.75
 PASS D.tap_high_time tap8 fs_125 0.5799 >=0.25,<=0.75
-PASS D.line_current - tt_-40 185.696 <=250
+PASS D.line_current - tt_-40 185.697 <=250
 PASS D.line_current - tt_27 189.08 <=250
 PASS D.line_current - tt_125 199.91 <=250
 PASS D.line_current - ss_-40 185.172 <=250
@@ -499,7 +504,8 @@ WORST PASS SO.drc_klayout worst 0 at - -, limit <=0 count; 0 of 1 figures fail o
 WORST PASS SO.lvs worst 1 at - -, limit >=1 bool; 0 of 1 figures fail or are missing
 WORST PASS SO.pex worst 0 at - -, limit <=0 count; 0 of 1 figures fail or are missing
 WORST PASS SO.joined worst 0 at - -, limit <=0 count; 0 of 1 figures fail or are missing
-WORST PASS D.delay_fast_end worst 3.31752 at - ss_125, limit <=4.0 ns; 0 of 15 figures fail or are missing
+WORST PASS SO.independent worst 0 at - -, limit <=0 count; 0 of 1 figures fail or are missing
+WORST PASS D.delay_fast_end worst 3.3142 at - ss_125, limit <=4.0 ns; 0 of 15 figures fail or are missing
 WORST PASS D.delay_slow_end worst 17.9927 at - sf_125, limit >=10.0 ns; 0 of 15 figures fail or are missing
 WORST PASS D.tap_pulses worst 0 at tap0 tt_-40, limit <=0 count; 0 of 135 figures fail or are missing
 WORST PASS D.tap_high_time worst 0.5799 at tap8 fs_125, limit >=0.25,<=0.75 T; 0 of 135 figures fail or are missing
@@ -508,7 +514,7 @@ WORST PASS D.line_area worst 0.003571 at - -, limit <=0.006 mm2; 0 of 1 figures 
 WORST PASS D.mc_tap_high_time worst 0.568 at - fs_mm_125, limit >=0.25,<=0.75 T; 0 of 2 figures fail or are missing
 WORST PASS D.mc_tap_pulses worst 0 at - sf_mm_-40, limit <=0 count; 0 of 2 figures fail or are missing
 WORST PASS D.mc_samples worst 40 at - sf_mm_-40, limit >=40,<=40 count; 0 of 2 figures fail or are missing
-check: size 8, form full, 15 gating rows, 328 figures PASS, 0 FAIL (missing counted as FAIL); 25 rows not built; files: build/line8/signoff/drc.fig, build/line8/signoff/klayout.fig, build/line8/signoff/lvs.fig, build/line8/signoff/pex.fig, build/line8/signoff/guard.fig, build/line8/signoff/joined.fig, build/line8/bench/figures.txt
+check: size 8, form full, 16 gating rows, 329 figures PASS, 0 FAIL (missing counted as FAIL); 25 rows not built; files: build/line8/signoff/drc.fig, build/line8/signoff/klayout.fig, build/line8/signoff/lvs.fig, build/line8/signoff/pex.fig, build/line8/signoff/guard.fig, build/line8/signoff/joined.fig, build/line8/independent/independent.txt, build/line8/bench/figures.txt
 check: PASS
 ```
 
