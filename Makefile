@@ -74,7 +74,7 @@ check: drc klayout lvs pex guard joined bench independent
 	tclsh spec/check.tcl -size $(N) -form $(FORM) -gds $(GDS) $(FIGS)
 
 views: check
-	tclsh compiler/write_views.tcl -size $(N) -design $(D)
+	tclsh compiler/write_views.tcl -size $(N) -design $(D) -figs "$(FIGS)"
 
 # copy the small views of a signed-off build into the committed folder views/lineN
 publish: views

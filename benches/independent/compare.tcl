@@ -45,14 +45,16 @@
 namespace eval ::sledtaps::independent {
     variable dir [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $dir .. ..]]
-    # relative (delay, lock, current) and absolute (high fraction in T, steps in ps) tolerances
+    # relative (range-end and lock delays, the sample's lock, currents) and absolute (in ->
+    # tap0 in ns, high fractions in T, steps in ps) tolerances
     variable tolerances [dict create end_delay 0.005 delay 0.0025 tap0_ns 0.015 high 0.004 current 0.005 step_ps 3.0]
     # periods before the first judged one (run.sh: 24 or more)
     variable settle 24
-    # the lock frequencies of the runner (MHz), the first the one of the gated current
-    variable freqs {250 100}
 }
 if {![namespace exists ::sledtaps::bench]} { source [file join $::sledtaps::independent::root benches bench.tcl] }
+# the lock frequencies of the runner (MHz; its default -freqs_mhz), the first the one of the
+# gated current
+set ::sledtaps::independent::freqs [dict get [::sledtaps::bench::run_defaults] -freqs_mhz]
 if {[info procs ::sledtaps::views::read_figures] eq ""} { source [file join $::sledtaps::independent::root compiler views.tcl] }
 
 # ---------------------------------------------------------------- the runner's files
@@ -142,8 +144,8 @@ proc ::sledtaps::independent::bounding_samples {samples m} {
         set h [::sledtaps::bench::farthest_from_half [list [dict get $s least_high_fraction] [dict get $s greatest_high_fraction]]]
         set e -1
         dict for {k v} $steps { if {$v ne "-" && abs($v - 1000.0 * $T / $n) > $e} { set e [expr {abs($v - 1000.0 * $T / $n)}] } }
-        foreach {role val better} [list high [expr {abs($h - 0.5)}] > step $e > missing [dict get $s missing_pulses] >] {
-            if {![dict exists $best $role] || [expr [list $val $better [lindex [dict get $best $role] 1]]]} {
+        foreach {role val} [list high [expr {abs($h - 0.5)}] step $e missing [dict get $s missing_pulses]] {
+            if {![dict exists $best $role] || $val > [lindex [dict get $best $role] 1]} {
                 dict set best $role [list [dict get $s seed] $val]
             }
         }
