@@ -5,9 +5,12 @@
 # the leaf schematics, and the LEF. The Verilog model and the datasheet are written after
 # sign-off from the measured figures (compiler/views.tcl). Everything is built in a fresh
 # temporary folder beside the output and moved into place only when all views exist, so a
-# failed or refused run leaves no partial output. Exits 1 with a message on any failure.
+# failed or refused run leaves no partial output. The GDS carries one fixed date
+# (compiler/gds_dates.tcl): two builds of one source give the same bytes. Exits 1 with a
+# message on any failure.
 
 source [file join [file dirname [file normalize [info script]]] sledtaps.tcl]
+source [file join $::sledtaps::root compiler gds_dates.tcl]
 
 # Run the whole build; returns the output folder.
 proc ::sledtaps::compile {opts} {
@@ -37,6 +40,10 @@ proc ::sledtaps::compile {opts} {
                 set fh [open $log]; set text [read $fh]; close $fh
                 error "sled-taps: build did not write $f\n[string range $text end-2000 end]"
             }
+        }
+        # the same source gives the same bytes: no clock time left in the GDS
+        if {[::sledtaps::gds::fix_dates [file join $tmp $top.gds]] == 0} {
+            error "sled-taps: the GDS of $top holds no library or structure header"
         }
     } on error {msg} {
         file delete -force $tmp

@@ -1,4 +1,4 @@
-# sled-taps compiler, the part run inside Magic (started by compiler/compile.tcl, never by hand):
+# sled-taps compiler, the part run inside Magic (started by compiler/compile.tcl, not meant to be run on its own):
 #   magic -dnull -noconsole -rcfile <kit magicrc> compiler/magic_build.tcl
 # Reads SLEDTAPS_SIZE and SLEDTAPS_OUT from the environment; draws the leaf cells, tiles the
 # line and writes into SLEDTAPS_OUT: every .mag (leaves, kit device cells, top), the GDS and the
@@ -25,6 +25,10 @@ if {[catch {
     load $top
     select top cell
     expand
+    # a fixed creation date (1970-01-01) in the library header and every structure;
+    # compiler/gds_dates.tcl copies it over the modification date, which Magic takes from
+    # the clock, so the same source gives the same bytes
+    gds datestamp 0
     gds write [file join $out $top.gds]
     lef write [file join $out $top.lef]
     set fh [open [file join $out magic_build.done] w]

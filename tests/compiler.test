@@ -6,7 +6,8 @@
 #
 # Run from the repository root: tclsh tests/all.tcl -file compiler.test
 # Every build goes into a folder under the system's temporary directory, removed at the end;
-# the compiler and the sign-off steps run as their own processes.
+# the compiler and the sign-off steps run as their own processes. The same source gives the
+# same bytes: a second build and the main job's GDS (build/line8) are compared with one build.
 
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -171,6 +172,76 @@ foreach n {4 8 16} {
         list [expr {[lsort $pins] eq [lsort [expected_pins $n]]}] [expr {[llength $pins] == [llength [lsort -unique $pins]]}]
     } -result {1 1}
 }
+
+# ---------------------------------------------------------------- same source, same bytes
+
+source [file join $::sledtaps::testlib::root compiler gds_dates.tcl]
+
+# The dates of every BGNLIB and BGNSTR record of a GDS file, as text 'Y-M-D h:m:s/Y-M-D h:m:s'
+# (creation/modification), with duplicates removed. Argument: path.
+proc ::sledtaps::compiler_test::gds_dates {path} {
+    set fh [open $path rb]; set bytes [read $fh]; close $fh
+    set dates {}
+    foreach rec [::sledtaps::gds::records $bytes] {
+        lassign $rec at len type
+        if {$type != 0x0102 && $type != 0x0502} { continue }
+        binary scan $bytes @[expr {$at + 4}]S12 f
+        lappend dates [format {%d-%d-%d %d:%d:%d/%d-%d-%d %d:%d:%d} {*}$f]
+    }
+    lsort -unique $dates
+}
+
+# A small GDSII stream written here: HEADER, BGNLIB with the given dates, BGNSTR with the
+# given dates, ENDSTR, ENDLIB. Arguments: creation and modification dates, six integers each.
+# Result: the bytes.
+proc ::sledtaps::compiler_test::tiny_gds {created modified} {
+    set dates [binary format S12 [concat $created $modified]]
+    string cat [binary format SuSuS 6 0x0002 600] \
+        [binary format SuSu 28 0x0102] $dates \
+        [binary format SuSu 28 0x0502] $dates \
+        [binary format SuSu 4 0x0700] [binary format SuSu 4 0x0400]
+}
+
+test compiler-gds-same-bytes "N = 8 built twice from this source (into two temporary folders): the two GDS files have the same bytes" -body {
+    set again [build "" 8 [file join [tempdir sledtaps-again] sledtaps_line8]]
+    expr {[slurp_bytes [file join [line 8] sledtaps_line8.gds]] eq [slurp_bytes [file join $again sledtaps_line8.gds]]}
+} -result 1
+
+test compiler-gds-same-as-delivered "the GDS the main job delivered (build/line8) has the bytes of a build of this source: one figures file names one layout" -body {
+    set delivered [file join $::sledtaps::testlib::root build line8 sledtaps_line8.gds]
+    if {![file isfile $delivered]} { error "no $delivered: run the main job first" }
+    expr {[slurp_bytes $delivered] eq [slurp_bytes [file join [line 8] sledtaps_line8.gds]]}
+} -result 1
+
+test compiler-gds-one-date "N = 8: every library and structure header carries one fixed date as creation and as modification date (year field 70: 1970-01-01 00:00:00, what Magic writes for 'gds datestamp 0')" -body {
+    gds_dates [file join [line 8] sledtaps_line8.gds]
+} -result {{70-1-1 0:0:0/70-1-1 0:0:0}}
+
+test compiler-gds-fix-dates-rewrites "fix_dates on a stream written here whose modification dates differ from the creation dates: both headers rewritten, the creation date kept" -body {
+    set f [file join [tempdir sledtaps-gds] tiny.gds]
+    set fh [open $f wb]; puts -nonewline $fh [tiny_gds {70 1 1 0 0 0} {126 12 18 13 5 59}]; close $fh
+    list [::sledtaps::gds::fix_dates $f] [gds_dates $f]
+} -result {2 {{70-1-1 0:0:0/70-1-1 0:0:0}}}
+
+foreach {label cut message} {
+    truncated 10 {*has length 28 in a stream of*}
+    no-endlib 4 {*no ENDLIB*}
+} {
+    test compiler-gds-fix-dates-$label "fix_dates refuses a garbled stream ($label: the last $cut bytes cut off) with a message, leaving the file as it was" -body {
+        set f [file join [tempdir sledtaps-gds] tiny.gds]
+        set bytes [string range [tiny_gds {70 1 1 0 0 0} {126 12 18 13 5 59}] 0 end-$cut]
+        set fh [open $f wb]; puts -nonewline $fh $bytes; close $fh
+        list [catch {::sledtaps::gds::fix_dates $f} msg] [string match $message $msg] [expr {[slurp_bytes $f] eq $bytes}]
+    } -result {1 1 1}
+}
+
+test compiler-gds-fix-dates-short-header "fix_dates refuses a BGNSTR record that holds one date instead of two" -body {
+    set f [file join [tempdir sledtaps-gds] tiny.gds]
+    set bytes [string cat [binary format SuSuS 6 0x0002 600] [binary format SuSu 16 0x0502] \
+                   [binary format S6 {70 1 1 0 0 0}] [binary format SuSu 4 0x0400]]
+    set fh [open $f wb]; puts -nonewline $fh $bytes; close $fh
+    list [catch {::sledtaps::gds::fix_dates $f} msg] [string match {*BGNSTR*length 16, not 28*} $msg]
+} -result {1 1}
 
 # ---------------------------------------------------------------- use case 3: N = 4 and 16 signed off
 

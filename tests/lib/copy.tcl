@@ -167,6 +167,12 @@ proc ::sledtaps::testlib::slurp {path} {
     return $text
 }
 
+# Read a whole file as bytes. Result: its bytes.
+proc ::sledtaps::testlib::slurp_bytes {path} {
+    set fh [open $path rb]; set bytes [read $fh]; close $fh
+    return $bytes
+}
+
 # Write text to a file. Result: the path.
 proc ::sledtaps::testlib::write {path text} {
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
