@@ -1,4 +1,5 @@
-# sled-taps compiler, the part run inside Magic (started by compiler/compile.tcl, not meant to be run on its own):
+# sled-taps compiler, the part run inside Magic (started by compiler/compile.tcl, not meant to
+# be run on its own):
 #   magic -dnull -noconsole -rcfile <kit magicrc> compiler/magic_build.tcl
 # Reads SLEDTAPS_SIZE and SLEDTAPS_OUT from the environment; draws the leaf cells, tiles the
 # line and writes into SLEDTAPS_OUT: every .mag (leaves, kit device cells, top), the GDS and the
