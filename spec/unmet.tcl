@@ -16,12 +16,17 @@
 # missing or garbled.
 # Entries of the list (each an unindented line starting with its tag):
 #   NOT BUILT        every table row with built no (stretch and model rows say 'gates nothing');
-#                    planted faults of that row that are not built follow it, indented
+#                    planted faults, cells, models and views of that row that are not
+#                    built follow it, indented
 #   UNMET            every built gating row that the given figures do not meet at the form's
 #                    points, with the figure reached (the worst of its given figures) and the
 #                    '# run:' text of its file
 #   FAULT NOT BUILT  every planted fault (faults.tcl) not built and not shown under a row
 #   FAULT TEST NOT FOUND  a fault marked built whose test file is not in the tree
+#   CELL NOT BUILT, DIGITAL MODEL NOT BUILT, VIEW NOT BUILT
+#                    every cell, digital model and view the statement asks for
+#                    (deliverables.tcl) not built and not shown under a row, with its reason
+#   CELL TEST NOT FOUND (and so on)  one marked built whose test file is not in the tree
 #   FIGURES NOT READ a figures file given that is missing, cannot be parsed, or is not of the
 #                    build of the GDS (the list is still printed from the other files, and the
 #                    exit status is 2)
@@ -40,6 +45,7 @@
 set ::spec_unmet_dir [file dirname [file normalize [info script]]]
 source [file join $::spec_unmet_dir check.tcl]
 source [file join $::spec_unmet_dir faults.tcl]
+source [file join $::spec_unmet_dir deliverables.tcl]
 
 namespace eval ::spec::unmet {
     variable spec_dir $::spec_unmet_dir
@@ -108,14 +114,15 @@ proc ::spec::unmet::reached_text {row set size} {
 
 # Make the unmet list. Arguments: figure set (from ::spec::check::parse_files), size, list of
 # fault entries, list of recorded row ids, repository root (for fault test files), optionally
-# a flat list {path reason ...} of figures files that could not be read, and the form judged
-# (default full; each row is judged as ::spec::row_in_form cuts it).
+# a flat list {path reason ...} of figures files that could not be read, the form judged
+# (default full; each row is judged as ::spec::row_in_form cuts it) and the list of cell,
+# model and view entries (deliverables.tcl; default none).
 # Result: dict with
 #   lines    the lines to print, the last one 'unmet: N'
 #   count    N, the number of entries
 #   missed   ids of recorded rows that the figures now miss or lack
 #   met      ids of built gating rows that the figures meet
-proc ::spec::unmet::make_list {set size faults record root {unread {}} {form full}} {
+proc ::spec::unmet::make_list {set size faults record root {unread {}} {form full} {deliverables {}}} {
     ::spec::check::check_size $size
     ::spec::check::check_form_arg $form
     set lines [::spec::check::form_lines $form]
@@ -147,6 +154,12 @@ proc ::spec::unmet::make_list {set size faults record root {unread {}} {form ful
                     lappend shown_faults [dict get $f id]
                 }
             }
+            foreach e $deliverables {
+                if {[dict get $e row] eq $id && [dict get $e built] ne "yes"} {
+                    lappend lines "    [string tolower [::spec::deliverables::tag $e]] [dict get $e id]: [dict get $e text] -- not built; reason: [dict get $e note]"
+                    lappend shown_faults [dict get $e id]
+                }
+            }
         } elseif {[::spec::check::is_gating $row]} {
             ::spec::check::CheckRow $row
             if {[is_met $row $set $size]} {
@@ -175,6 +188,18 @@ proc ::spec::unmet::make_list {set size faults record root {unread {}} {form ful
             incr count
         } elseif {![file isfile [file join $root [dict get $f test]]]} {
             lappend lines "FAULT TEST NOT FOUND $fid: [dict get $f plants]; [dict get $f check] -- marked built, but its test file [dict get $f test] is not in the tree"
+            incr count
+        }
+    }
+    foreach e $deliverables {
+        set eid [dict get $e id]
+        if {$eid in $shown_faults} continue
+        set tag [::spec::deliverables::tag $e]
+        if {[dict get $e built] ne "yes"} {
+            lappend lines "$tag NOT BUILT $eid: [dict get $e text] -- not built; reason: [dict get $e note]"
+            incr count
+        } elseif {![file isfile [file join $root [dict get $e test]]]} {
+            lappend lines "$tag TEST NOT FOUND $eid: [dict get $e text] -- marked built, but its test file [dict get $e test] is not in the tree"
             incr count
         }
     }
@@ -257,7 +282,8 @@ proc ::spec::unmet::main {argv} {
         }
         set set [expr {[llength $readable] ? [::spec::check::parse_files $readable $size $gds $form] : [dict create]}]
         set record [read_record $record_path]
-        set result [make_list $set $size [::spec::faults::entries] $record $root $unreadable $form]
+        set result [make_list $set $size [::spec::faults::entries] $record $root $unreadable $form \
+            [::spec::deliverables::entries]]
     } msg]} {
         puts stderr "unmet: cannot make the list: $msg"
         puts stderr "usage: tclsh spec/unmet.tcl ?-size N? ?-form full|short? -gds GDS ?-record FILE? ?-update-record? FIGFILE ?FIGFILE ...?"
