@@ -19,8 +19,8 @@
 #   corners   process corners the row is judged at (the checker needs every listed
 #             corner/temperature pair; '-' where none applies); with temps '-', the point
 #             names themselves (e.g. sf_mm_-40)
-#   temps     temperatures in C: paired with corners by position when both lists have the
-#             same length (more than one), else every corner at every temperature
+#   temps     temperatures in C: every corner is judged at every temperature (points that
+#             are not such a grid are named one by one in corners, with temps '-')
 #   items     what one figure is taken per: '-' (one figure) or 'taps' (tap0..tapN)
 #   built     what of the design exists to measure it: yes | no
 #   note      how the limit was derived or what is not yet built
@@ -136,9 +136,13 @@ proc ::spec::mc_point_names {points} {
 
 namespace eval ::spec {
     # ---- Use case 1: a locked 8-stage DLL at 1.8 V (binding) ----
+    # Points: lock and lock time at the statement's tt, ss and ff, each at -40, 27 and 125 C
+    # (its range 'from -40 to 125 C', the typical temperature included); the current 'at
+    # every corner': every process corner of the kit's library that the line is judged at
+    # (point_corners) at each of the three temperatures, 27 C included.
     Row UC1.lock -kind binding -source {statement of work, use case 1} \
         -text {locks for every reference from 100 MHz to 250 MHz at tt, ss and ff and from -40 to 125 C} \
-        -figure locked -unit bool -min 1 -corners {tt ss ff} -temps {-40 125} -built no \
+        -figure locked -unit bool -min 1 -corners {tt ss ff} -temps {-40 27 125} -built no \
         -note {needs PFD, charge pump and loop filter: not built}
     Row UC1.phase_step -kind binding -source {statement of work, use case 1} \
         -text {after trim, the largest error of any adjacent phase step from T/8 is at most 15 ps at 250 MHz, across 40 fixed-seed Monte Carlo samples} \
@@ -150,11 +154,11 @@ namespace eval ::spec {
         -note {needs trnoise sources sized from .noise and a locked loop: not built}
     Row UC1.current -kind binding -source {statement of work, use case 1} \
         -text {total supply current is at most 500 uA at 250 MHz at every corner} \
-        -figure total_supply_current_ua -unit uA -max 500 -corners {tt ss ff} -temps {-40 125} -built no \
+        -figure total_supply_current_ua -unit uA -max 500 -corners $point_corners -temps $point_temps -built no \
         -note {total of the DLL: only the line is built (its own budget is row D.line_current)}
     Row UC1.lock_time -kind binding -source {statement of work, use case 1} \
         -text {lock from reset takes at most 2 us} \
-        -figure lock_time_us -unit us -max 2 -corners {tt ss ff} -temps {-40 125} -built no \
+        -figure lock_time_us -unit us -max 2 -corners {tt ss ff} -temps {-40 27 125} -built no \
         -note {needs the closed loop: not built}
     Row UC1.area -kind binding -source {statement of work, use case 1} \
         -text {the layout covers at most 0.02 mm2} \
@@ -299,19 +303,15 @@ proc ::spec::row {id} {
 # (e.g. ss_125). Argument: row id. Result: as pairs_of.
 proc ::spec::corner_pairs {id} { pairs_of [row $id] }
 
-# Points of a row dict, as a list of 'corner_temp' names. Rows whose corners and temps have
-# the same length (more than one) pair them by position; otherwise every corner is paired with
-# every temperature; temps '-' gives the corners as they are. Corners '-' gives an empty list.
+# Points of a row dict, as a list of 'corner_temp' names: every corner paired with every
+# temperature, corner by corner; temps '-' gives the corners as they are. Corners '-' gives an
+# empty list.
 proc ::spec::pairs_of {r} {
     set cs [dict get $r corners]; set ts [dict get $r temps]
     if {$cs eq "-"} { return {} }
     if {$ts eq "-"} { return $cs }
     set out {}
-    if {[llength $cs] == [llength $ts] && [llength $cs] > 1} {
-        foreach c $cs t $ts { lappend out ${c}_$t }
-    } else {
-        foreach c $cs { foreach t $ts { lappend out ${c}_$t } }
-    }
+    foreach c $cs { foreach t $ts { lappend out ${c}_$t } }
     return $out
 }
 
