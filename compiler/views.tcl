@@ -102,7 +102,8 @@ proc ::sledtaps::views::verilog {n extrafile outpath} {
     lappend L "// Written by compiler/views.tcl from the benches' informative figures, [file tail $extrafile]:"
     lappend L "//   [dict get $x run]"
     lappend L "// Delays are those at $model_corner with vctrl at the $model_freq_mhz MHz lock point"
-    lappend L "// ([format %.6g $vlock] V, where the later-edge line delay tap0 -> tap$n equals one period):"
+    lappend L "// ([format %.6g $vlock] V, where the rising line delay tap0 -> tap$n, the edge a phase"
+    lappend L "// detector compares, is one period within the lock search's tolerance):"
     lappend L "// tap0 is 'in' delayed by the input-conditioning pair; tapk adds k x (line delay / $n),"
     lappend L "// rising and falling edges separately. Edges are carried with transport delay (every"
     lappend L "// input edge reaches every tap; the model does not swallow short pulses as the circuit"
@@ -351,7 +352,7 @@ proc ::sledtaps::views::datasheet {n figfile extrafile checkoutput outpath} {
     lappend L ""
     lappend L "## Independent check" ""
     if {[regexp -line {^(PASS|FAIL) SO\.independent - - (\S+)} $check -> verdict count]} {
-        lappend L "Every figure above that a row judges (range-end delays of both edges, each tap's missing pulses and least, greatest and judged high fraction at both frequencies, the currents, the lock points' delays) and, at each Monte Carlo point, the samples that bound its figures were run again at the same control voltage on the same netlist in a hand-written ngspice deck, whose figures come from its waveforms (benches/independent). Comparisons that did not agree within their tolerances, or could not be made: $count (row SO.independent: $verdict). The largest difference per kind and point: `views/line$n/sledtaps_line${n}_independent.md` when published, else the build's independent/comparison.md." ""
+        lappend L "Every figure above that a row judges (range-end delays of both edges, each tap's missing pulses and least, greatest and judged high fraction at both frequencies, the currents, the lock points' delays) and, at each Monte Carlo point, the samples that bound its figures were run again at the same control voltage on the same netlist in an ngspice deck written apart from the bench's deck generator, whose figures come from its waveforms (benches/independent). Comparisons that did not agree within their tolerances, or could not be made: $count (row SO.independent: $verdict). The largest difference per kind and point: `views/line$n/sledtaps_line${n}_independent.md` when published, else the build's independent/comparison.md." ""
     } else {
         lappend L "Not judged: the checker's output has no figure of row SO.independent (the independent deck did not run for these figures)." ""
     }

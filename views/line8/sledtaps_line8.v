@@ -2,7 +2,8 @@
 // Written by compiler/views.tcl from the benches' informative figures, extra.txt:
 //   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1 -hints {views/line8/sledtaps_line8_extra.txt} -steps 250; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 9ccfc21; date 2026-12-18T11:34:26Z
 // Delays are those at tt_27 with vctrl at the 250 MHz lock point
-// (1.07963 V, where the later-edge line delay tap0 -> tap8 equals one period):
+// (1.07963 V, where the rising line delay tap0 -> tap8, the edge a phase
+// detector compares, is one period within the lock search's tolerance):
 // tap0 is 'in' delayed by the input-conditioning pair; tapk adds k x (line delay / 8),
 // rising and falling edges separately. Edges are carried with transport delay (every
 // input edge reaches every tap; the model does not swallow short pulses as the circuit

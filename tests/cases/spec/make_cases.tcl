@@ -5,7 +5,7 @@
 # them. The points come from spec/spec.tcl, so after a change of its points or forms run
 #     tclsh tests/cases/spec/make_cases.tcl
 # again; test spec-cases-1.0 fails while the files in this folder differ from what it writes.
-# The sign-off part (pass_signoff.txt), the records and the empty files are written by hand.
+# The sign-off part (pass_signoff.txt), the records and the empty files are files written for this project, not generated.
 #
 # Sourcing this file (tests/spec.test does) defines namespace ::spec::cases, whose 'files'
 # gives every file as a dict name -> text, and writes nothing.

@@ -1,6 +1,6 @@
 # sled-taps
 
-A Tcl compiler run inside Magic that tiles hand-drawn SKY130 (sky130A, 1.8 V) leaf cells into
+A Tcl compiler run inside Magic that tiles SKY130 (sky130A, 1.8 V) leaf cells, drawn by its own Tcl procedures, into
 the current-starved delay line of a delay-locked loop of 4, 8 or 16 stages, and writes every
 view of it: layout (GDS, .mag), schematic SPICE netlist, LEF, behavioural Verilog and a
 datasheet. What it must meet is the *sled-taps statement of work*; its rows are in
@@ -51,9 +51,9 @@ UC3.n4 and UC3.n16 on the unmet list).
 ## Flow and folders
 | stage | folder | what |
 |---|---|---|
-| leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`, `duty.spice`: the hand-written schematics (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
+| leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`, `duty.spice`: the schematics, written as SPICE (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
 | compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
-| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl` loads the parts, one job a file: deck writing, the ngspice runner, result reading, the scheduler, the line in a deck, edge analysis, one train run, settling, the lock search; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`; `benches/README.md` lists them), the independent check (`independent/`: a hand-written deck, its numpy post-processing and the comparison that `make independent` runs at every point of the bench), and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used; `reports/ci_time.md`: where CI's time goes, with `time_report.tcl` and `compare_figures.tcl`) |
+| benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl` loads the parts, one job a file: deck writing, the ngspice runner, result reading, the scheduler, the line in a deck, edge analysis, one train run, settling, the lock search; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`; `benches/README.md` lists them), the independent check (`independent/`: a fixed ngspice deck written apart from the bench's deck generator, its numpy post-processing and the comparison that `make independent` runs at every point of the bench), and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used; `reports/ci_time.md`: where CI's time goes, with `time_report.tcl` and `compare_figures.tcl`) |
 | specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256), `bound_points.tcl` (the points that bound each met row in a full run's verdict, which the short form must run) |
 | sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard|joined`, each judging the GDS the compiler delivers; the Magic side `magic_steps.tcl` (reads the GDS into a fresh Magic); `conductors.py` (KLayout: guard rings and joins by conductors) with its parser `conductors.tcl`; `README.md` says what each step judges and why |
 | tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/` (listed in its README) and GDS damage scripts in `tests/cases/gds_damage/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
@@ -169,7 +169,7 @@ D.mc_samples, in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: 
 eight steps are in `views/line8/sledtaps_line8_mc_samples.txt`.
 
 Against the independent deck (`benches/independent/`, row SO.independent): `make independent`,
-part of the main job in both forms, runs a hand-written ngspice deck, whose figures come from
+part of the main job in both forms, runs a fixed ngspice deck (not made by the bench's deck generator), whose figures come from
 its waveforms through numpy, at every point the bench ran: both range ends and both lock points
 of each point, and at each Monte Carlo point the samples that bound its reported figures, each
 at the runner's control voltage and settled state. It compares every gated figure and those

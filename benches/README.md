@@ -2,7 +2,7 @@
 
 ngspice benches of the delay line with its duty-cycle loop, written as ngspice decks and
 control scripts from Tcl, a runner over the specification's points and Monte Carlo (`run.tcl`)
-and a hand-written independent check (`independent/`). `bench.tcl` loads the parts, one job a
+and an independent check (`independent/`). `bench.tcl` loads the parts, one job a
 file, all in namespace `::sledtaps::bench`:
 
 | file | job | used by |
@@ -255,7 +255,7 @@ and 0.09 at 100 MHz; with T/250 a quarter of that.
 
 ## Independent check (`independent/`)
 
-A hand-written deck and its own figures, run at every point the bench ran, in both forms:
+A fixed ngspice deck, written apart from the deck generator, and its own figures, run at every point the bench ran, in both forms:
 `make independent` (part of `make signoff`, so of CI's `make test` too) runs
 `benches/independent/check.tcl`, whose count of comparisons that do not agree is row
 SO.independent (at most 0), judged by the checker.

@@ -38,7 +38,7 @@ such a net runs its current through the well. The check reads the GDS in KLayout
 3. counts every such net made of more than one conductor piece, and every top-level pin name
    whose labels land on more than one conductor net.
 
-Why this means, among those the issue named: a second Magic extraction with the wells taken out
+Why this means, among those the issue "Sign-off holes" named: a second Magic extraction with the wells taken out
 of the connectivity would need an edited copy of the kit's tech file, which the kit does not
 ship and which would have to follow every kit update; comparing metal-only components with the
 LVS nets needs a map between Magic's net names and geometry. KLayout reads the same GDS, its
@@ -67,5 +67,5 @@ that net in the extracted netlists: `vlp` in the LVS netlist's `sledtaps_duty`, 
 flattened post-layout netlist's `sledtaps_line<N>`.
 
 ## Figures of the untouched lines
-See the closing note of the issue that built this and the README's figures section, each naming
-its run.
+See the closing note of the issue "Sign-off holes", which built this, and the README's figures
+section, each naming its run.

@@ -296,7 +296,7 @@ deck.
 ## Issue "Every gated figure of the line against an independent simulation": the decks' cost
 
 The independent check now runs in the main job of both forms (`make independent`, after the
-bench): a hand-written deck at both range ends and both lock points of every point the bench
+bench): the independent deck at both range ends and both lock points of every point the bench
 ran and at the Monte Carlo samples that bound its figures (`benches/README.md`, 'Independent
 check'). Each deck: 24 periods of settling (a hold on the duty loop's state fading over 18
 of them), then the judged periods of the form, maximum step T/400 (at most 40 ps until T/1000

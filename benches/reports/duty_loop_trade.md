@@ -1,6 +1,6 @@
 # The duty-cycle loop: what it cures and what it costs
 
-Issue 6 ("The line keeps every pulse at every process corner") asks for a cure of the high-time
+The issue "The line keeps every pulse at every process corner" asks for a cure of the high-time
 drift along the line, argued, with the trade in current, delay range and phase-step spread shown
 beside the line without it. This report gives the choice and the trade; the runs behind each figure
 are named below it.
@@ -8,7 +8,7 @@ are named below it.
 ## The cure chosen
 Each stage-buffer pair adds the same difference of rising and falling delay, so a tap's high time
 drifts linearly along the line: at sf and fs and at the temperature extremes the drift reached a
-swallowed pulse (issue 6 measured tap 8 at 0.20 of T at sf -40 C, 100 MHz, and 0.80 to 0.82 at fs
+swallowed pulse (that issue measured tap 8 at 0.20 of T at sf -40 C, 100 MHz, and 0.80 to 0.82 at fs
 125 C, 250 MHz, on the extracted line of commit 7efbf76). Three cures were weighed:
 
 - **A second (duty-cycle) loop** setting the pfet starving bias from the last tap's high time.
@@ -72,6 +72,7 @@ run folders not kept.
 - **Phase-step spread** (nominal, no mismatch): the steps' spread at 250 MHz shrank from up to
   9.7 ps (ss 125 C) to at most 3.1 ps: the drifting high time also skewed each stage's
   kick-back onto the bias lines. With mismatch (40 samples at fs_mm 125 C, 250 MHz) the worst
-  untrimmed |step - T/8| was 12.75 ps (README.md, 'Figures').
+  untrimmed |step - T/8| was 13 ps in the full run of commit 9ccfc21 (README.md, 'Figures'), whose
+  bench printed the steps to 1 ps.
 - **Area**: the duty cell is 34.4 x 25.6 um; the 8-stage line grew from 0.001258 to 0.003571 mm2
   (row D.line_area: 0.006 mm2), the 16-stage line to 0.005625 mm2.

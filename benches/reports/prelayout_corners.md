@@ -1,5 +1,12 @@
 # Pre-layout bounding corners of the 8-stage line
 
+**Superseded; kept as the record of one run.** This report is of the schematic netlist at commit
+aeb9073, before the layout, the extraction and the duty-cycle loop, with a script
+(`benches/corner_sweep.tcl`) that no longer exists. None of its figures is judged or quoted
+elsewhere as the line's: the line's figures are the post-layout ones of the full form (README.md,
+'Figures of the 8-stage line'), at the 15 points that cover this grid (`benches/README.md`,
+'Bounding points').
+
 What was run: `tclsh benches/corner_sweep.tcl -size 8 -jobs 3 -pulses 1` (bench (a), edge delay, and benches (b) lock point and (c) pulse train in their short form, of benches/bench.tcl on the compiler's schematic netlist of sledtaps_line8), commit aeb9073, 2026-12-17T11:16:34Z. ngspice-45 with the kit's combined models (sections tt, ss, ff), one thread per run; 9 corners, 527 s of ngspice CPU in all.
 
 Conditions: vdd 1.8 V; every tap loaded by one inverter of the buffer's devices; one rising and one falling input edge (100 ps) a window apart (20 ns at vctrl_max, 150 ns at vctrl_min); delays tap0 -> tap8 at vdd/2. Id: drain current of one starving nfet of the stage leaf at Vds = vdd/2 (dc operating point).

@@ -1,4 +1,4 @@
-# Sign-off parser cases: hand-written inputs
+# Sign-off parser cases: inputs written for this project
 
 Written for `tests/signoff.test` (not taken from a tool run; those are in
 `tests/fixtures/signoff/`). Each file is read by one parser of `signoff/signoff.tcl`; the verdict
