@@ -1,8 +1,8 @@
 # sled-taps
 
-A Tcl compiler run inside Magic that tiles SKY130 (sky130A, 1.8 V) leaf cells, drawn by its own Tcl procedures, into
-the current-starved delay line of a delay-locked loop of 4, 8 or 16 stages, and writes every
-view of it: layout (GDS, .mag), schematic SPICE netlist, LEF, behavioural Verilog and a
+A Tcl compiler run inside Magic that tiles SKY130 (sky130A, 1.8 V) leaf cells, drawn by its
+own Tcl procedures, into the current-starved delay line of a delay-locked loop of 4, 8 or 16
+stages, and writes every view of it: layout (GDS, .mag), schematic SPICE netlist, LEF, behavioural Verilog and a
 datasheet. What it must meet is the *sled-taps statement of work*; its rows are in
 `spec/spec.tcl`, the one specification table that benches, checker, datasheet and the unmet
 list read.
@@ -52,9 +52,9 @@ UC3.n4 and UC3.n16 on the unmet list).
 | stage | folder | what |
 |---|---|---|
 | leaf cells | `cells/` | `stage.spice`, `buffer.spice`, `bias.spice`, `duty.spice`: the schematics, written as SPICE (W, L in um), the LVS reference and the source of every device size; `leaves.tcl` draws each leaf in Magic with the kit's device generators (each device in its own guard ring tied to its rail); `draw.tcl` the small drawing kit |
-| compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `views.tcl` (datasheet and Verilog from the measured figures) |
+| compiler | `compiler/` | `compile.tcl` (command line: `tclsh compiler/compile.tcl -size N`), `netlist.tcl` (the instance plan shared by schematic and layout), `layout.tcl` (tiling, straps, pins), `magic_build.tcl` (the part run in Magic), `gds_dates.tcl` (one fixed date in the GDS), `views.tcl` (datasheet and Verilog from the measured figures) |
 | benches | `benches/` | ngspice decks and control scripts generated from Tcl (`bench.tcl` loads the parts, one job a file: deck writing, the ngspice runner, result reading, the scheduler, the line in a deck, edge analysis, one train run, settling, the lock search; `campaign.tcl` the points, forms and figures files; `mc.tcl` the Monte Carlo; runner `run.tcl`; `benches/README.md` lists them), the independent check (`independent/`: a fixed ngspice deck written apart from the bench's deck generator, its numpy post-processing and the comparison that `make independent` runs at every point of the bench), and reports (`reports/duty_loop_trade.md`: the duty loop's choice and its trade, with `trade.tcl`, the bench it used; `reports/ci_time.md`: where CI's time goes, with `time_report.tcl` and `compare_figures.tcl`) |
-| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256), `bound_points.tcl` (the points that bound each met row in a full run's verdict, which the short form must run) |
+| specification and checker | `spec/` | `spec.tcl` (the table), `check.tcl` (holds every figure against it), `unmet.tcl` (the unmet list), `faults.tcl` (the planted faults), `deliverables.tcl` (the cells, digital models and views the statement asks for, built or not), `met.txt` (rows once met), `build.tcl` (the build a figures file was measured on: the GDS's SHA-256), `bound_points.tcl` (the points that bound each met row in a full run's verdict, which the short form must run) |
 | sign-off | `signoff/` | `signoff.tcl -step drc|klayout|lvs|pex|guard|joined`, each judging the GDS the compiler delivers; the Magic side `magic_steps.tcl` (reads the GDS into a fresh Magic); `conductors.py` (KLayout: guard rings and joins by conductors) with its parser `conductors.tcl`; `README.md` says what each step judges and why |
 | tests | `tests/` | tcltest files (`tclsh tests/all.tcl`), planted faults as patches in `tests/patches/` (listed in its README) and GDS damage scripts in `tests/cases/gds_damage/`, inputs in `tests/cases/`, files from tool runs in `tests/fixtures/` |
 
@@ -68,7 +68,11 @@ and parasitic extraction read it into a fresh Magic (the `.mag` files are interm
 the KLayout deck, the guard check and the joined-by-conductors check read the same file. Every
 figures file names that GDS by its SHA-256 (`# build:` line); the checker and the unmet list
 take `-gds` and refuse figures of another build or older than the GDS, and each step deletes its
-figures before it runs (`signoff/README.md`).
+figures before it runs (`signoff/README.md`). The same source gives the same GDS, byte for byte:
+Magic writes the clock time into every structure, so the compiler sets one fixed date
+(`gds datestamp 0`, then `compiler/gds_dates.tcl` over the modification dates); the tests
+`compiler-gds-same-bytes` and `compiler-gds-same-as-delivered` (`tests/compiler.test`) build
+the line again and compare the bytes with the first build and with the main job's GDS.
 
 ## The design
 The line of N stages, cell `sledtaps_line<N>`, pins `in tap0 .. tap<N> vctrl vdd vss`: an
@@ -233,7 +237,9 @@ voltages), supply variation and resistance extraction.
 
 ## What is not built
 The unmet list (`make unmet`, printed by every CI run) names every row, cell, view and planted
-fault of the statement of work not yet built or met: today the PFD, charge pump, loop filter,
-trim load and controller, lock, phase step after trim with the 40-sample Monte Carlo, jitter,
+fault of the statement of work not yet built or met (cells, digital models and views from
+`spec/deliverables.tcl`, each with its reason): today the PFD, charge pump, loop filter, trim
+load and controller cells, the digital models of the PFD state machine and the trim controller,
+the Verilog models and datasheets of N = 4 and 16, the DLL of each size, lock, phase step after trim with the 40-sample Monte Carlo, jitter,
 the DLL's total current and area, the benches of N = 4 and 16, the model check and the next
 release, and the acceptance faults that need those blocks.
