@@ -240,6 +240,7 @@ The unmet list (`make unmet`, printed by every CI run) names every row, cell, vi
 fault of the statement of work not yet built or met (cells, digital models and views from
 `spec/deliverables.tcl`, each with its reason): today the PFD, charge pump, loop filter, trim
 load and controller cells, the digital models of the PFD state machine and the trim controller,
-the Verilog models and datasheets of N = 4 and 16, the DLL of each size, lock, phase step after trim with the 40-sample Monte Carlo, jitter,
-the DLL's total current and area, the benches of N = 4 and 16, the model check and the next
-release, and the acceptance faults that need those blocks.
+the Verilog models and datasheets of N = 4 and 16, the DLL of each size, lock, phase step
+after trim with the 40-sample Monte Carlo, jitter, the DLL's total current and area, the
+benches of N = 4 and 16, the model check and the next release, and the acceptance faults that
+need those blocks.
