@@ -65,7 +65,8 @@ HINTS := $(or $(wildcard views/line$(N)/$(TOP)_extra.txt),none)
 bench: pex
 	tclsh benches/run.tcl -netlist $(D)/signoff/$(TOP)_pex.spice -cell $(TOP) -size $(N) -out $(D)/bench -jobs $(JOBS) $(SHORT_FLAG) -hints $(HINTS)
 
-# the bench's figures against the hand-written independent deck at every point the bench ran
+# the bench's figures against the independent deck (written for this project apart from the
+# runner's deck generator) at every point the bench ran
 # (benches/independent/check.tcl); its count of disagreements is row SO.independent
 independent: bench
 	tclsh benches/independent/check.tcl -bench $(D)/bench -netlist $(D)/signoff/$(TOP)_pex.spice -out $(D)/independent -jobs $(JOBS)

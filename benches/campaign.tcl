@@ -153,6 +153,9 @@ proc ::sledtaps::bench::run_all {opts} {
     set side [expr {2 * [llength [dict get $plan points]] + [llength [dict get $plan mc_seeds]] * [llength [dict get $plan mc]]}]
     set jobs [worker_count [dict get $o -jobs] $side]
     check_tools
+    # a hang guard set through the environment that is not a whole number fails here, before
+    # any run
+    hang_guard_s
     lib_file [dict get $o -kit]
     # the netlist must hold the subcircuit with every pin and one duty-loop state net
     instance_nets [subckt_pins [dict get $o -netlist] [dict get $o -cell]] $n

@@ -9,6 +9,10 @@ namespace eval ::sledtaps::bench {
     variable seq 0
     # sentinel a failed meas leaves behind
     variable sentinel -999
+    # digits after the point of every value a control script prints into its result file
+    # (ngspice's numdgt for print): 13 significant digits, so that a time of microseconds is
+    # written to far below 0.01 ps (echo writes 6, as %G: an edge near 400 ns to 1 ps)
+    variable result_digits 12
 }
 
 # A point: a process corner of the kit's combined library and a temperature in C, written
@@ -50,10 +54,49 @@ proc ::sledtaps::bench::tran_line {maxstep_ps tstop_ns} {
     return "tran $ms [ns $tstop_ns] 0 $ms"
 }
 
-# Lines that set a sentinel, measure and append 'key value' to the result file.
+# The control lines that start a result file: print's digits (result_digits) and the file's
+# first line 'run 1' (a file without it is not this run's).
+proc ::sledtaps::bench::result_start_lines {resfile} {
+    variable result_digits
+    return [list "set numdgt=$result_digits" "echo \"run 1\" > $resfile"]
+}
+
+# Lines that set a sentinel, measure and append 'key = value' to the result file (print,
+# with result_start_lines' digits).
 proc ::sledtaps::bench::meas_lines {key meas resfile} {
     variable sentinel
-    return [list "let $key = $sentinel" "meas tran $key $meas" "echo \"$key \$&$key\" >> $resfile"]
+    return [list "let $key = $sentinel" "meas tran $key $meas" "print $key >> $resfile"]
+}
+
+# Lines that measure the time (s) of the j-th crossing of v(signal) at level V in direction
+# dir (rise or fall) and append 'key = value' to the result file, the sentinel when there is
+# no such crossing. ngspice's meas keeps 7 significant digits of what it finds (ngspice-45,
+# run here: a crossing near 2.4 us printed with 13 digits ended in six zeros, that is whole
+# ps), so a crossing found after from_ns (at least 1 ns) is measured a second time from a
+# whole ns at least half a ns before it (trig at=, targ the same crossing: a time below
+# 1.5 ns, kept to 1e-15 s) and the two added; one found before from_ns keeps meas's 7 digits
+# (a bench gives from_ns where the crossings it takes times from begin: each meas scans the
+# run's time points, and the second doubles that cost). When the second measure fails or lands
+# more than a millionth of the time from the first (whose rounding is at most half of that),
+# the control script says so and quits with status 3 (a required measurement failed): never
+# the coarse time in its place.
+proc ::sledtaps::bench::edge_meas_lines {key signal level dir j resfile {from_ns 1.0}} {
+    variable sentinel
+    if {$dir ni {rise fall}} { error "edge_meas_lines: dir must be rise or fall, not '$dir'" }
+    if {![string is double -strict $from_ns]} { error "edge_meas_lines: from_ns must be a number, got '$from_ns'" }
+    set from [format %.9ge-9 [expr {max(1.0, $from_ns)}]]
+    return [list "let $key = $sentinel" "meas tran $key when v($signal)=$level $dir=$j" \
+                "if $key > $from" \
+                "  let ${key}_at = floor($key * 1e9 - 0.5) * 1e-9" \
+                "  let ${key}_from = $sentinel" \
+                "  meas tran ${key}_from trig at=\$&${key}_at targ v($signal) val=$level $dir=$j" \
+                "  if abs(${key}_at + ${key}_from - $key) > 1e-6 * $key" \
+                "    echo \"edge $key: its measure from \$&${key}_at s failed or lies off the first\"" \
+                "    quit 3" \
+                "  end" \
+                "  let $key = ${key}_at + ${key}_from" \
+                "end" \
+                "print $key >> $resfile"]
 }
 
 proc ::sledtaps::bench::next_name {tag} {

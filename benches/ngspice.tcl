@@ -5,7 +5,9 @@
 # time report (runlog). Generic. Sourced by benches/bench.tcl (namespace ::sledtaps::bench).
 
 namespace eval ::sledtaps::bench {
-    # hang guard of one ngspice run, seconds (its expiry is a failure, never a limit on work)
+    # hang guard of one ngspice run, seconds (its expiry is a failure, never a limit on work);
+    # BENCH_HANG_GUARD_S in the environment sets another (hang_guard_s), for the tests of its
+    # expiry
     variable timeout_s 900
     # one dict per ngspice run of a train (train_once): what it was, how long it simulated and
     # what it cost; benches/run.tcl writes it to runs.txt (benches/reports/time_report.tcl)
@@ -27,9 +29,23 @@ proc ::sledtaps::bench::prepare_rundir {rundir} {
     return $rundir
 }
 
+# The hang guard of one ngspice run, seconds: BENCH_HANG_GUARD_S from the environment when it
+# is set, else timeout_s. Fails when the variable is not a whole number of at least 1.
+proc ::sledtaps::bench::hang_guard_s {} {
+    variable timeout_s
+    if {![info exists ::env(BENCH_HANG_GUARD_S)]} { return $timeout_s }
+    set v $::env(BENCH_HANG_GUARD_S)
+    if {![regexp {^[0-9]+$} $v] || [scan $v %d] < 1} {
+        error "BENCH_HANG_GUARD_S must be a whole number of seconds of at least 1, got '$v'"
+    }
+    return [scan $v %d]
+}
+
 # The shell script that runs one deck in a run folder: saves the library section once per
 # folder (.libsave, kept as lib_<section>.lib), then ngspice -b under the hang guard, then
-# the CPU time of the children. Arguments: folder section deckname library timeout.
+# the CPU time of the children. Arguments: folder section deckname library timeout. Exits
+# 124 when the guard expires on either run (the .libsave run too), 90 when the folder is not
+# reachable, 91 when .libsave wrote no library; else ngspice's status.
 proc ::sledtaps::bench::shell_script {} {
     return {
 cd "$1" || exit 90
@@ -38,6 +54,7 @@ if [ ! -s "lib_$sec.lib" ]; then
   printf '* libsave of section %s\n.libsave %s %s\n' "$sec" "$lib" "$sec" > "libsave_$sec.sp"
   rm -f lib_out1.lib
   timeout "$to" ngspice -b "libsave_$sec.sp" > "libsave_$sec.log" 2>&1
+  [ $? -ne 124 ] || exit 124
   [ -s lib_out1.lib ] || exit 91
   mv lib_out1.lib "lib_$sec.lib"
 fi
@@ -58,7 +75,6 @@ proc ::sledtaps::bench::check_tools {} {
 # Write deck text as <name>.sp in the run folder and run it. rundir "" inside a scheduler task
 # takes a worker folder. Returns dict {dir rc cpu name}.
 proc ::sledtaps::bench::run_deck {rundir name point kit decklines} {
-    variable timeout_s
     check_tools
     lassign [point_parse $point] sec temp
     set lib [lib_file $kit]
@@ -74,7 +90,7 @@ proc ::sledtaps::bench::run_deck {rundir name point kit decklines} {
         puts $fh [join $decklines \n]
         close $fh
         foreach ext {res log err times state} { file delete [file join $rundir $name.$ext] }
-        set args [list [file normalize $rundir] $sec $name $lib $timeout_s]
+        set args [list [file normalize $rundir] $sec $name $lib [hang_guard_s]]
         if {$sched} {
             set rc [sched::launch [shell_script] $args]
         } else {

@@ -21,6 +21,9 @@
 # figures; mc_samples.txt one line per Monte Carlo sample. Exits 1 if any run failed or any
 # figure is missing, 2 on a usage error. Also writes DIR/runs.txt: every ngspice run of a train,
 # one line each (benches/reports/time_report.tcl reads it).
+# Each ngspice run is under a hang guard of 900 s (benches/ngspice.tcl); BENCH_HANG_GUARD_S in
+# the environment sets another, for the tests of its expiry. A guard that expires fails the
+# run and the runner.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]

@@ -12,10 +12,10 @@
 #   to the next whole period (tstop a multiple of T: the input is then low and rises 1 ns
 #   later, as at the start of the next run), where ngspice saves every node's voltage
 #   (wrnodev) for a run that continues this one. Measured: every rising and falling crossing of
-#   in and of each tap at vdd/2 (one 'meas ... when' per crossing) and each signal's final
-#   level; the average of v(vlp) over the first and the last judged period (vlp_start,
-#   vlp_end) and over the run's last period (vlp_final); the average current of the line's vdd
-#   over the M judged periods.
+#   in and of each tap at vdd/2 (edge_meas_lines; from a period before the judged window on,
+#   to far below 0.01 ps) and each signal's final level; the average of v(vlp) over the first
+#   and the last judged period (vlp_start, vlp_end) and over the run's last period
+#   (vlp_final); the average current of the line's vdd over the M judged periods.
 #   Options: -settle (periods, default 20), -judge (default 8), -tail_ns (default 1.5 T),
 #     -steps (maximum time steps per period, default 1000), -maxstep ps (default T/steps),
 #     -kit, -seed ("" or the Monte Carlo sample's seed), -vlp_node (default: found in the
@@ -59,21 +59,24 @@ proc ::sledtaps::bench::train_once {netlist cell n point rundir period vctrl vlp
                $netlist $cell $n $point $vctrl $ic $seed]
     set pw [expr {$T / 2.0 - $edge}]
     lappend L "Vin in 0 PULSE(0 $vdd [ns $t0] [ns $edge] [ns $edge] [ns $pw] [ns $T])"
-    lappend L .control [tran_line $maxstep $tstop] "echo \"run 1\" > $res"
+    lappend L .control [tran_line $maxstep $tstop] {*}[result_start_lines $res]
     set b [expr {$a + $M * $T}]
     set required {iavg vlp_start vlp_end vlp_final}
     lappend L {*}[meas_lines iavg "avg i(Vdd) from=[ns $a] to=[ns $b]" $res]
     lappend L {*}[meas_lines vlp_start "avg v($node) from=[ns $a] to=[ns [expr {$a + $T}]]" $res]
     lappend L {*}[meas_lines vlp_end "avg v($node) from=[ns [expr {$b - $T}]] to=[ns $b]" $res]
     lappend L {*}[meas_lines vlp_final "avg v($node) from=[ns [expr {$tstop - $T}]] to=[ns $tstop]" $res]
+    # crossings from a period before the judged window on are kept to far below 0.01 ps
+    # (train_analysis takes times from those; the earlier ones it only counts)
+    set fine [expr {$a - $T}]
     set sigs [list in]
     for {set k 0} {$k <= $n} {incr k} { lappend sigs tap$k }
     foreach s $sigs {
         lappend L {*}[meas_lines lv_$s "find v($s) at=[ns [expr {$tstop - 0.001}]]" $res]
         lappend required lv_$s
         for {set j 1} {$j <= $K} {incr j} {
-            lappend L {*}[meas_lines cr_${s}_$j "when v($s)=$vh rise=$j" $res]
-            lappend L {*}[meas_lines cf_${s}_$j "when v($s)=$vh fall=$j" $res]
+            lappend L {*}[edge_meas_lines cr_${s}_$j $s $vh rise $j $res $fine]
+            lappend L {*}[edge_meas_lines cf_${s}_$j $s $vh fall $j $res $fine]
         }
     }
     foreach key $required { lappend L "if $key = $::sledtaps::bench::sentinel" "  quit 3" end }

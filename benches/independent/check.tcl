@@ -1,4 +1,5 @@
-# The runner's figures against the hand-written independent deck at every point of the run:
+# The runner's figures against the independent deck (line8_train.sp, written for this project
+# apart from the runner's deck generator) at every point of the run:
 # the main job's step `make independent` (after `make bench`, before the checker).
 #
 #   tclsh benches/independent/check.tcl -bench DIR -netlist F -out DIR ?-jobs J?
@@ -17,7 +18,9 @@
 #                    <count of lines that differ or were not compared>' (the checker judges it)
 # Exit status: 0 when the files were written, whatever the count (spec/check.tcl fails a count
 # above 0); 1 when they could not be (a runner file missing or garbled, no netlist, no build
-# line); 2 on a usage error. A deck that fails is counted, never skipped.
+# line); 2 on a usage error (an unknown option or one without a value, -bench, -netlist or
+# -out missing, -jobs not a whole number of at least 1). A deck that fails is counted, never
+# skipped.
 
 source [file join [file dirname [file normalize [info script]]] compare.tcl]
 
@@ -33,6 +36,9 @@ foreach {a v} $argv {
     dict set o $a $v
 }
 foreach k {-bench -netlist -out} { if {![dict exists $o $k]} { stop 2 "missing $k" } }
+if {![string is integer -strict [dict get $o -jobs]] || [dict get $o -jobs] < 1} {
+    stop 2 "-jobs must be a whole number of at least 1, got '[dict get $o -jobs]'"
+}
 set out [file normalize [dict get $o -out]]
 file mkdir $out
 foreach f {comparison.md lines.txt independent.txt} { file delete -force [file join $out $f] }

@@ -1,6 +1,7 @@
 # sled-taps independent check: the runner's figures (benches/run.tcl: figures.txt, extra.txt,
-# mc_samples.txt) held against the hand-written deck (line8_train.sp through run.sh, figures
-# by analyse.py) run on the same netlist at the same points. One comparison for the main job
+# mc_samples.txt) held against the independent deck (line8_train.sp, written for this project
+# apart from the runner's deck generator, through run.sh, figures by analyse.py) run on the
+# same netlist at the same points. One comparison for the main job
 # (benches/independent/check.tcl, `make independent`) and for the tests (tests/bench.test).
 # Namespace ::sledtaps::independent; sources benches/bench.tcl and compiler/views.tcl.
 #

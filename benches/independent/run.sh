@@ -1,6 +1,6 @@
 #!/bin/sh
-# Runs the hand-written independent deck line8_train.sp on a netlist under test and takes its
-# figures with analyse.py.
+# Runs the independent deck line8_train.sp (written for this project apart from the runner's
+# deck generator) on a netlist under test and takes its figures with analyse.py.
 #   sh benches/independent/run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS VLP0 SETTLE JUDGE [SEED]
 # POINT: <corner>_<temp> (sf_-40), or <corner>_mm_<temp> (sf_mm_-40: the kit's mismatch
 # section of the corner) with SEED, the Monte Carlo sample's seed (.option seed, as the runner
@@ -15,9 +15,13 @@
 # the test of its expiry; a deck took 12 to 15 s of CPU on this machine), then analyse.py on
 # the waveforms, and leaves OUTDIR/independent.res ('key value' lines, analyse.py's) with a
 # first line 'run 1' and a last 'cpu_s <ngspice CPU seconds>'.
-# Exits non-zero when anything fails: a bad argument, a missing input or tool (ngspice,
-# python3 with numpy, the model library), a pin missing from the subcircuit, an ngspice
-# error, an aborted transient, the hang guard, or analyse.py refusing the waveforms.
+# Exits non-zero when anything fails, with a message on stderr: 2 for a bad argument (count,
+# numbers, point, seed, SETTLE below 24, JUDGE below 1, a period that is not above 0, an
+# INDEPENDENT_HANG_GUARD_S that is not a whole number of at least 1), a missing input or tool
+# (PDK_ROOT, the model library, the netlist, ngspice, python3 with numpy), an OUTDIR that
+# cannot be made, the subcircuit missing or defined twice, a pin missing from it; 1 for an
+# ngspice exit status other than 0, the hang guard's expiry, a failed analysis in ngspice's
+# output, no waveforms, or analyse.py refusing the waveforms.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 usage="usage: run.sh NETLIST CELL OUTDIR POINT VLP_NODE VCTRL PERIOD_NS VLP0 SETTLE JUDGE [SEED]"
@@ -39,14 +43,17 @@ case "$section" in
     seedline=".option seed=$seed";;
   *) echo "bad point: $point" >&2; exit 2;;
 esac
-case "$temp" in ''|*[!0-9-]*) echo "bad point: $point" >&2; exit 2;; esac
+case "$temp" in ''|-|*[!0-9-]*|?*-*) echo "bad point: $point" >&2; exit 2;; esac
+guard=${INDEPENDENT_HANG_GUARD_S:-1800}
+case "$guard" in ''|*[!0-9]*) echo "INDEPENDENT_HANG_GUARD_S must be a whole number of seconds, got '$guard'" >&2; exit 2;; esac
+[ "$guard" -ge 1 ] || { echo "INDEPENDENT_HANG_GUARD_S must be 1 or more, got $guard" >&2; exit 2; }
 [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT not set" >&2; exit 2; }
 lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -r "$lib" ] || { echo "model library not found: $lib" >&2; exit 2; }
 [ -r "$netlist" ] || { echo "netlist not readable: $netlist" >&2; exit 2; }
 command -v ngspice >/dev/null || { echo "ngspice not found" >&2; exit 2; }
 python3 -c 'import numpy' 2>/dev/null || { echo "python3 with numpy not found" >&2; exit 2; }
-mkdir -p "$out" || exit 2
+mkdir -p "$out" || { echo "cannot make OUTDIR $out" >&2; exit 2; }
 netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
 
 # instance line: the .subckt line of CELL (continuation lines joined), each pin to the net of
@@ -82,15 +89,15 @@ sed -e "s|@LIB@|$lib|" -e "s|@SECTION@|$section|" -e "s|@TEMP@|$temp|" -e "s|@SE
     -e "s|@TSTART@|$3|g" -e "s|@TSTOP@|$4|" -e "s|@STEP@|$5|g" -e "s|@DATA@|independent.dat|" \
     "$here/line8_train.sp" > "$out/independent.sp"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n' > "$out/.spiceinit"
-cd "$out" || exit 2
+cd "$out" || { echo "cannot enter OUTDIR $out" >&2; exit 2; }
 rm -f independent.res independent.dat
-timeout "${INDEPENDENT_HANG_GUARD_S:-1800}" ngspice -b independent.sp > independent.log 2> independent.err
+timeout "$guard" ngspice -b independent.sp > independent.log 2> independent.err
 rc=$?
 # ngspice's CPU seconds (user and system, of this shell's children), for the time report
 # (times in this shell, not in a command substitution's subshell, which has no children)
 times > independent.times
 cpu=$(awk 'NR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); t += 60 * a[1] + a[2] } printf "%.2f", t }' independent.times)
-[ $rc -ne 124 ] || { echo "hang guard expired after ${INDEPENDENT_HANG_GUARD_S:-1800} s (see $out/independent.log)" >&2; exit 1; }
+[ $rc -ne 124 ] || { echo "hang guard expired after $guard s (see $out/independent.log)" >&2; exit 1; }
 [ $rc -eq 0 ] || { echo "ngspice exit status $rc (see $out/independent.log)" >&2; exit 1; }
 if grep -qi -e 'timestep too small' -e 'singular' -e 'aborted' -e 'not parsed' -e '^error' independent.log independent.err; then
   echo "ngspice reported a failed analysis (see $out/independent.log)" >&2; exit 1

@@ -1,0 +1,8 @@
+* Test input written for the bench tests: the line's subcircuit defined twice. The
+* independent deck's runner (benches/independent/run.sh) must refuse it before any run.
+.subckt sledtaps_line8 in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl vdd vss
+R1 in tap0 1k
+.ends
+.subckt sledtaps_line8 in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl vdd vss
+R1 in tap0 1k
+.ends
