@@ -34,7 +34,8 @@
 # slow end's falling delay, where the runner's state, settled cold in 600 ns, lay 0.5 mV from
 # the deck's), lock line delays within 0.07 %, in -> tap0 within 7.5 ps (at 100 MHz,
 # where the runner's maximum step is 40 ps and the deck's 25 ps; a deck with a 6 ps step lay
-# between them; the runner writes whole ps), high fractions within 0.0011,
+# between them; the runner then wrote its edge times to whole ps, now to far below 0.01 ps),
+# high fractions within 0.0011,
 # currents within 0.1 %, steps within 1.6 ps. So a factor of 2 fails every kind; a rising
 # figure given for a falling one fails where the two differ by more than twice the tolerance
 # (at most range ends, by 4 % to 17 %; at a lock point, where the duty loop brings them
