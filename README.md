@@ -169,8 +169,9 @@ its own search): sf_mm -40 C at 100 MHz, high fraction 0.4651 .. 0.5139, no miss
 lock vctrl 0.84326 .. 0.84619 V; fs_mm 125 C at 250 MHz, 0.50475 .. 0.568, no missing pulse,
 lock vctrl 1.0837 .. 1.0885 V; 40 samples each (D.mc_tap_high_time, D.mc_tap_pulses,
 D.mc_samples, in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: worst
-|step - T/8| 13 ps at 250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C); each sample's
-eight steps are in `views/line8/sledtaps_line8_mc_samples.txt`.
+|step - T/8| 13 ps at 250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C), from edge times
+that the bench then knew to 1 ps (`benches/README.md`, 'Edge times'); each sample's eight steps
+are in `views/line8/sledtaps_line8_mc_samples.txt`.
 
 Against the independent deck (`benches/independent/`, row SO.independent): `make independent`,
 part of the main job in both forms, runs a fixed ngspice deck (not made by the bench's deck generator), whose figures come from

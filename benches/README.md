@@ -9,7 +9,7 @@ file, all in namespace `::sledtaps::bench`:
 |---|---|---|
 | `deck.tcl` | deck writing: points and model sections, the kit's library, numbers in ns, the tran line, meas lines with their sentinel, deck names, netlist readers | any bench |
 | `ngspice.tcl` | running ngspice: run folders, the shell wrapper (`.libsave` once per folder, hang guard, CPU time), the judgement of a finished run, the run log | any bench |
-| `results.tcl` | result files (`key value`) and saved states (`wrnodev`) | any bench |
+| `results.tcl` | result files (`key value` or ngspice's `key = value`, 13 significant digits) and saved states (`wrnodev`) | any bench |
 | `sched.tcl` | the scheduler: coroutine tasks, worker folders, futures | any bench |
 | `line_deck.tcl` | the line in a deck: pins by name, tap loads, deck head, the duty loop's state node, the `.ic` of a continued run | the line's benches |
 | `edges.tcl` | figures from edge crossings, and the judgements (later, earlier, farthest from half, worst count) | the line's benches |
@@ -177,9 +177,11 @@ that finished; when one is missing, the first two are written as missing (a figu
 sample cannot stand without it) and the run fails.
 
 Failures: a failed `meas` leaves a sentinel (-999) and the control script quits with status
-3; the Tcl side refuses a result file lacking a key or holding a line that is not a key and a
-number, and a run without its saved state; every run is checked for its exit status,
-the hang guard (`timeout 900`; its expiry is a failure), and 'Timestep too small',
+3; the Tcl side refuses a result file that is empty, lacks a key, gives a key twice or holds a
+line (a blank one included) that is not a key and a finite number, and a run without its saved
+state; every run is checked for its exit status, the hang guard (`timeout 900`, another count
+of seconds through `BENCH_HANG_GUARD_S` for its tests; its expiry, of the run or of the
+`.libsave` run, is a failure), and 'Timestep too small',
 'singular', aborted or unparsed circuits, unknown subcircuits and missing include files in
 its output. A missing tool, model library (e.g. the made-up kit `nokit`), netlist, pin, state
 node or figure is an error, never a zero. Every run is bounded by its tstop and maximum step.
@@ -194,6 +196,20 @@ delays within 0.05 % (top, 4 ns train) and 0.16 % (bottom, 40 ns train), lock de
 0.03 % (250 MHz) and 0.07 % (100 MHz), high fractions within 0.0002 of T, currents within
 0.02 %; T/500 halved the CPU saving and the differences shrank to about a quarter. The full
 form's figures before and after, at every point: `reports/ci_time.md`.
+
+Edge times: ngspice's `meas` keeps 7 significant digits of a crossing it finds (ngspice-45
+here), so until the review of the signed-off line an edge near 1.4 us was known to 1 ps and
+each phase step was a whole or quarter ps. Each crossing that a figure is taken from is now
+measured a second time from a whole ns at least half a ns before it and the two added
+(`deck.tcl`, `edge_meas_lines`; a second measure that fails or lies off the first quits the
+run with status 3), and results are printed with 13 significant digits: tests bench-11.1 (a
+deck of ideal sources with crossings near 10 us: within 0.005 ps of the exact time, where
+`meas` alone was 0.42 ps off) and bench-11.2 (the taps' edges of the main job's longest run
+resolve 0.01 ps). In the short form of the review run the step figures moved from 501 ps to
+500.282 ps (`lock250_step_ps`) and the worst untrimmed step errors from 33 to 33.3324 ps
+(sf_mm -40 C) and from 8 to 8.49495 ps (fs_mm 125 C); every judged figure stayed within the
+tolerances of `reports/compare_figures.tcl` (161 of 161; the largest, the slow end's delay at
+sf -40 C, 0.015 %).
 
 Parallel runs: a bench called with run folder "" inside a scheduler task (a Tcl coroutine)
 takes a free worker folder, runs ngspice in the background and yields until it ends; called
@@ -282,7 +298,8 @@ SO.independent (at most 0), judged by the checker.
   Monte Carlo sample, temperature, netlist, an instance line by pin name, the node and its
   start, the voltage, the period, the step, the times), runs ngspice under a hang guard, then
   `analyse.py`. A missing model library, garbled or truncated waveforms, an expired hang guard,
-  a Monte Carlo point without a seed each fail it (test bench-5.10).
+  a Monte Carlo point without a seed each fail it (tests bench-5.10 and bench-5.13 to 5.15:
+  every refusal before ngspice, ngspice's failures through stand-ins, `analyse.py`'s refusals).
 - `compare.tcl` (namespace `::sledtaps::independent`, used by `check.tcl` and
   `tests/bench.test`): which decks run (both range ends and both lock points of every point; at
   every Monte Carlo point the samples that bound a reported figure: the high fraction farthest
@@ -311,7 +328,7 @@ exploratory run before this was committed): every line within its tolerance; the
 differences were the slow range end's falling delay at ss 125 C (0.23 %: there the runner's
 state, settled cold in 600 ns, lay 0.5 mV from where the deck settled, and a longer deck moved
 nothing), in -> tap0 at 100 MHz (up to 7.5 ps: the runner's maximum step there is 40 ps and it
-writes whole ps; a deck with a 6 ps step lay between the two), high fractions within 0.0011 of
+wrote whole ps then, see 'Edge times'; a deck with a 6 ps step lay between the two), high fractions within 0.0011 of
 T, currents within 0.1 %, Monte Carlo steps within 1.6 ps. The full form's table and times:
 `views/line8/sledtaps_line8_independent.md` (written by `make publish`).
 
