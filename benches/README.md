@@ -205,7 +205,8 @@ measured a second time from a whole ns at least half a ns before it and the two 
 run with status 3), and results are printed with 13 significant digits: tests bench-11.1 (a
 deck of ideal sources with crossings near 10 us: within 0.005 ps of the exact time, where
 `meas` alone was 0.42 ps off) and bench-11.2 (the taps' edges of the main job's longest run
-resolve 0.01 ps). In the short form of the review run the step figures moved from 501 ps to
+resolve 0.01 ps). In the short form (`make bench independent check FORM=short JOBS=2` at commit
+34ae5f0, 2026-12-18, against the same build before the change) the step figures moved from 501 ps to
 500.282 ps (`lock250_step_ps`) and the worst untrimmed step errors from 33 to 33.3324 ps
 (sf_mm -40 C) and from 8 to 8.49495 ps (fs_mm 125 C); every judged figure stayed within the
 tolerances of `reports/compare_figures.tcl` (161 of 161; the largest, the slow end's delay at
