@@ -12,11 +12,17 @@
 #     a well tap and the well come out as one net and pass LVS. Here the conductors alone are
 #     connected (diffusion split by the gate, tap, poly less its resistor bodies, licon, li1,
 #     mcon, met1..met5 and their vias, the MiM top plates); then taps join their nwell
-#     component (n-tap) or the one substrate node (p-tap). Every group of more than one
-#     conductor net so joined is a finding.
-#  2. guard rings: every transistor (gate = poly AND diff) must sit in a closed tap loop of its
-#     kind (p-tap outside nwell for an nfet, n-tap inside nwell for a pfet) whose conductor net
-#     carries the top-level label of its rail (neg_rail for an nfet, pos_rail for a pfet).
+#     component (n-tap: tap under nsdm inside nwell) or the one substrate node (p-tap: tap
+#     under psdm outside nwell), as the kit's deck connects ntap_conn and ptap_conn; a tap of
+#     another implant joins nothing. Every group of more than one conductor net so joined is a
+#     finding.
+#  2. guard rings: every transistor (gate = poly AND diff; an nfet under nsdm, a pfet under
+#     psdm, as the kit's deck derives ngate and pgate) must sit in the well of its kind (a pfet
+#     in nwell, an nfet outside it) and in a closed tap loop of its kind (a p-tap, tap under
+#     psdm outside nwell, for an nfet; an n-tap, tap under nsdm inside nwell, for a pfet: the
+#     deck's ptap_conn and ntap_conn) whose conductor net carries the top-level label of its rail
+#     (neg_rail for an nfet, pos_rail for a pfet). A closed loop of another implant or well
+#     around it is reported as such (ring wrong, loop <implant>_<well>).
 #
 # Layer conventions follow the kit's KLayout LVS rule deck for sky130A (its section
 # "LAYERS DERIVATIONS"): the connecting poly is poly not poly_res (rpm and urpm only
@@ -25,10 +31,10 @@
 # capm2). Source/drain is diff not poly. Wells and the substrate are not conductors.
 #
 # It never reports a pass it could not judge: any missing or unreadable input, a missing top
-# cell, no transistor, no top-level label, a rail label a device needs that lands on no
-# conductor, or any exception writes no report (an old one is deleted first) and exits 1. The
-# report is written to a temporary file and renamed into place once complete; its last line
-# is 'end'.
+# cell, no transistor, a gate under no source/drain implant or under both, no top-level label,
+# a rail label a device needs that lands on no conductor, or any exception writes no report (an
+# old one is deleted first) and exits 1. The report is written to a temporary file and renamed
+# into place once complete; its last line is 'end'.
 
 import os
 import sys
@@ -50,6 +56,7 @@ L = {
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "capm2": (97, 44),
+    "nsdm": (93, 44), "psdm": (94, 20),
 }
 
 # Text layers of the top cell and the conductor each one attaches to (label purpose 5, pin 16,
@@ -85,6 +92,32 @@ def region_location(region):
     """An inner point of the lowest-leftmost polygon of a flat region (dbu floats)."""
     polys = sorted(region.merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
     return inner_point(polys[0])
+
+
+# The well each transistor kind must sit in.
+WELL_OF = {"nfet": "substrate", "pfet": "nwell"}
+
+
+def loop_kind_of(rp, nwell, nsdm, psdm):
+    """The kind of a closed tap loop (a region): ptap (all under psdm, outside nwell), ntap (all
+    under nsdm, inside nwell), or <implant>_<well> for any other: implant psdm, nsdm, none or
+    mixed; well substrate, nwell or mixed."""
+    if (rp - psdm).is_empty() and (rp & nsdm).is_empty():
+        implant = "psdm"
+    elif (rp - nsdm).is_empty() and (rp & psdm).is_empty():
+        implant = "nsdm"
+    elif (rp & nsdm).is_empty() and (rp & psdm).is_empty():
+        implant = "none"
+    else:
+        implant = "mixed"
+    if (rp & nwell).is_empty():
+        where = "substrate"
+    elif (rp - nwell).is_empty():
+        where = "nwell"
+    else:
+        where = "mixed"
+    kind = implant + "_" + where
+    return {"psdm_substrate": "ptap", "nsdm_nwell": "ntap"}.get(kind, kind)
 
 
 class UnionFind(object):
@@ -252,6 +285,8 @@ def judge(input_path, top_name, pos_rail, neg_rail):
 
     # ---- the well-joined view: union of conductor nets, nwell components and the substrate
     nwell = flat("nwell").merged()
+    nsdm = flat("nsdm").merged()
+    psdm = flat("psdm").merged()
     wells = list(nwell.each())
     well_index = {}
     for k, p in enumerate(wells):
@@ -263,9 +298,9 @@ def judge(input_path, top_name, pos_rail, neg_rail):
         taps = info[c]["taps"]
         if taps is None:
             continue
-        if not (taps - nwell).is_empty():
+        if not ((taps & psdm) - nwell).is_empty():
             uf.union(nid, "~substrate")
-        ntap = taps & nwell
+        ntap = taps & nsdm & nwell
         if not ntap.is_empty():
             for p in nwell.interacting(ntap).each():
                 if p not in well_index:
@@ -291,12 +326,7 @@ def judge(input_path, top_name, pos_rail, neg_rail):
         if p.holes() == 0:
             continue
         rp = db.Region(p)
-        if (rp & nwell).is_empty():
-            kind = "ptap"
-        elif (rp - nwell).is_empty():
-            kind = "ntap"
-        else:
-            kind = "mixed"
+        kind = loop_kind_of(rp, nwell, nsdm, psdm)
         holes = [db.Polygon(list(p.each_point_hole(h))) for h in range(p.holes())]
         loops.append((p, p.bbox(), kind, holes))
     margin = int(round(1.0 / dbu))
@@ -310,7 +340,12 @@ def judge(input_path, top_name, pos_rail, neg_rail):
         gx, gy = (gb.left + gb.right) / 2.0, (gb.bottom + gb.top) / 2.0
         px, py = inner_point(g)
         rg = db.Region(g)
-        kind = "pfet" if not rg.overlapping(nwell).is_empty() else "nfet"
+        under_n, under_p = not (rg & nsdm).is_empty(), not (rg & psdm).is_empty()
+        if under_n == under_p:
+            raise CheckError("gate at %s lies under %s: neither an nfet nor a pfet"
+                             % (fmt_point(gx, gy, dbu), "both nsdm and psdm" if under_n else "no nsdm or psdm"))
+        kind = "pfet" if under_p else "nfet"
+        well = "substrate" if (rg & nwell).is_empty() else "nwell"
         if not rail_nets[kind]:
             rail = pos_rail if kind == "pfet" else neg_rail
             raise CheckError("no top-level label %s on a conductor: the %s at %s cannot be judged"
@@ -337,6 +372,8 @@ def judge(input_path, top_name, pos_rail, neg_rail):
         right = [e for e in enclosing if e[2] == want]
         if right:
             ring, ring_poly = "closed", right[0][1]
+        elif enclosing:
+            ring, ring_poly = "wrong", enclosing[0][1]
         else:
             window = db.Region(cb.enlarged(margin, margin))
             near = tap_m & window
@@ -348,8 +385,6 @@ def judge(input_path, top_name, pos_rail, neg_rail):
                     if best is None or a > best[0]:
                         best = (a, p)
                 ring_poly = best[1]
-            elif enclosing:
-                ring, ring_poly = "open", enclosing[0][1]
             else:
                 ring = "none"
         if ring_poly is not None:
@@ -374,12 +409,12 @@ def judge(input_path, top_name, pos_rail, neg_rail):
                     best = (cname, depth)
         if best is not None and best[0] not in (top.name, inst_cell):
             dev_cell = best[0]
-        loop_kind = enclosing[0][2] if enclosing else "-"
-        devices.append((gx, gy, kind, inst, dev_cell, ring, tie, rnet, loop_kind))
+        loop_kind = {"closed": want, "wrong": enclosing[0][2] if enclosing else "-"}.get(ring, "-")
+        devices.append((gx, gy, kind, inst, dev_cell, well, ring, tie, rnet, loop_kind))
     devices.sort(key=lambda d: (d[0], d[1]))
 
     # ---- report lines
-    out = ["conductors-report 1", "input %s" % no_space(input_path, "input path"),
+    out = ["conductors-report 2", "input %s" % no_space(input_path, "input path"),
            "top %s" % no_space(top_name, "top cell"), "conductor_nets %d" % len(order)]
     for name, ld, x, y, net in labels:
         out.append("label %s %d/%d %s %s net %s" % (name, ld[0], ld[1], um(x, dbu), um(y, dbu),
@@ -393,11 +428,11 @@ def judge(input_path, top_name, pos_rail, neg_rail):
                    % (k + 1, len(g), ",".join(pins) if pins else "-", at, ",".join(g)))
     bad = 0
     for k, d in enumerate(devices):
-        gx, gy, kind, inst, dev_cell, ring, tie, rnet, loop_kind = d
-        if ring != "closed" or tie != "tied":
+        gx, gy, kind, inst, dev_cell, well, ring, tie, rnet, loop_kind = d
+        if ring != "closed" or tie != "tied" or well != WELL_OF[kind]:
             bad += 1
-        out.append("device %d %s %s %s inst %s cell %s ring %s tie %s net %s loop %s"
-                   % (k + 1, kind, um(gx, dbu), um(gy, dbu), inst, dev_cell, ring, tie,
+        out.append("device %d %s %s %s inst %s cell %s well %s ring %s tie %s net %s loop %s"
+                   % (k + 1, kind, um(gx, dbu), um(gy, dbu), inst, dev_cell, well, ring, tie,
                       rnet if rnet is not None else "-", loop_kind))
     split = sum(1 for n in pin_nets if len(pin_nets[n]) != 1)
     unlabelled = sum(1 for lab in labels if lab[4] is None)

@@ -5,15 +5,18 @@
 #
 # The report (written by signoff/conductors.py), one record a line, fields separated by single
 # spaces, numbers in um with 3 decimals, names joined by commas, '-' for none:
-#   conductors-report 1
+#   conductors-report 2
 #   input <abs path of the gds>
 #   top <top cell>
 #   conductor_nets <count>
 #   label <name> <layer/datatype> <x> <y> net <net id|none>
 #   pin <name> nets <count of distinct conductor nets its top-level labels land on>
 #   joined <group id> pieces <n> pins <names|-> at <x,y>;<x,y>;... [key value ...]
-#   device <index> <nfet|pfet> <x> <y> inst <cell[k]|-> cell <device cell|-> ring <closed|open|none>
-#          tie <tied|untied|-> net <ring net id|-> [key value ...]
+#   device <index> <nfet|pfet> <x> <y> inst <cell[k]|-> cell <device cell|-> well <nwell|substrate>
+#          ring <closed|open|wrong|none> tie <tied|untied|-> net <ring net id|-> [key value ...]
+#          (kind by the gate's implant, nsdm or psdm; well the gate's; ring closed: a closed tap
+#          loop of its kind around it, wrong: only closed loops of another implant or well
+#          around it; the extra field loop names the kind of the loop judged)
 #   summary joined <n> split_pins <n> unlabelled <n> devices <n> bad_devices <n>
 #   end
 # Records come in that order (labels, pins, joined groups and devices each as a block, any
@@ -22,7 +25,8 @@
 #
 # A report that cannot be trusted is an error, never a pass: a missing or empty file, a missing
 # header or 'end' line, any line not of the form above, a summary that disagrees with the
-# records it summarises (recounted here), no device, no label.
+# records it summarises (recounted here), no device, no label. A device is bad unless its ring
+# is closed, its tie tied and its well its kind's (nwell for a pfet, substrate for an nfet).
 
 namespace eval ::sledtaps::conductors {
     variable script [file join [file dirname [file normalize [info script]]] conductors.py]
@@ -59,8 +63,8 @@ proc ::sledtaps::conductors::run_report {gds top report {pos vdd} {neg vss}} {
 #   input, top (strings), nets (conductor net count),
 #   labels (list of dicts name layer x y net; net is 'none' for a label on no conductor),
 #   pins (dict name -> count of nets), joined (list of dicts id pieces pins at nets extra; pins a
-#   list of names, at a list of {x y}), devices (list of dicts index kind x y inst cell ring tie
-#   net extra), summary (dict joined split_pins unlabelled devices bad_devices).
+#   list of names, at a list of {x y}), devices (list of dicts index kind x y inst cell well
+#   ring tie net extra), summary (dict joined split_pins unlabelled devices bad_devices).
 # Error (naming the file and line) on a missing or empty file, a missing header or end line,
 #   an unparsed line, a summary that disagrees with the records, no device or no label.
 proc ::sledtaps::conductors::parse_report {path} {
@@ -69,8 +73,8 @@ proc ::sledtaps::conductors::parse_report {path} {
     set fh [open $path r]; set text [read $fh]; close $fh
     if {[string trim $text] eq ""} { error "conductors report $path: empty file" }
     set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines 0] ne "conductors-report 1"} {
-        Fail $path 1 "no header 'conductors-report 1' (found '[lindex $lines 0]')"
+    if {[lindex $lines 0] ne "conductors-report 2"} {
+        Fail $path 1 "no header 'conductors-report 2' (found '[lindex $lines 0]')"
     }
     if {[lindex $lines end] ne "end"} {
         Fail $path [llength $lines] "no 'end' line: the report is incomplete"
@@ -144,18 +148,19 @@ proc ::sledtaps::conductors::parse_report {path} {
                     at $at nets $nets extra $extra]
             }
             device {
-                if {[llength $f] < 15
-                    || [lrange $f 5 5] ne "inst" || [lindex $f 7] ne "cell" || [lindex $f 9] ne "ring"
-                    || [lindex $f 11] ne "tie" || [lindex $f 13] ne "net"
+                if {[llength $f] < 17
+                    || [lindex $f 5] ne "inst" || [lindex $f 7] ne "cell" || [lindex $f 9] ne "well"
+                    || [lindex $f 11] ne "ring" || [lindex $f 13] ne "tie" || [lindex $f 15] ne "net"
                     || ![string is digit -strict [lindex $f 1]]
                     || [lindex $f 2] ni {nfet pfet}
                     || ![regexp "^$num\$" [lindex $f 3]] || ![regexp "^$num\$" [lindex $f 4]]
-                    || [lindex $f 10] ni {closed open none} || [lindex $f 12] ni {tied untied -}} {
-                    Fail $path $n "expected 'device <i> <nfet|pfet> <x> <y> inst <..> cell <..> ring <closed|open|none> tie <tied|untied|-> net <..>': '$line'"
+                    || [lindex $f 10] ni {nwell substrate}
+                    || [lindex $f 12] ni {closed open wrong none} || [lindex $f 14] ni {tied untied -}} {
+                    Fail $path $n "expected 'device <i> <nfet|pfet> <x> <y> inst <..> cell <..> well <nwell|substrate> ring <closed|open|wrong|none> tie <tied|untied|-> net <..>': '$line'"
                 }
                 set d [dict create index [Int [lindex $f 1]] kind [lindex $f 2] x [lindex $f 3] \
-                    y [lindex $f 4] inst [lindex $f 6] cell [lindex $f 8] ring [lindex $f 10] \
-                    tie [lindex $f 12] net [lindex $f 14] extra [Extra $path $n $f 15]]
+                    y [lindex $f 4] inst [lindex $f 6] cell [lindex $f 8] well [lindex $f 10] \
+                    ring [lindex $f 12] tie [lindex $f 14] net [lindex $f 16] extra [Extra $path $n $f 17]]
                 if {[dict get $d index] != [llength [dict get $out devices]] + 1} {
                     Fail $path $n "device index [dict get $d index] out of sequence"
                 }
@@ -186,6 +191,14 @@ proc ::sledtaps::conductors::parse_report {path} {
     }
     Recount $path $sumline $out
     return $out
+}
+
+# Whether a parsed device record fails the guard check: its ring not closed, its tie not tied,
+# or its well not its kind's (nwell for a pfet, substrate for an nfet).
+# Arguments: a device dict of parse_report. Result: 1 (bad) or 0.
+proc ::sledtaps::conductors::bad_device {d} {
+    set well [dict get {pfet nwell nfet substrate} [dict get $d kind]]
+    expr {[dict get $d ring] ne "closed" || [dict get $d tie] ne "tied" || [dict get $d well] ne $well}
 }
 
 # Raise the parser's error.
@@ -241,9 +254,7 @@ proc ::sledtaps::conductors::Recount {path n out} {
         if {$count != 1} { incr split }
     }
     set bad 0
-    foreach d $devices {
-        if {[dict get $d ring] ne "closed" || [dict get $d tie] ne "tied"} { incr bad }
-    }
+    foreach d $devices { if {[bad_device $d]} { incr bad } }
     foreach {k v} [list joined [llength [dict get $out joined]] split_pins $split \
                        unlabelled $unlabelled devices [llength $devices] bad_devices $bad] {
         if {[dict get $s $k] != $v} {

@@ -1,7 +1,8 @@
 # Tests of the conductor check: signoff/conductors.py (run in KLayout) and its Tcl side
 # signoff/conductors.tcl (run_report, parse_report). The check finds nets joined only through an
 # nwell or the substrate (which Magic's extraction, and so LVS, takes for conductors) and judges
-# every transistor's guard ring (closed tap loop of its kind, tied by metal to its rail).
+# every transistor's guard ring (closed tap loop of its kind, tied by metal to its rail) and
+# well, the kinds of devices and taps read from their implants (nsdm, psdm) and nwell.
 #
 # Run from the repository root: tclsh tests/all.tcl -file conductors.test
 # No GDS is committed: the synthetic cases are made at test time by
@@ -100,7 +101,7 @@ proc ::sledtaps::conductors_test::summary {name} { lindex [lines $name summary] 
 proc ::sledtaps::conductors_test::refused {gds top} {
     variable script
     set report [file join [tempdir sledtaps-conductor-refused] report.txt]
-    write $report "conductors-report 1\nstale\nend\n"
+    write $report "conductors-report 2\nstale\nend\n"
     lassign [klayout $script input $gds top_cell $top report $report] status out
     list [expr {$status ne "0"}] [file exists $report]
 }
@@ -159,33 +160,33 @@ namespace eval ::sledtaps::conductors_test {
 test conductors-1.1 {good: nfet and pfet each in a closed ring tied to its rail; nothing joined} -body {
     list [summary good] {*}[lines good device] [lindex [lines good label] 0] [lindex [lines good label] 1]
 } -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 0} \
-    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 ring closed tie tied net n1 loop ptap} \
-    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_top ring closed tie tied net n2 loop ntap} \
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 well substrate ring closed tie tied net n1 loop ptap} \
+    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_top well nwell ring closed tie tied net n2 loop ntap} \
     {label vdd 68/5 0.250 9.750 net n2} {label vss 68/5 0.250 0.250 net n1}]
 
 test conductors-1.2 {nfet ring without its right side: open (still tied), the pfet passes} -body {
     list [summary nfet_open] {*}[lines nfet_open device] [llength [lines nfet_open joined]]
 } -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
-    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_open_right_0 ring open tie tied net n1 loop -} \
-    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_top ring closed tie tied net n2 loop ntap} 0]
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_open_right_0 well substrate ring open tie tied net n1 loop -} \
+    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_top well nwell ring closed tie tied net n2 loop ntap} 0]
 
 test conductors-1.3 {nfet ring's metal tie removed: untied, and its ring is joined to vss through the substrate} -body {
     list [summary nfet_untied] [lindex [lines nfet_untied device] 0] {*}[lines nfet_untied joined]
 } -result [list {summary joined 1 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
-    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_untied_0 ring closed tie untied net n3 loop ptap} \
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_untied_0 well substrate ring closed tie untied net n3 loop ptap} \
     {joined g1 pieces 2 pins vss at 6.000,0.250;2.000,1.385 nets n1,n3}]
 
 test conductors-1.4 {pfet ring tied to vss instead of vdd: untied, and vdd and vss joined through the nwell} -body {
     list [summary pfet_wrong_rail] {*}[lines pfet_wrong_rail device] {*}[lines pfet_wrong_rail joined]
 } -result [list {summary joined 1 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
-    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 ring closed tie tied net n1 loop ptap} \
-    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_bottom ring closed tie untied net n1 loop ntap} \
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 well substrate ring closed tie tied net n1 loop ptap} \
+    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_bottom well nwell ring closed tie untied net n1 loop ntap} \
     {joined g1 pieces 2 pins vdd,vss at 6.000,0.250;6.000,9.750 nets n1,n2}]
 
 test conductors-1.5 {an nfet with no ring: ring none, tie -} -body {
     list [summary nfet_noring] [lindex [lines nfet_noring device] 0]
 } -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
-    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_none_0 ring none tie - net - loop -}]
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_none_0 well substrate ring none tie - net - loop -}]
 
 test conductors-1.6 {vdd rail cut in two, both pieces tapping the nwell: one joined group of 2 pieces, pins vdd} -body {
     list [summary vdd_cut] {*}[lines vdd_cut joined]
@@ -195,8 +196,8 @@ test conductors-1.6 {vdd rail cut in two, both pieces tapping the nwell: one joi
 test conductors-1.7 {two nfets, the second's ring without its top side: only the second fails} -body {
     list [summary two_nfets] {*}[lines two_nfets device]
 } -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
-    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 ring closed tie tied net n1 loop ptap} \
-    {device 2 nfet 5.000 2.500 inst case_leaf[0] cell nfet_open_top_1 ring open tie tied net n1 loop -}]
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 well substrate ring closed tie tied net n1 loop ptap} \
+    {device 2 nfet 5.000 2.500 inst case_leaf[0] cell nfet_open_top_1 well substrate ring open tie tied net n1 loop -}]
 
 test conductors-1.8 {a second vdd text on the vss rail and a text over no conductor: split pin, unlabelled label} -body {
     list [summary labels_bad] {*}[lines labels_bad label] {*}[lines labels_bad pin]
@@ -223,6 +224,31 @@ test conductors-1.11 {rails and labels with no transistor: no report, klayout ex
 test conductors-1.12 {run_report on a case with no transistor is an error} -body {
     ::sledtaps::conductors::run_report [case no_devices] case_top [file join [tempdir sledtaps-conductor-err] r.txt]
 } -returnCodes error -match glob -result {*no transistor*}
+
+# Kinds by implant (the kit's deck: an nfet's gate under nsdm, a pfet's under psdm; a p-tap under
+# psdm outside nwell, an n-tap under nsdm inside nwell). The passing twin of each is the good
+# case (conductors-1.1), the same layout with the implants and wells of their kinds.
+test conductors-1.13 {the nfet's ring under nsdm instead of psdm: ring wrong (loop nsdm_substrate), a bad device, though closed and tied} -body {
+    list [summary nfet_ring_nsdm] {*}[lines nfet_ring_nsdm device]
+} -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 well substrate ring wrong tie tied net n1 loop nsdm_substrate} \
+    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_top well nwell ring closed tie tied net n2 loop ntap}]
+
+test conductors-1.14 {the pfet without nwell: reported as a pfet (psdm) in the substrate, its ring wrong (loop nsdm_substrate)} -body {
+    list [summary pfet_no_nwell] [lindex [lines pfet_no_nwell device] 1]
+} -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
+    {device 2 pfet 5.000 7.000 inst case_leaf[0] cell pfet_tie_top well substrate ring wrong tie tied net n2 loop nsdm_substrate}]
+
+test conductors-1.15 {an nwell over the nfet and its ring: the nfet in nwell, its ring wrong (loop psdm_nwell)} -body {
+    list [summary nfet_in_nwell] [lindex [lines nfet_in_nwell device] 0]
+} -result [list {summary joined 0 split_pins 0 unlabelled 0 devices 2 bad_devices 1} \
+    {device 1 nfet 2.000 2.500 inst case_leaf[0] cell nfet_closed_0 well nwell ring wrong tie tied net n1 loop psdm_nwell}]
+
+test conductors-1.16 {a gate under neither nsdm nor psdm: run_report is an error naming the gate, and the stale report is gone} -body {
+    set r [write [file join [tempdir sledtaps-conductor-err] r.txt] "conductors-report 2\nstale\nend\n"]
+    list [catch {::sledtaps::conductors::run_report [case nfet_no_implant] case_top $r} msg] \
+        [string match {*gate at 2.000,2.500 lies under no nsdm or psdm*} $msg] [file exists $r]
+} -result {1 1 0}
 
 # ---------------------------------------------------------------- inputs the check cannot judge
 
@@ -322,7 +348,7 @@ test conductors-3.7 {parse_report: no label record (pins removed too) is an erro
 } -returnCodes error -match glob -result {*no label record*}
 
 test conductors-3.8 {parse_report: a missing header is an error} -body {
-    ::sledtaps::conductors::parse_report [variant { regsub {^conductors-report 1\n} $text {} text }]
+    ::sledtaps::conductors::parse_report [variant { regsub {^conductors-report 2\n} $text {} text }]
 } -returnCodes error -match glob -result {*line 1: no header*}
 
 test conductors-3.9 {parse_report: a missing file and an empty file are errors} -body {
@@ -334,6 +360,27 @@ test conductors-3.9 {parse_report: a missing file and an empty file are errors} 
 test conductors-3.10 {parse_report: a pin count that disagrees with its labels is an error} -body {
     ::sledtaps::conductors::parse_report [variant { regsub {pin vdd nets 1} $text {pin vdd nets 2} text }]
 } -returnCodes error -match glob -result {*pin vdd says 2 nets, its labels land on 1*}
+
+test conductors-3.11 {parse_report: the pfet's well alone changed to substrate (ring closed, tied) makes it a bad device: the summary's 0 disagrees} -body {
+    ::sledtaps::conductors::parse_report [variant { regsub {pfet_tie_top well nwell} $text {pfet_tie_top well substrate} text }]
+} -returnCodes error -match glob -result {*summary says bad_devices 0, the records give 1*}
+
+test conductors-3.12 {parse_report: the nfet's well alone changed to nwell makes it a bad device: the summary's 0 disagrees} -body {
+    ::sledtaps::conductors::parse_report [variant { regsub {nfet_closed_0 well substrate} $text {nfet_closed_0 well nwell} text }]
+} -returnCodes error -match glob -result {*summary says bad_devices 0, the records give 1*}
+
+test conductors-3.13 {parse_report: a well that is neither nwell nor substrate is an error naming the line} -body {
+    ::sledtaps::conductors::parse_report [variant { regsub {pfet_tie_top well nwell} $text {pfet_tie_top well pwell} text }]
+} -returnCodes error -match glob -result {*report.txt line 10: expected 'device*}
+
+test conductors-3.14 {bad_device: each of ring, tie and well alone makes a device bad; the device as reported is good} -body {
+    set d [lindex [dict get [parsed good] devices] 1]
+    list [::sledtaps::conductors::bad_device $d] \
+        [::sledtaps::conductors::bad_device [dict replace $d ring wrong]] \
+        [::sledtaps::conductors::bad_device [dict replace $d tie untied]] \
+        [::sledtaps::conductors::bad_device [dict replace $d well substrate]] \
+        [::sledtaps::conductors::bad_device [dict replace $d kind nfet]]
+} -result {0 1 1 1 1}
 
 # ---------------------------------------------------------------- the real line of 8 stages
 
