@@ -9,6 +9,10 @@ namespace eval ::sledtaps::bench {
     # nodes every deck of the line drives by a source (deck_head, train_once): a saved state
     # never sets them
     variable driven_nodes {vdd vddl vss vctrl in}
+    # the nets the benches find in a netlist by their name, not by a pin: name -> what it is
+    # (named_node); signoff/named_nets.tcl checks in the LVS step that each is the net of that
+    # name in the schematic
+    variable named_nets {vlp {duty loop state}}
 }
 
 # Pins of the line of size N that a netlist under test must have.
@@ -117,31 +121,37 @@ proc ::sledtaps::bench::state_ic {state node vlp} {
 }
 
 # The node, as named from the bench's top level, of the duty loop's state (the low-passed
-# copy of the last tap, vlp) in the line under test. Searched in subcircuit 'cell' of the
-# netlist and, below it, in every subcircuit it instances that the netlist defines: every net
-# whose name ends in 'vlp' (case-insensitive) that is not a pin of the subcircuit it appears
-# in. So the compiler's schematic netlist gives xdut.xduty.vlp (net vlp of sledtaps_duty,
-# instanced as XDUTY) and a flattened extracted netlist xdut.<its net ending in vlp>. A pin
-# of the line itself ending in 'vlp' is its top-level node nc_<pin>. Arguments: netlist,
-# cell. Fails when the cell is missing or when no net, or more than one, matches.
-proc ::sledtaps::bench::vlp_node {netlist cell} {
+# copy of the last tap, vlp) in the line under test: named_node for vlp.
+proc ::sledtaps::bench::vlp_node {netlist cell} { named_node $netlist $cell vlp }
+
+# The node, as named from the bench's top level, of a net of named_nets in the line under
+# test. Searched in subcircuit 'cell' of the netlist and, below it, in every subcircuit it
+# instances that the netlist defines: every net whose name ends in the name (case-insensitive)
+# that is not a pin of the subcircuit it appears in. So for vlp the compiler's schematic
+# netlist gives xdut.xduty.vlp (net vlp of sledtaps_duty, instanced as XDUTY) and a flattened
+# extracted netlist xdut.<its net ending in vlp>. A pin of the line itself ending in the name
+# is its top-level node nc_<pin>. Arguments: netlist, cell, name (a key of named_nets). Fails
+# when the cell is missing or when no net, or more than one, matches.
+proc ::sledtaps::bench::named_node {netlist cell name} {
+    variable named_nets
+    set what [dict get $named_nets $name]
     set subs [read_subckts $netlist]
     set c [string tolower $cell]
     if {![dict exists $subs $c]} { error "netlist $netlist has no .subckt $cell" }
     set found {}
-    foreach p [dict get $subs $c pins] { if {[string match *vlp $p]} { lappend found nc_$p } }
-    lappend found {*}[VlpNets $subs $c xdut. 0]
+    foreach p [dict get $subs $c pins] { if {[string match *$name $p]} { lappend found nc_$p } }
+    lappend found {*}[NamedNets $subs $c xdut. 0 $name $what]
     if {[llength $found] == 0} {
-        error "duty loop state: no net whose name ends in 'vlp' in $cell of $netlist"
+        error "$what: no net whose name ends in '$name' in $cell of $netlist"
     }
     if {[llength $found] > 1} {
-        error "duty loop state: [llength $found] nets whose names end in 'vlp' in $cell of $netlist ([join $found {, }]); want one"
+        error "$what: [llength $found] nets whose names end in '$name' in $cell of $netlist ([join $found {, }]); want one"
     }
     return [lindex $found 0]
 }
 
-proc ::sledtaps::bench::VlpNets {subs name prefix depth} {
-    if {$depth > 20} { error "duty loop state: subcircuits nested more than 20 deep at $name" }
+proc ::sledtaps::bench::NamedNets {subs name prefix depth suffix what} {
+    if {$depth > 20} { error "$what: subcircuits nested more than 20 deep at $name" }
     set pins [dict get $subs $name pins]
     set nets {}; set out {}
     foreach toks [dict get $subs $name lines] {
@@ -153,10 +163,10 @@ proc ::sledtaps::bench::VlpNets {subs name prefix depth} {
             lappend nodes [string tolower $t]
         }
         if {[string index $inst 0] eq "x" && [dict exists $subs [lindex $nodes end]]} {
-            lappend out {*}[VlpNets $subs [lindex $nodes end] $prefix$inst. [expr {$depth + 1}]]
+            lappend out {*}[NamedNets $subs [lindex $nodes end] $prefix$inst. [expr {$depth + 1}] $suffix $what]
         }
         foreach t $nodes {
-            if {[string match *vlp $t] && $t ni $pins && $t ni $nets} { lappend nets $t }
+            if {[string match *$suffix $t] && $t ni $pins && $t ni $nets} { lappend nets $t }
         }
     }
     foreach net $nets { lappend out $prefix$net }

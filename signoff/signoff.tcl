@@ -16,10 +16,14 @@ namespace eval ::sledtaps::signoff {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # the steps, in the order the main job runs them; step S writes <design>/signoff/S.fig
     variable steps {drc klayout lvs pex guard joined}
+    # the line that opens one comparison of a netgen report: a subcircuit's summary, or two cells
+    # compared as black boxes
+    variable SectionStart {^(?:Subcircuit summary:|Circuit 1 cell \S+ and Circuit 2 cell \S+ are black boxes\.)$}
 }
 source [file join $::sledtaps::signoff::root compiler sledtaps.tcl]
 source [file join $::sledtaps::signoff::root spec build.tcl]
 source [file join $::sledtaps::signoff::root signoff conductors.tcl]
+source [file join $::sledtaps::signoff::root signoff named_nets.tcl]
 
 # Path of a tool on PATH, or an error naming it.
 proc ::sledtaps::signoff::tool {name} {
@@ -103,35 +107,126 @@ proc ::sledtaps::signoff::parse_lyrdb {path} {
     return [regexp -all {<item>} $items]
 }
 
-# Parse a netgen LVS report: returns a dict with clean (1 only for a clean unique match with no
-# property or pin errors) and final (the text after the last 'Final result:'). Fails when the
-# report has no final result.
+# Parse a netgen LVS report (only its last run counts when it holds several). One rule for every
+# comparison netgen reports, of a subcircuit or of the top cell: it is clean when netgen reports
+# 'Netlists match uniquely.' and 'Cell pin lists are equivalent.' for it (a black box: its pin
+# lists equivalent). Any other comparison (port errors, pin lists altered to match or not
+# matching, netlists that do not match, symmetries, property errors) fails the report, unless
+# netgen then flattened that cell into the cells that instance it ('Flattening non-matched
+# subcircuits', right after its comparison) and the flattened comparison matches: its devices
+# are compared again there, up to the top cell, whose final result must read 'Circuits match
+# uniquely.'. Property errors anywhere fail the report.
+# Result: a dict with clean (1 or 0), final (the first line after the last 'Final result:') and
+# notes (one text for each comparison that was not clean: the cell, what netgen reported, and
+# why it passes or fails). Fails when the report has no final result, no comparison in its last
+# run, or a comparison whose cells or verdict cannot be read.
 proc ::sledtaps::signoff::parse_lvs {path} {
+    variable SectionStart
     set text [slurp $path]
     set at [string last "Final result:" $text]
     if {$at < 0} { error "sign-off: $path: no 'Final result:' in the netgen report" }
     set final [string trim [string range $text [expr {$at + 13}] end]]
-    set clean [expr {[string match "Circuits match uniquely.*" $final] ? 1 : 0}]
+    set final_line [lindex [split $final \n] 0]
+    set final_clean [expr {$final_line eq "Circuits match uniquely."}]
     foreach bad {{failed} {do not match} {port errors} {symmetries}} {
-        if {[string first $bad $final] >= 0} { set clean 0 }
+        if {[string first $bad $final] >= 0} { set final_clean 0 }
     }
-    # A subcircuit's property errors (a device's W or L past the tolerance) are reported as
-    # 'Netlists match uniquely with property errors.' and 'The following cells had property
-    # errors:' while the final result of the top cell still reads 'Circuits match uniquely.'.
-    # Only the last run counts when a report holds several: search from the previous final
-    # result on.
+    # the last run: from its first comparison after the previous final result (what lies
+    # between is the previous run's closing lists and this run's flattening of device cells)
     set from 0
     set prev [string last "Final result:" $text [expr {$at - 1}]]
     if {$prev >= 0} {
-        # the earlier run's final block ends at the first blank line after it
-        set from [string first "\n\n" $text $prev]
-        if {$from < 0 || $from > $at} { set from [expr {$prev + 13}] }
+        set from $at
+        if {[regexp -indices -line -start $prev $SectionStart $text where] && [lindex $where 0] < $at} {
+            set from [lindex $where 0]
+        }
     }
-    set last_run [string tolower [string range $text $from end]]
-    foreach bad {{property errors} {Netlists do not match} {failed pin matching}} {
-        if {[string first [string tolower $bad] $last_run] >= 0} { set clean 0 }
+    set last_run [string range $text $from [expr {$at - 1}]]
+    # property errors (a device's W or L past the tolerance) are reported as 'Netlists match
+    # uniquely with property errors.' and 'The following cells had property errors:' while the
+    # final result of the top cell may read 'Circuits match uniquely.'
+    set properties [expr {[string first "property errors" [string tolower "$last_run\n$final"]] >= 0}]
+    set clean [expr {$final_clean && !$properties}]
+    set notes {}
+    if {$properties} { lappend notes "property errors reported: fails" }
+    set sections [LvsSections $path $last_run]
+    if {[llength $sections] == 0} { error "sign-off: $path: no comparison of a cell in the netgen report's last run" }
+    set k 0
+    foreach s $sections {
+        incr k
+        if {[dict get $s ok]} continue
+        set said [lmap v [concat [dict get $s results] [dict get $s pins]] {string cat ' $v '}]
+        if {![dict get $s box] && [llength [dict get $s results]] == 0} { lappend said "no 'Netlists' verdict" }
+        if {[llength [dict get $s pins]] == 0} { lappend said "no 'Cell pin lists' line" }
+        set said "[dict get $s cell][expr {$k == [llength $sections] ? {, the top cell} : {}}]: [join $said {, }]"
+        if {[dict get $s flattened] && $final_clean} {
+            lappend notes "$said; netgen flattened it into the cells that instance it and the flattened comparison matches (final result '$final_line'): passes"
+        } elseif {[dict get $s flattened]} {
+            lappend notes "$said; netgen flattened it into the cells that instance it and the flattened comparison does not match: fails"
+        } else {
+            lappend notes "$said; not flattened: fails"
+            set clean 0
+        }
     }
-    return [dict create clean $clean final [lindex [split $final \n] 0]]
+    if {!$final_clean} { lappend notes "final result '$final_line': fails" }
+    return [dict create clean $clean final $final_line notes $notes]
+}
+
+# The comparisons of one run of a netgen report: one section from each 'Subcircuit summary:'
+# or black-box line ('Circuit 1 cell A and Circuit 2 cell B are black boxes.') to the next.
+# Arguments: path (for messages), the run's text. Result: a list of dicts cell (A, or A/B when
+# the names differ), results (the 'Netlists ...' lines), pins (the 'Cell pin lists ...' or
+# 'Cells have no pins ...' lines), flattened (1 when 'Flattening non-matched subcircuits'
+# follows), box (1 for black boxes), ok (1 for exactly one result 'Netlists match uniquely.',
+# none for black boxes, and exactly one pin line, an equivalent one).
+proc ::sledtaps::signoff::LvsSections {path run} {
+    variable SectionStart
+    set starts [regexp -all -indices -line -inline $SectionStart $run]
+    set out {}
+    for {set k 0} {$k < [llength $starts]} {incr k} {
+        set a [lindex $starts $k 0]
+        set b [expr {$k + 1 < [llength $starts] ? [lindex $starts [expr {$k + 1}] 0] - 1 : [string length $run]}]
+        set sec [string range $run $a $b]
+        if {[regexp {^Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes} $sec -> c1 c2]} {
+            set box 1
+        } elseif {[regexp {^Subcircuit summary:\nCircuit 1: *(\S+) *\|Circuit 2: *(\S+)} $sec -> c1 c2]} {
+            set box 0
+        } else {
+            error "sign-off: $path: a comparison whose cells cannot be read: '[string range $sec 0 200]'"
+        }
+        set results [lmap l [regexp -all -line -inline {^Netlists .*$} $sec] {string trim $l}]
+        set pins [lmap l [regexp -all -line -inline {^(?:Cell pin lists .*|Cells have no pins.*)$} $sec] {string trim $l}]
+        set flattened [regexp -line {^\s*Flattening non-matched subcircuits } $sec]
+        set good_pins [expr {[llength $pins] == 1 && [lindex $pins 0] in {{Cell pin lists are equivalent.} {Cells have no pins;  pin matching not needed.}}}]
+        if {$box} {
+            set ok [expr {[llength $results] == 0 && $good_pins}]
+        } else {
+            set ok [expr {$results eq {{Netlists match uniquely.}} && $good_pins}]
+        }
+        lappend out [dict create cell [expr {$c1 eq $c2 ? $c1 : "$c1/$c2"}] box $box \
+                         results $results pins $pins flattened $flattened ok $ok]
+    }
+    return $out
+}
+
+# Run netgen's LVS (the kit's setup) on two netlists. Arguments: layout netlist, its cell,
+# schematic netlist, its cell, report path, log path. Result: nothing; fails when netgen is not
+# on PATH, the kit's setup is missing, netgen's log reports an error or it writes no report (or
+# an empty one).
+proc ::sledtaps::signoff::run_netgen {lay laycell sch schcell report log} {
+    set setup [file join $::env(PDK_ROOT) $::spec::kit libs.tech netgen ${::spec::kit}_setup.tcl]
+    if {![file isfile $setup]} { error "sign-off: missing netgen setup $setup" }
+    file delete -force $report
+    set netgen [tool netgen]
+    catch {exec $netgen -batch lvs "$lay $laycell" "$sch $schcell" $setup $report -json \
+               < /dev/null > $log 2>@1}
+    foreach l [split [slurp $log] \n] {
+        if {[regexp -nocase {^error|couldn't|no such file|syntax error} $l]} {
+            error "sign-off: netgen reported: $l"
+        }
+    }
+    slurp $report
+    return
 }
 
 # The kit device model (a word sky130_fd_pr__..., lower case) named on a device line, or "".
@@ -275,29 +370,28 @@ proc ::sledtaps::signoff::Stepklayout {top gds design work n run build} {
     return [expr {$items == 0}]
 }
 
+# LVS: netgen's comparison of Magic's extraction of the GDS with the schematic, scored by
+# parse_lvs, and the nets the benches find by name (signoff/named_nets.tcl) each the net of
+# that name in the schematic. lvs_clean is 1 only when both hold.
 proc ::sledtaps::signoff::Steplvs {top gds design work n run build} {
     set sch [file join $design $top.spice]
     slurp $sch
     magic_step lvs $top $gds $work
     set lay [file join $work ${top}_lvs.spice]
     slurp $lay
-    set setup [file join $::env(PDK_ROOT) $::spec::kit libs.tech netgen ${::spec::kit}_setup.tcl]
-    if {![file isfile $setup]} { error "sign-off: missing netgen setup $setup" }
     set report [file join $work lvs.out]
-    file delete -force $report
-    set log [file join $work netgen.txt]
-    set netgen [tool netgen]
-    catch {exec $netgen -batch lvs "$lay $top" "$sch $top" $setup $report -json \
-               < /dev/null > $log 2>@1}
-    foreach l [split [slurp $log] \n] {
-        if {[regexp -nocase {^error|couldn't|no such file|syntax error} $l]} {
-            error "sign-off: netgen reported: $l"
-        }
-    }
+    run_netgen $lay $top $sch $top $report [file join $work netgen.txt]
     set r [parse_lvs $report]
-    write_figures [file join $work lvs.fig] $run $build [list [list lvs_clean - - [dict get $r clean]]]
-    puts "netgen LVS $top (layout extracted from [file tail $gds]): [dict get $r final] -> [expr {[dict get $r clean] ? {clean} : {NOT clean}}]"
-    return [dict get $r clean]
+    set named [::sledtaps::named_nets::check $lay $sch $top]
+    set clean [dict get $r clean]
+    foreach m $named { if {![dict get $m ok]} { set clean 0 } }
+    write_figures [file join $work lvs.fig] $run $build [list [list lvs_clean - - $clean]]
+    puts "netgen LVS $top (layout extracted from [file tail $gds]): [dict get $r final] -> [expr {$clean ? {clean} : {NOT clean}}]"
+    foreach note [dict get $r notes] { puts "  $note" }
+    foreach m $named {
+        puts "  net [dict get $m name] ([dict get $m what]), found by name as the benches find it: [dict get $m why]: [expr {[dict get $m ok] ? {passes} : {fails}}]"
+    }
+    return $clean
 }
 
 # C-only extraction of a flattened copy of the GDS's top cell. The post-layout netlist carries
@@ -307,6 +401,8 @@ proc ::sledtaps::signoff::Steplvs {top gds design work n run build} {
 # the post-layout netlist has more or fewer than the schematic (the row's figure name predates
 # the resistors and capacitors).
 proc ::sledtaps::signoff::Steppex {top gds design work n run build} {
+    # the schematic first: without it nothing can be judged, so Magic does not run
+    set want [schematic_devices [file join $design $top.spice] $top]
     set path [file join $work ${top}_pex.spice]
     file delete -force $path
     magic_step pex $top $gds $work
@@ -317,33 +413,45 @@ proc ::sledtaps::signoff::Steppex {top gds design work n run build} {
     puts -nonewline $fh $text
     close $fh
     set lay [count_devices $path]
-    set want [schematic_devices [file join $design $top.spice] $top]
-    set off [count_mismatch $lay $want]
+    set v [pex_verdict $lay $want]
     write_figures [file join $work pex.fig] "$run; Magic C-only extraction (coupling included, no resistance) of a flattened copy; kit devices counted by model" $build \
-        [list [list pex_device_mismatch - - $off]]
-    puts "Magic C-only parasitic extraction of $top read from [file tail $gds]: [transistors $lay] transistors in $path, the schematic has [transistors $want]; devices by model: post-layout [counts_text $lay]; schematic [counts_text $want]; $off off"
-    return [expr {$off == 0 && [transistors $lay] > 0}]
+        [list [list pex_device_mismatch - - [dict get $v off]]]
+    puts "Magic C-only parasitic extraction of $top read from [file tail $gds]: [transistors $lay] transistors in $path, the schematic has [transistors $want]; devices by model: post-layout [counts_text $lay]; schematic [counts_text $want]; [dict get $v off] off"
+    if {[transistors $lay] == 0} { puts "  no transistor in the post-layout netlist: fails" }
+    return [dict get $v ok]
 }
 
-# Guard rings (statement of work, use case 3): every transistor the GDS holds must sit in a
-# closed tap ring of its kind tied by conductors to its rail (nfet: p-tap to vss; pfet: n-tap
-# to vdd). The check cannot run (an error) when it finds another number of transistors than the
-# schematic holds.
+# The PEX step's verdict on device counts. Arguments: the post-layout netlist's and the
+# schematic's kit devices (dicts model -> count). Result: a dict off (devices of any model the
+# post-layout netlist has more or fewer than the schematic) and ok (1 when off is 0 and the
+# post-layout netlist holds more than zero transistors).
+proc ::sledtaps::signoff::pex_verdict {lay want} {
+    set off [count_mismatch $lay $want]
+    dict create off $off ok [expr {$off == 0 && [transistors $lay] > 0}]
+}
+
+# Guard rings (statement of work, use case 3): every transistor the GDS holds must sit in the
+# well of its kind and in a closed tap ring of its kind tied by conductors to its rail (nfet:
+# outside nwell, p-tap to vss; pfet: in nwell, n-tap to vdd; kinds by implant,
+# signoff/conductors.py). The check cannot run (an error) when it finds another number of
+# transistors than the schematic holds.
 proc ::sledtaps::signoff::Stepguard {top gds design work n run build} {
+    # the schematic first: without it nothing can be judged, so KLayout does not run
+    set want [transistors [schematic_devices [file join $design $top.spice] $top]]
     set r [Conductors $top $gds $design $work guard]
     set bad {}
     foreach d [dict get $r devices] {
-        if {[dict get $d ring] ne "closed" || [dict get $d tie] ne "tied"} { lappend bad $d }
+        if {[::sledtaps::conductors::bad_device $d]} { lappend bad $d }
     }
     set found [llength [dict get $r devices]]
-    set want [transistors [schematic_devices [file join $design $top.spice] $top]]
     if {$found != $want} {
         error "sign-off: the guard check found $found transistors in [file tail $gds], the schematic has $want: it cannot judge every device"
     }
     write_figures [file join $work guard.fig] $run $build [list [list devices_without_guard_ring - - [llength $bad]]]
-    puts "Guard rings in [file tail $gds]: $found transistors, [llength $bad] without a closed ring of their kind tied by conductors to their rail"
+    puts "Guard rings in [file tail $gds]: $found transistors, [llength $bad] without the well of their kind and a closed ring of their kind tied by conductors to their rail"
     foreach d $bad {
-        puts "  [dict get $d kind] at [dict get $d x] [dict get $d y] in [dict get $d inst] ([dict get $d cell]): ring [dict get $d ring], tie [dict get $d tie]"
+        set loop [expr {[dict exists $d extra loop] ? " (loop [dict get $d extra loop])" : ""}]
+        puts "  [dict get $d kind] at [dict get $d x] [dict get $d y] in [dict get $d inst] ([dict get $d cell]): well [dict get $d well], ring [dict get $d ring]$loop, tie [dict get $d tie]"
     }
     return [expr {[llength $bad] == 0}]
 }

@@ -9,7 +9,7 @@
 #   - the stage nfet switch drawn without a guard ring: the guard check (statement of work,
 #     use case 3);
 #   - a via deleted in the GDS only (the .mag files untouched): LVS;
-#   - nwell removed under the bias pfet: Magic DRC;
+#   - nwell removed under the bias pfet: Magic DRC, and the guard check (a pfet out of its well);
 #   - a pin label moved onto another net: LVS;
 #   - a step that fails after a good run (stale figures): the specification checker.
 # Source faults are patches in tests/patches/ applied with tests/lib/copy.tcl (no fuzz) to a
@@ -65,22 +65,8 @@ proc ::sledtaps::delivered_test::patched {name} {
 # script exits non-zero or leaves the GDS unchanged.
 proc ::sledtaps::delivered_test::gds_damaged {name} {
     variable lines
-    variable damage
     if {![dict exists $lines gds-$name]} {
-        set script [file join $damage $name.py]
-        if {![file isfile $script]} { error "no damage script $script" }
-        set d [copy_design [base]]
-        set gds [file join $d sledtaps_line8.gds]
-        set out [file join [tempdir sledtaps-gds] damaged.gds]
-        set klayout [auto_execok klayout]
-        if {$klayout eq ""} { error "klayout is not on PATH" }
-        if {[catch {exec {*}$klayout -b -r $script -rd input=$gds -rd output=$out < /dev/null 2>@1} msg]} {
-            error "damage script $name failed: $msg"
-        }
-        if {![file isfile $out]} { error "damage script $name wrote no $out: $msg" }
-        if {[slurp $out] eq [slurp $gds]} { error "damage script $name left the GDS unchanged" }
-        file copy -force $out $gds
-        dict set lines gds-$name $d
+        dict set lines gds-$name [damage_gds $name [copy_design [base]] sledtaps_line8]
     }
     dict get $lines gds-$name
 }
@@ -136,6 +122,7 @@ variable faults {
     patch guard_ring_missing     guard  10 {the stage's nfet switch drawn without a guard ring (statement of work, use case 3)}
     gds   via_deleted            lvs    0  {a via1 deleted in the GDS only: the extraction of the delivered GDS misses the join}
     patch nwell_removed_bias     drc    -  {nwell removed under the bias pfet}
+    patch nwell_removed_bias     guard  1  {nwell removed under the bias pfet: the guard check finds one device out of its well}
     patch pin_label_moved        lvs    0  {a top-level pin label moved onto another net}
 }
 foreach {kind name s v what} $faults {
@@ -146,6 +133,11 @@ foreach {kind name s v what} $faults {
         list $status $value
     } -result [expr {$v eq "-" ? {1 1} : [list 1 $v]}]
 }
+
+test delivered-fault-nwell_removed_bias-guard-named {nwell removed under the bias pfet: the guard step reports that device as a pfet (its psdm) in the substrate, its n-tap ring of the wrong kind, not as an nfet} -body {
+    lassign [result patch-nwell_removed_bias [patched nwell_removed_bias] guard] status out
+    regexp -all -line -inline {^  \S+ at .*$} $out
+} -match glob -result {{  pfet at * in sledtaps_bias\[0\] (*): well substrate, ring wrong (loop nsdm_substrate), tie tied}}
 
 # The rail cut is the hole the joined check closes: DRC and LVS of the damaged copy pass (so
 # no other check would have caught it).
@@ -217,7 +209,7 @@ test delivered-patch-1.1 {every GDS damage script says first that it is a delibe
         if {![string match "# DELIBERATE TEST BUG*" $first]} { lappend bad [file tail $f] }
     }
     list [llength [glob -directory $damage *.py]] $bad
-} -result {3 {}}
+} -result {5 {}}
 
 test delivered-patch-1.2 {every damage script run on a GDS holding only an empty top cell (nothing it could damage) exits non-zero and writes nothing} -body {
     set in [file join [tempdir sledtaps-gds] empty.gds]

@@ -1,17 +1,20 @@
 # Tests of the layout sign-off (signoff/signoff.tcl) against the rules of the *sled-taps statement
 # of work* (CI rules): CI plants faults in a copy (a spacing cut, a device's W or L just past the
 # LVS setup's tolerance, two ports swapped in a subcircuit line, a net opened and two nets
-# shorted in the layout) and fails unless DRC and LVS catch them; every gate has a case just
+# shorted in the layout, the duty cell's label vlp moved onto another wire, a schematic with one
+# transistor more or fewer) and fails unless the sign-off catches them; every gate has a case just
 # past its limit and a passing twin just inside; a check that can't run (a missing tool, file
 # or report section, an unparsed line) fails, never passes or reads as zero.
 #
 # Run from the repository root: tclsh tests/all.tcl -file signoff.test
 # Each planted fault is a patch in tests/patches/ applied to a copy (of the source tree, or of
-# a built line's schematic netlist) in the system's temporary directory; nothing here writes
+# a built line's schematic netlist), or a script of tests/cases/gds_damage/ run on a copy of a
+# built line's GDS, in the system's temporary directory; nothing here writes
 # into the repository. Lines are built with compiler/compile.tcl and signed off with the
-# repository's signoff/signoff.tcl, each as its own process. Parser inputs: hand-written ones
-# in tests/cases/signoff/, reports taken from tool runs in tests/fixtures/signoff/ (each
-# folder's README says what each file is).
+# repository's signoff/signoff.tcl, each as its own process. Parser inputs: reports and small
+# netlists written for this project in tests/cases/signoff/ (netgen runs on some of them at
+# test time), reports taken from tool runs in tests/fixtures/signoff/ (each folder's README says
+# what each file is).
 
 package require tcltest 2
 namespace import -force ::tcltest::*
@@ -35,7 +38,7 @@ namespace eval ::sledtaps::signoff_test {
 
 # ---------------------------------------------------------------- helpers
 
-# Path of a hand-written case or of a fixture. Argument: file name.
+# Path of a case written for this project or of a fixture. Argument: file name.
 proc ::sledtaps::signoff_test::case {name} { variable cases; file join $cases $name }
 proc ::sledtaps::signoff_test::fixture {name} { variable fixtures; file join $fixtures $name }
 
@@ -114,6 +117,58 @@ proc ::sledtaps::signoff_test::line4 {} {
 # A copy of the untouched line, for damaging. Result: its folder.
 proc ::sledtaps::signoff_test::damaged {} { copy_design [base] }
 
+# A copy of the untouched line whose GDS alone is damaged by tests/cases/gds_damage/<name>.py
+# (made once). Argument: script name. Result: the copy's folder.
+proc ::sledtaps::signoff_test::gds_damaged {name} {
+    variable lines
+    if {![dict exists $lines gds-$name]} {
+        dict set lines gds-$name [damage_gds $name [copy_design [base]] sledtaps_line8]
+    }
+    dict get $lines gds-$name
+}
+
+# A copy of the untouched line whose schematic netlist is changed by a script (its text in
+# variable text), made once per key. Arguments: key, script. Result: the copy's folder. Fails
+# when the script leaves the netlist unchanged.
+proc ::sledtaps::signoff_test::schematic_changed {key script} {
+    variable lines
+    if {![dict exists $lines sch-$key]} {
+        set d [copy_design [base]]
+        set path [file join $d sledtaps_line8.spice]
+        set text [slurp $path]
+        set was $text
+        eval $script
+        if {$text eq $was} { error "schematic change $key changed nothing" }
+        write $path $text
+        dict set lines sch-$key $d
+    }
+    dict get $lines sch-$key
+}
+
+# The value of a step's one figure in its figures file, or 'none' without the file. Arguments:
+# design folder, step, figure name.
+proc ::sledtaps::signoff_test::figure {design step name} {
+    set fig [file join $design signoff $step.fig]
+    if {![file exists $fig]} { return none }
+    if {![regexp -line "^$name - - (\\S+)\$" [slurp $fig] -> value]} { return garbled }
+    return $value
+}
+
+# netgen's LVS (the step's own run_netgen, with the kit's setup) on a layout of the netgen cases
+# (tests/cases/signoff/netgen/layout_<name>.spice) against their schematic, cell top; run once.
+# Result: the report's path.
+proc ::sledtaps::signoff_test::netgen_case {name} {
+    variable netgen_reports
+    if {![info exists netgen_reports($name)]} {
+        set dir [tempdir sledtaps-netgen]
+        set report [file join $dir lvs.out]
+        ::sledtaps::signoff::run_netgen [case netgen/layout_$name.spice] top \
+            [case netgen/schematic.spice] top $report [file join $dir netgen.txt]
+        set netgen_reports($name) $report
+    }
+    set netgen_reports($name)
+}
+
 # Write a copy of a file with a change made by a script (the file's text in variable text) into
 # a temporary folder. Arguments: source path, script. Result: the new path.
 proc ::sledtaps::signoff_test::variant {path script} {
@@ -140,6 +195,11 @@ test signoff-clean-line8-lvs {the untouched line of 8: netgen LVS is clean} -bod
     lassign [result base [base] lvs] status out
     list $status [dict get [::sledtaps::signoff::parse_lvs [file join [base] signoff lvs.out]] clean]
 } -result {0 1}
+
+test signoff-clean-line8-lvs-vlp {the untouched line of 8: the LVS step finds the net vlp as the benches do, on the schematic's vlp (the passing twin of signoff-fault-vlp_label_moved-lvs)} -body {
+    lassign [result base [base] lvs] status out
+    regexp -line -inline {^  net vlp .*$} $out
+} -result {{  net vlp (duty loop state), found by name as the benches find it: xduty.vlp connects to cap_mim_m3_1 c0, nfet_01v8 g, res_xhigh_po_0p35 r0|r1, as the schematic's xduty.vlp: passes}}
 
 # ---------------------------------------------------------------- planted DRC fault: metal1 spacing
 
@@ -224,6 +284,30 @@ test signoff-fault-lvs_nets_shorted-lvs {a metal2 rectangle joining tap1 and the
     lassign [result short $d lvs] status out
     list $status [string match "*-> NOT clean*" $out]
 } -result {1 1}
+
+# The duty cell's label vlp moved, in the GDS only, onto the vref track
+# (tests/cases/gds_damage/vlp_label_moved.py): netgen still matches every cell; the step's
+# named-net check must fail it, naming vlp, with lvs_clean 0.
+test signoff-fault-vlp_label_moved-lvs {the label vlp moved onto the vref track: netgen matches, the LVS step fails (exit 1, lvs_clean 0), naming vlp and the terminals of both nets} -body {
+    set d [gds_damaged vlp_label_moved]
+    lassign [result vlp_moved $d lvs] status out
+    list $status [figure $d lvs lvs_clean] [string match "*: Circuits match uniquely. -> NOT clean*" $out] \
+        [regexp -line -inline {^  net vlp .*$} $out]
+} -result {1 0 1 {{  net vlp (duty loop state), found by name as the benches find it: xduty.vlp connects to nfet_01v8 g, res_xhigh_po_0p35 r0|r1, res_xhigh_po_0p35 r0|r1; the schematic's xduty.vlp connects to cap_mim_m3_1 c0, nfet_01v8 g, res_xhigh_po_0p35 r0|r1: the name vlp is on another net: fails}}}
+
+# ---------------------------------------------------------------- planted guard fault in the layout
+
+# The buffer nfet's guard ring drawn under nsdm instead of psdm, in the GDS only
+# (tests/cases/gds_damage/ring_implant_swapped.py): still closed and tied to vss by metal, but
+# no p-tap. The guard step must say so itself for each of the 10 buffer nfets. The untouched
+# line is the passing twin (signoff-input-no-mag-guard).
+test signoff-fault-ring_implant_swapped-guard {the buffer nfet's ring under nsdm: the guard step fails (exit 1, 10 devices), each line naming the wrong ring's kind} -body {
+    set d [gds_damaged ring_implant_swapped]
+    lassign [result ring_implant $d guard] status out
+    set lines [regexp -all -line -inline {^  \S+ at .*$} $out]
+    set other [lsearch -all -inline -not -glob $lines {  nfet at * in sledtaps_buffer\[*\] (*): well substrate, ring wrong (loop nsdm_substrate), tie tied}]
+    list $status [figure $d guard devices_without_guard_ring] [llength $lines] $other
+} -result {1 10 10 {}}
 
 # ---------------------------------------------------------------- the patches themselves
 
@@ -338,6 +422,40 @@ test signoff-input-no-netlist {the schematic netlist removed: the LVS step exits
     list $status [string match "*missing file*sledtaps_line8.spice*" $out]
 } -result {1 1}
 
+# The PEX and guard steps compare with the schematic: without it they exit 1, naming it, before
+# Magic or KLayout runs, and leave no figures file.
+foreach s {pex guard} {
+    test signoff-input-no-netlist-$s "the schematic netlist removed: step $s exits 1, naming the missing file, no $s.fig" -body {
+        set d [damaged]
+        file delete [file join $d sledtaps_line8.spice]
+        lassign [step "" $s $d 8] status out
+        list $status [string match "*missing file*sledtaps_line8.spice*" $out] [file exists [file join $d signoff $s.fig]]
+    } -result {1 1 0}
+}
+
+# The device counts against the schematic: a schematic with one nfet more (XMNT of the duty cell
+# copied as XMNTX) or one fewer (XMNT removed) than the untouched layout. The PEX step fails with
+# pex_device_mismatch 1; the guard step refuses to judge (exit 1, no figures), naming both
+# counts. The untouched line is the passing twin (signoff-input-no-mag-pex, -guard).
+variable count_changes {
+    one_more  {regsub -line {^XMNT( .*)$} $text "XMNT\\1\nXMNTX\\1" text} 68
+    one_fewer {regsub -line {^XMNT .*\n} $text {} text} 66
+}
+foreach {key change fets} $count_changes {
+    test signoff-pex-count-$key "the schematic with $fets transistors, the layout 67: the PEX step fails, pex_device_mismatch 1" -body {
+        set d [schematic_changed $key $change]
+        lassign [result sch-$key $d pex] status out
+        list $status [figure $d pex pex_device_mismatch] [string match "*67 transistors in*the schematic has $fets;*" $out]
+    } -result {1 1 1}
+
+    test signoff-guard-count-$key "the schematic with $fets transistors, the layout 67: the guard step refuses (exit 1, no guard.fig), naming both counts" -body {
+        set d [schematic_changed $key $change]
+        lassign [result sch-$key $d guard] status out
+        list $status [file exists [file join $d signoff guard.fig]] \
+            [string match "*found 67 transistors in sledtaps_line8.gds, the schematic has $fets*" $out]
+    } -result {1 0 1}
+}
+
 test signoff-input-netlist-without-top {a schematic netlist without the line's subcircuit: the LVS step exits 1} -body {
     set d [damaged]
     set text [slurp [file join $d sledtaps_line8.spice]]
@@ -414,7 +532,7 @@ test signoff-input-unknown-option {an unknown option (-sise) exits 1 naming it, 
 
 # ---------------------------------------------------------------- LVS report parser
 
-# Hand-written reports: file, clean verdict expected.
+# Reports written for this project: file, clean verdict expected.
 variable lvs_cases {
     lvs_clean.txt                       1
     lvs_match_then_property_errors.txt  0
@@ -426,7 +544,7 @@ variable lvs_cases {
     lvs_two_finals_last_clean.txt       1
 }
 foreach {name clean} $lvs_cases {
-    test signoff-parse-lvs-$name "parse_lvs on the hand-written $name: clean $clean" -body {
+    test signoff-parse-lvs-$name "parse_lvs on the written case $name: clean $clean" -body {
         dict get [::sledtaps::signoff::parse_lvs [case $name]] clean
     } -result $clean
 }
@@ -466,6 +584,133 @@ test signoff-parse-lvs-fixture-truncated {the clean netgen report cut just befor
     }]
     catch {::sledtaps::signoff::parse_lvs $p}
 } -result 1
+
+# One rule for every comparison in a netgen report (parse_lvs): a comparison that is not clean
+# (port errors, pins altered to match, not matching) fails the report unless netgen flattened
+# that cell and the flattened comparison matches; the notes say why. netgen runs here (about
+# 0.1 s each) on the small netlists of tests/cases/signoff/netgen/ against their schematic.
+# Fields: case, clean verdict expected, notes expected.
+variable lvs_rule_cases {
+    clean              1 {}
+    port_error         0 {{pair: 'Netlists match uniquely with port errors.', 'Cell pin lists for pair and pair altered to match.'; not flattened: fails}}
+    flattened_match    1 {{pair: 'Netlists do not match.', no 'Cell pin lists' line; netgen flattened it into the cells that instance it and the flattened comparison matches (final result 'Circuits match uniquely.'): passes}}
+    flattened_mismatch 0 {{pair: 'Netlists do not match.', no 'Cell pin lists' line; netgen flattened it into the cells that instance it and the flattened comparison does not match: fails} {top, the top cell: 'Netlists do not match.', 'Cell pin lists for top and top altered to match.'; not flattened: fails} {final result 'Top level cell failed pin matching.': fails}}
+}
+foreach {name clean notes} $lvs_rule_cases {
+    test signoff-lvs-rule-$name "netgen on the case $name: parse_lvs gives clean $clean, its notes saying why" -body {
+        set r [::sledtaps::signoff::parse_lvs [netgen_case $name]]
+        list [dict get $r clean] [dict get $r notes]
+    } -result [list $clean $notes]
+}
+
+test signoff-lvs-rule-final {the port error case: netgen's final result is 'Circuits match uniquely.' (the line the step scored clean before the rule)} -body {
+    dict get [::sledtaps::signoff::parse_lvs [netgen_case port_error]] final
+} -result {Circuits match uniquely.}
+
+test signoff-lvs-rule-flatten-line-removed {the flattened-match report without its 'Flattening non-matched subcircuits' line: the cell that did not match fails the report} -body {
+    set p [variant [netgen_case flattened_match] {
+        regsub -line {^\s*Flattening non-matched subcircuits .*\n} $text {} text
+    }]
+    dict get [::sledtaps::signoff::parse_lvs $p] clean
+} -result 0
+
+test signoff-lvs-rule-unread-section {a comparison whose cells cannot be read (its 'Circuit 1:' line garbled): an error, never a verdict} -body {
+    set p [variant [netgen_case clean] {
+        regsub -line {^Circuit 1: pair .*$} $text {Circuit one: pair} text
+    }]
+    catch {::sledtaps::signoff::parse_lvs $p}
+} -result 1
+
+test signoff-lvs-rule-no-section {a report with a final result but no comparison in its last run: an error} -body {
+    set p [variant [netgen_case clean] {
+        set text [string range $text [string last "Final result:" $text] end]
+    }]
+    list [catch {::sledtaps::signoff::parse_lvs $p} msg] [string match "*no comparison*" $msg]
+} -result {1 1}
+
+# ---------------------------------------------------------------- nets the benches find by name
+
+# signoff/named_nets.tcl on the small netlists of tests/cases/signoff/named_nets/ (pure Tcl).
+# Fields: layout, schematic, ok expected, the reason's text expected (glob).
+variable named_cases {
+    layout_ok    schematic 1 {xduty.vlp connects to cap_mim_m3_1 c0, nfet_01v8 g, res_xhigh_po_0p35 r0|r1, as the schematic's xduty.vlp}
+    layout_moved schematic 0 {xduty.vlp connects to nfet_01v8 g, res_xhigh_po_0p35 r0|r1, res_xhigh_po_0p35 r0|r1; the schematic's xduty.vlp connects to cap_mim_m3_1 c0, nfet_01v8 g, res_xhigh_po_0p35 r0|r1: the name vlp is on another net}
+    layout_none  schematic 0 {the benches would find no single net: duty loop state: no net whose name ends in 'vlp' in top of *}
+    layout_two   schematic 0 {the benches would find no single net: duty loop state: 2 nets whose names end in 'vlp' in top of * (xdut.xduty.vlp, xdut.xduty.vref_vlp); want one}
+}
+foreach {lay sch ok why} $named_cases {
+    test signoff-named-$lay "the named-net check on $lay against $sch: ok $ok, naming vlp" -body {
+        set r [::sledtaps::named_nets::check [case named_nets/$lay.spice] [case named_nets/$sch.spice] top]
+        list [llength $r] [dict get [lindex $r 0] name] [dict get [lindex $r 0] ok] [string match $why [dict get [lindex $r 0] why]]
+    } -result [list 1 vlp $ok 1]
+}
+
+test signoff-named-twins {a schematic where another net has vlp's device terminals: the check cannot judge (an error naming both)} -body {
+    list [catch {::sledtaps::named_nets::check [case named_nets/layout_ok.spice] [case named_nets/schematic_twins.spice] top} msg] \
+        [string match "*xduty.vlp*same device terminals as xduty.other*" $msg]
+} -result {1 1}
+
+test signoff-named-no-schematic-net {the schematic with its net vlp renamed: the check cannot judge (an error), never a pass} -body {
+    set p [variant [case named_nets/schematic.spice] { regsub -all {vlp} $text {vlq} text }]
+    catch {::sledtaps::named_nets::check [case named_nets/layout_ok.spice] $p top}
+} -result 1
+
+test signoff-named-unknown-element {a layout with a resistor line (R) the check cannot read as a kit device: an error naming it} -body {
+    set p [variant [case named_nets/layout_ok.spice] { regsub {XMN1 } $text "R9 vlp vss 100\nXMN1 " text }]
+    list [catch {::sledtaps::named_nets::check $p [case named_nets/schematic.spice] top} msg] [string match "*R9*" $msg]
+} -result {1 1}
+
+test signoff-named-unknown-model {a layout device of a model without a terminal table: an error naming it} -body {
+    set p [variant [case named_nets/layout_ok.spice] { regsub {sky130_fd_pr__pfet_01v8 } $text {sky130_fd_pr__pfet_01v8_lvt } text }]
+    list [catch {::sledtaps::named_nets::check $p [case named_nets/schematic.spice] top} msg] [string match "*pfet_01v8_lvt*" $msg]
+} -result {1 1}
+
+test signoff-named-one-list {the benches and the check read one list of names: each name the check judges is a key of the benches' named_nets, and vlp_node finds the net of named_node vlp} -body {
+    set sch [case named_nets/schematic.spice]
+    list $::sledtaps::bench::named_nets \
+        [lmap m [::sledtaps::named_nets::check [case named_nets/layout_ok.spice] $sch top] {dict get $m name}] \
+        [::sledtaps::bench::vlp_node $sch top] [::sledtaps::bench::named_node $sch top vlp]
+} -result {{vlp {duty loop state}} vlp xdut.xduty.vlp xdut.xduty.vlp}
+
+# ---------------------------------------------------------------- PEX device counts
+
+# pex_verdict on the small netlists of tests/cases/signoff/pex/: the post-layout netlist with
+# one device of a model more or fewer than the schematic (a line of that model copied or
+# removed) fails with 1 off; the untouched one passes. Models: the four the line uses.
+proc ::sledtaps::signoff_test::pex_case {post schematic} {
+    set lay [::sledtaps::signoff::count_devices $post]
+    set want [::sledtaps::signoff::schematic_devices $schematic top]
+    ::sledtaps::signoff::pex_verdict $lay $want
+}
+
+test signoff-pex-verdict-match {the post-layout netlist with the schematic's devices: 0 off, passes} -body {
+    pex_case [case pex/post_layout.spice] [case pex/schematic.spice]
+} -result {off 0 ok 1}
+
+foreach model {nfet_01v8 pfet_01v8 res_xhigh_po_0p35 cap_mim_m3_1} {
+    test signoff-pex-verdict-extra-$model "one $model more in the post-layout netlist: 1 off, fails" -body {
+        set p [variant [case pex/post_layout.spice] [string map [list @M@ $model] {
+            regexp -line {^X\S+( .*sky130_fd_pr__@M@ .*)$} $text -> rest
+            set text [string map [list .ends "XEXTRA$rest\n.ends"] $text]
+        }]]
+        pex_case $p [case pex/schematic.spice]
+    } -result {off 1 ok 0}
+
+    test signoff-pex-verdict-missing-$model "one $model fewer in the post-layout netlist: 1 off, fails" -body {
+        set p [variant [case pex/post_layout.spice] [string map [list @M@ $model] {
+            regsub -line {^X\S+ .*sky130_fd_pr__@M@ .*\n} $text {} text
+        }]]
+        pex_case $p [case pex/schematic.spice]
+    } -result {off 1 ok 0}
+}
+
+test signoff-pex-verdict-no-transistor {no transistor in either netlist (a resistor and a MiM, counts equal): 0 off, fails on the 'more than zero transistors' term} -body {
+    pex_case [case pex/post_layout_passive.spice] [case pex/schematic_passive.spice]
+} -result {off 0 ok 0}
+
+test signoff-pex-verdict-one-transistor {exactly one transistor in both (the twin of the no-transistor case): 0 off, passes} -body {
+    pex_case [case pex/post_layout_one_fet.spice] [case pex/schematic_one_fet.spice]
+} -result {off 0 ok 1}
 
 # ---------------------------------------------------------------- Magic DRC report parser
 

@@ -1,6 +1,6 @@
-# Helpers shared by the flow tests (tests/signoff.test, tests/compiler.test): temporary folders,
-# copies of the source tree, planted-fault patches, and running the compiler and the sign-off
-# steps as separate processes. Pure Tcl; source it from a test file.
+# Helpers shared by the flow tests (tests/signoff.test, tests/compiler.test, tests/delivered.test):
+# temporary folders, copies of the source tree, planted-fault patches, GDS damage scripts, and
+# running the compiler and the sign-off steps as separate processes. Source it from a test file.
 #
 # Nothing here writes into the repository: every copy, build and report goes under a fresh
 # folder in the system's temporary directory, which the caller removes with 'cleanup'.
@@ -159,6 +159,29 @@ proc ::sledtaps::testlib::copy_design {design} {
     file delete -force [file join $dest signoff]
     foreach f [glob -nocomplain -directory [file join $dest mag] *.ext] { file delete $f }
     return $dest
+}
+
+# Damage the GDS of a design folder (a copy) with tests/cases/gds_damage/<name>.py, run in
+# KLayout; the .mag files are left alone. Arguments: script name, design folder, top cell.
+# Result: the folder. Fails when klayout is missing, the script exits non-zero, writes nothing
+# or leaves the GDS unchanged.
+proc ::sledtaps::testlib::damage_gds {name design top} {
+    variable root
+    set script [file join $root tests cases gds_damage $name.py]
+    if {![file isfile $script]} { error "no damage script $script" }
+    set gds [file join $design $top.gds]
+    set out [file join [tempdir sledtaps-gds] damaged.gds]
+    set klayout [auto_execok klayout]
+    if {$klayout eq ""} { error "klayout is not on PATH" }
+    if {[catch {exec {*}$klayout -b -r $script -rd input=$gds -rd output=$out < /dev/null 2>@1} msg]} {
+        error "damage script $name failed: $msg"
+    }
+    if {![file isfile $out]} { error "damage script $name wrote no $out: $msg" }
+    set fh [open $out rb]; set new [read $fh]; close $fh
+    set fh [open $gds rb]; set old [read $fh]; close $fh
+    if {$new eq $old} { error "damage script $name left the GDS unchanged" }
+    file copy -force $out $gds
+    return $design
 }
 
 # Read a whole file. Result: its text.

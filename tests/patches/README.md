@@ -20,9 +20,9 @@ How they are applied:
 
 Check names are the sign-off steps of `signoff/signoff.tcl -step ...`: `drc` (Magic drc(full)
 of the GDS read back, flattened), `klayout` (the kit's KLayout DRC deck), `lvs` (Magic
-extraction of the GDS read back, netgen), `guard` (every transistor in a closed tap ring tied
-by conductors to its rail), `joined` (nets that extraction joins through a well must also be
-joined by conductors).
+extraction of the GDS read back, netgen, and the nets the benches find by name), `guard` (every
+transistor in the well of its kind and a closed tap ring of its kind tied by conductors to its
+rail), `joined` (nets that extraction joins through a well must also be joined by conductors).
 
 ## Source patches
 
@@ -36,7 +36,7 @@ joined by conductors).
 | `vdd_cut_leaf` | the buffer leaf's vdd metal1 rail cut 0.3 um at its left edge (every buffer instance); vdd joined only through the nwell | `joined` (1 net); `lvs` and `drc` still pass | none | tests/delivered.test |
 | `guard_tie_erased` | the metal1 tie from the stage nfet switch MNW's guard ring to vss not drawn (`TieToRail $MNW` dropped); the ring is isolated by conductors | `guard` (10 devices) and `joined` (1 net); `lvs` and `drc` still pass | none | tests/delivered.test |
 | `guard_ring_open_buffer` | the right side of the buffer nfet's guard ring (tap, tap contacts, li) erased in its own device cell (W 1.1 / L 0.3, used by that device only): 10 open rings (U0 .. U8 and the load buffer ULOAD) | `guard` (10 devices) | none | tests/delivered.test |
-| `nwell_removed_bias` | no nwell under the bias pfet: its own device cell (extra generator parameter, so it no longer shares its cell with the duty cell's XMPQ and XMPI, same W and L) without nwell, and the bias leaf's nwell band erased | `drc` (error tiles against 0) | none | tests/delivered.test |
+| `nwell_removed_bias` | no nwell under the bias pfet: its own device cell (extra generator parameter, so it no longer shares its cell with the duty cell's XMPQ and XMPI, same W and L) without nwell, and the bias leaf's nwell band erased | `drc` (error tiles against 0) and `guard` (1 device: a pfet in the substrate, its ring of the wrong kind) | none | tests/delivered.test |
 | `pin_label_moved` | the top-level vctrl pin painted and labelled on the vp strap instead of the vn strap | `lvs` (Top level cell failed pin matching) | none | tests/delivered.test |
 
 ## Netlist patches (schematic of a built line; layout unchanged)
@@ -70,3 +70,5 @@ resistor patches change XR2, which is compared alone.
 | `via_deleted.py` | the via1 (68/44) in cell `sledtaps_stage` joining the metal2 input segment (under the text `in`) to the gate wire: every stage's input open | `lvs` (Top level cell failed pin matching) | none | tests/delivered.test |
 | `vdd_cut_one_buffer.py` | the 4th `sledtaps_buffer` instance from the left (U3) pointed at a copy `sledtaps_buffer_vddcut` whose vdd rail is cut 0.3 um at its left edge (metal1 68/20 and metal1 pin 68/16) | `joined` (1 net, vdd in 2 pieces); `lvs` and `drc` still pass | none | tests/delivered.test |
 | `ring_open_one_device.py` | the 3rd `sledtaps_buffer` instance (U2) pointed at a copy `sledtaps_buffer_ringopen` whose nfet uses a copy `<nfet cell>_ringopen` with the ring's right-side tap (65/44) and the licon, li and mcon on it erased | `guard` (1 device) | none | tests/delivered.test |
+| `ring_implant_swapped.py` | in the buffer's nfet device cell (used by `sledtaps_buffer` only), every psdm shape (94/20, the guard ring's implant) moved to nsdm (93/44): each of the 10 buffer nfets sits in a closed ring of n-implant outside nwell, tied to vss | `guard` (10 devices, ring wrong, loop nsdm_substrate); DRC and LVS catch it too | the untouched line | tests/signoff.test |
+| `vlp_label_moved.py` | the text `vlp` (69/5) of `sledtaps_duty` moved from the vlp track onto the centre of the metal2 track one pitch (0.45 um) below it, the vref track | `lvs` (the named-net check: the net named vlp connects to the device terminals of the schematic's vref, not vlp); netgen alone still matches | the untouched line (`signoff-clean-line8-lvs-vlp`) | tests/signoff.test |

@@ -1,8 +1,9 @@
-# Sign-off parser cases: hand-written inputs
+# Sign-off parser cases: inputs written for this project
 
 Written for `tests/signoff.test` (not taken from a tool run; those are in
-`tests/fixtures/signoff/`). Each file is read by one parser of `signoff/signoff.tcl`; the verdict
-each must give is the one below, and the test checks it.
+`tests/fixtures/signoff/`). Each file is read by one parser or check of `signoff/signoff.tcl`
+(the netgen cases through netgen first); the verdict each must give is the one below, and the
+test checks it.
 
 ## netgen LVS reports (parse_lvs)
 | file | content | verdict |
@@ -17,6 +18,40 @@ each must give is the one below, and the test checks it.
 | `lvs_two_finals_last_clean.txt` | `Netlists do not match.`, then a last one `Circuits match uniquely.` | clean 1 (the last wins) |
 | `lvs_no_final.txt` | a report cut before `Final result:` | error |
 | `lvs_empty.txt` | empty | error |
+
+`lvs_two_finals_last_clean.txt` carries `Cell pin lists are equivalent.` in its last run: under
+the one rule of `parse_lvs` a comparison without it is not clean.
+
+## netgen cases (`netgen/`, run through netgen by the test; parse_lvs)
+Small netlists; the test runs netgen (the step's `run_netgen`, the kit's setup) on each layout
+against `schematic.spice` (cell `top`, which instances cell `pair`: two inverters in series
+through the internal net `m`) and scores the report with `parse_lvs`.
+
+| file | content | verdict |
+|---|---|---|
+| `schematic.spice` | the reference | - |
+| `layout_clean.spice` | the same circuit, other instance names and pin order | clean 1, no note |
+| `layout_port_error.spice` | `m` a pin of `pair`, joined to a net of its own in `top`: netgen reports `pair` matching with port errors and does not flatten it; the final result reads `Circuits match uniquely.` | clean 0, a note on `pair` |
+| `layout_flattened_match.spice` | the second inverter's nfet drawn in `top`, joined to `m` through a pin: `pair` does not match alone, netgen flattens it, `top` matches | clean 1, a note on `pair` saying why it passes |
+| `layout_flattened_mismatch.spice` | as the previous, the nfet's gate on `in`: `pair` flattened, `top` does not match | clean 0 |
+
+## PEX device counts (`pex/`; count_devices, schematic_devices, pex_verdict)
+| file | content |
+|---|---|
+| `schematic.spice` | `top`: two instances of `leaf` (one nfet, pfet, resistor, MiM each) and one more nfet |
+| `post_layout.spice` | the same devices, flat, in the PEX step's form (X lines naming kit models, C lines); the tests copy or remove one line of a model to make each case one device off |
+| `schematic_passive.spice`, `post_layout_passive.spice` | a resistor and a MiM, no transistor: counts equal, the verdict fails |
+| `schematic_one_fet.spice`, `post_layout_one_fet.spice` | the same and one nfet: the passing twin |
+
+## Named nets (`named_nets/`; signoff/named_nets.tcl)
+| file | content | verdict |
+|---|---|---|
+| `schematic.spice` | `top` instancing `duty` (as XDUTY): `vlp` joins a resistor end, the MiM's c0 and XMN1's gate; `vref` two resistor ends and XMN2's gate | the reference |
+| `layout_ok.spice` | the schematic in the form of Magic's extraction (devices in cells of their own, other port orders and names), the label `vlp` on the schematic's vlp | ok |
+| `layout_moved.spice` | the label `vlp` on the schematic's vref net | fails, naming vlp |
+| `layout_none.spice` | no net ending in `vlp` | fails |
+| `layout_two.spice` | the vref net named `vref_vlp`: two nets end in `vlp` | fails |
+| `schematic_twins.spice` | a net `other` wired as `vlp` is | error (cannot tell the two apart) |
 
 ## Magic DRC reports (parse_magic_drc; the form the sign-off's Magic step writes)
 | file | content | verdict |
