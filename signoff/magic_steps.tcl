@@ -1,4 +1,5 @@
-# sled-taps sign-off, the steps run inside Magic (started by signoff/signoff.tcl, never by hand).
+# sled-taps sign-off, the steps run inside Magic (started by signoff/signoff.tcl, not meant to be
+# run on its own).
 # Every step judges the GDS the compiler delivered: it reads that file into this fresh Magic
 # (gds read) in a folder of its own, so no .mag file of the build takes part.
 # Environment: SLEDTAPS_TOP (top cell), SLEDTAPS_GDS (the GDS), SLEDTAPS_HERE (an empty folder

@@ -136,7 +136,7 @@ Informative figures of the same samples (the benches' informative file, as writt
 
 ## Independent check
 
-Every figure above that a row judges (range-end delays of both edges, each tap's missing pulses and least, greatest and judged high fraction at both frequencies, the currents, the lock points' delays) and, at each Monte Carlo point, the samples that bound its figures were run again at the same control voltage on the same netlist in a hand-written ngspice deck, whose figures come from its waveforms (benches/independent). Comparisons that did not agree within their tolerances, or could not be made: 0 (row SO.independent: PASS). The largest difference per kind and point: `views/line8/sledtaps_line8_independent.md` when published, else the build's independent/comparison.md.
+Every figure above that a row judges (range-end delays of both edges, each tap's missing pulses and least, greatest and judged high fraction at both frequencies, the currents, the lock points' delays) and, at each Monte Carlo point, the samples that bound its figures were run again at the same control voltage on the same netlist in an ngspice deck written apart from the bench's deck generator, whose figures come from its waveforms (benches/independent). Comparisons that did not agree within their tolerances, or could not be made: 0 (row SO.independent: PASS). The largest difference per kind and point: `views/line8/sledtaps_line8_independent.md` when published, else the build's independent/comparison.md.
 
 ## Verdict of the specification checker
 
