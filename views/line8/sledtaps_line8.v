@@ -1,6 +1,6 @@
 // sledtaps_line8: behavioural model of the 8-stage current-starved delay line of sled-taps.
 // Written by compiler/views.tcl from the benches' informative figures, extra.txt:
-//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1 -hints {views/line8/sledtaps_line8_extra.txt} -steps 250; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit 9ccfc21; date 2026-12-18T11:34:26Z
+//   tclsh benches/run.tcl -netlist {build/line8/signoff/sledtaps_line8_pex.spice} -out {build/line8/bench} -cell sledtaps_line8 -size 8 -jobs 6 -points {tt_27 tt_-40 tt_125 ss_-40 ss_27 ss_125 ff_-40 ff_27 ff_125 sf_-40 sf_27 sf_125 fs_-40 fs_27 fs_125} -mc_points {{sf_mm_-40 100} {fs_mm_125 250}} -mc_samples 40 -mc_first_seed 1 -hints {views/line8/sledtaps_line8_extra.txt} -steps 250; netlist build/line8/signoff/sledtaps_line8_pex.spice; commit fa7d293; date 2026-12-18T13:48:32Z
 // Delays are those at tt_27 with vctrl at the 250 MHz lock point
 // (1.07963 V, where the rising line delay tap0 -> tap8, the edge a phase
 // detector compares, is one period within the lock search's tolerance):
@@ -32,24 +32,24 @@ module sledtaps_line8 (
 `endif
     /* verilator lint_on UNUSEDSIGNAL */
 );
-    parameter real TAP0_RISE_PS = 482.000;
-    parameter real TAP0_FALL_PS = 471.000;
-    parameter real TAP1_RISE_PS = 982.125;
-    parameter real TAP1_FALL_PS = 972.796;
-    parameter real TAP2_RISE_PS = 1482.250;
-    parameter real TAP2_FALL_PS = 1474.592;
-    parameter real TAP3_RISE_PS = 1982.375;
-    parameter real TAP3_FALL_PS = 1976.389;
-    parameter real TAP4_RISE_PS = 2482.500;
-    parameter real TAP4_FALL_PS = 2478.185;
-    parameter real TAP5_RISE_PS = 2982.625;
-    parameter real TAP5_FALL_PS = 2979.981;
-    parameter real TAP6_RISE_PS = 3482.750;
-    parameter real TAP6_FALL_PS = 3481.778;
-    parameter real TAP7_RISE_PS = 3982.875;
-    parameter real TAP7_FALL_PS = 3983.574;
-    parameter real TAP8_RISE_PS = 4483.000;
-    parameter real TAP8_FALL_PS = 4485.370;
+    parameter real TAP0_RISE_PS = 482.421;
+    parameter real TAP0_FALL_PS = 471.314;
+    parameter real TAP1_RISE_PS = 982.511;
+    parameter real TAP1_FALL_PS = 973.089;
+    parameter real TAP2_RISE_PS = 1482.601;
+    parameter real TAP2_FALL_PS = 1474.864;
+    parameter real TAP3_RISE_PS = 1982.691;
+    parameter real TAP3_FALL_PS = 1976.639;
+    parameter real TAP4_RISE_PS = 2482.781;
+    parameter real TAP4_FALL_PS = 2478.414;
+    parameter real TAP5_RISE_PS = 2982.871;
+    parameter real TAP5_FALL_PS = 2980.189;
+    parameter real TAP6_RISE_PS = 3482.961;
+    parameter real TAP6_FALL_PS = 3481.964;
+    parameter real TAP7_RISE_PS = 3983.051;
+    parameter real TAP7_FALL_PS = 3983.739;
+    parameter real TAP8_RISE_PS = 4483.141;
+    parameter real TAP8_FALL_PS = 4485.514;
 
     initial tap0 = 1'b0;
     always @(in) begin

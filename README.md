@@ -125,12 +125,16 @@ step T/250 (T/1000 at the slow range end) (`benches/README.md`). All 15 points a
 40-sample Monte Carlo points were measured and the checker passed every figure (328,
 `views/line8/check.txt` of that run). The views now in `views/line8/` (datasheet, Verilog, LEF,
 the checker's verdict, the Monte Carlo samples, the informative figures that later runs start
-from, the independent check's table) are from a later full run of the same benches, `make
-publish JOBS=6` at commit 9ccfc21 (2026-12-18, `taskset -c 2-7`, from the hints of the 523b174
-run): `tclsh benches/reports/compare_figures.tcl` of the two verdicts found 328 of 328 figures
-within the tolerances of `benches/reports/ci_time.md`, the largest difference 0.125 % (D.delay_fast_end at
-ff 27 C: 2.4782 ns, then 2.4751 ns); its verdict has one figure more, row SO.independent
-(below), and passed all 329.
+from, the independent check's table) are from a later full run, `make publish JOBS=6` on a
+fresh clone of commit fa7d293 (2026-12-18, `taskset -c 2-7` while CI ran on the other 2 cores,
+from the hints of the 9ccfc21 run; bench 778.5 s wall, 4458.6 s of ngspice CPU), the first with
+edge times measured to below 0.01 ps (`benches/README.md`, 'Edge times') and with the GDS that
+every build of that source gives (SHA-256 b37f7080...). Against the verdict of the 9ccfc21 run,
+which had been published before, `tclsh benches/reports/compare_figures.tcl` found 329 of 329
+figures within the tolerances of `benches/reports/ci_time.md`, the largest difference 0.105 %
+(D.delay_fast_end at ff 27 C: 2.47509 ns, then 2.4725 ns); the 9ccfc21 run had found 328 of 328
+within them against the 523b174 run (largest 0.125 %, the same figure). Its verdict passed all
+329 figures, row SO.independent (below) included.
 
 | point | high fraction, least (tap) | greatest (tap) | missing pulses | delay at 1.5 V, later edge (ns) | delay at 0.7 V, earlier edge (ns) | slow-end train (ns) | current at 250 MHz (uA) | lock vctrl 250 / 100 MHz (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -164,13 +168,13 @@ differences, the delay at 1.5 V (up to 0.7 % lower now, ff 27 C) and tap 8's gre
 fraction at fs 125 C (0.586, now 0.580), are where its runs stood short of the settled state
 (`benches/reports/ci_time.md`, 'Figures before and after').
 
-Monte Carlo of the same run (the kit's `_mm` sections, seeds 1 to 40, each sample locked by
-its own search): sf_mm -40 C at 100 MHz, high fraction 0.4651 .. 0.5139, no missing pulse,
-lock vctrl 0.84326 .. 0.84619 V; fs_mm 125 C at 250 MHz, 0.50475 .. 0.568, no missing pulse,
+Monte Carlo of the fa7d293 run (the kit's `_mm` sections, seeds 1 to 40, each sample locked by
+its own search): sf_mm -40 C at 100 MHz, high fraction 0.46514 .. 0.51383, no missing pulse,
+lock vctrl 0.84347 .. 0.84619 V; fs_mm 125 C at 250 MHz, 0.50504 .. 0.56796, no missing pulse,
 lock vctrl 1.0837 .. 1.0885 V; 40 samples each (D.mc_tap_high_time, D.mc_tap_pulses,
 D.mc_samples, in `spec/met.txt`). Untrimmed adjacent rising-edge steps at lock: worst
-|step - T/8| 13 ps at 250 MHz (fs_mm 125 C) and 42 ps at 100 MHz (sf_mm -40 C), from edge times
-that the bench then knew to 1 ps (`benches/README.md`, 'Edge times'); each sample's eight steps
+|step - T/8| 12.438 ps at 250 MHz (fs_mm 125 C) and 41.763 ps at 100 MHz (sf_mm -40 C); the
+9ccfc21 run, whose edge times were known to 1 ps, gave 13 and 42 ps. Each sample's eight steps
 are in `views/line8/sledtaps_line8_mc_samples.txt`.
 
 Against the independent deck (`benches/independent/`, row SO.independent): `make independent`,
@@ -182,11 +186,12 @@ the views report: range-end delays of both edges (0.5 %), lock line delays (0.25
 tap0 (15 ps), each tap's missing pulses (equal) and least, greatest and judged high fraction
 (0.004 of T), the currents (0.5 %), and per sample the lock delay, the eight steps (3 ps), the
 high fractions, the missing pulses and the Monte Carlo figure it bounds. On the full run of
-commit 9ccfc21: 64 decks, 1387 of 1387 comparison lines agree; the largest difference of each
-kind as a share of its tolerance: range-end delays 0.40 (ss 125 C, the slow end's falling
-delay), lock delays 0.26 (ff 125 C), in -> tap0 0.50 (ff 125 C, 100 MHz: the runner's 40 ps
-step there), currents 0.12, high fractions 0.49 (tt 27 C), missing pulses equal everywhere,
-Monte Carlo samples 0.49 (sf_mm -40 C, a step) (the table per point and kind:
+commit fa7d293: 64 decks (194 s wall, 1087 s of ngspice CPU), 1387 of 1387 comparison lines
+agree; the largest difference of each kind as a share of its tolerance: range-end delays 0.40
+(ss 125 C, the slow end's falling delay), lock delays 0.26 (ff 125 C), in -> tap0 0.50 (ff 27 C,
+100 MHz: the runner's 40 ps step there), currents 0.12, high fractions 0.49 (tt 27 C), missing
+pulses equal everywhere, Monte Carlo samples 0.50 (sf_mm -40 C, seed 36, the step tap4 ->
+tap5: 1219.97 ps, the deck 1221.47 ps) (the table per point and kind:
 `views/line8/sledtaps_line8_independent.md`). Planted cases of the tests (a figure doubled,
 rising and falling swapped, least and greatest swapped, a missing pulse hidden, one item just
 past its tolerance, a deck's result removed or garbled) each fail it (`tests/bench.test`,
@@ -222,12 +227,17 @@ voltages), supply variation and resistance extraction.
   of ngspice CPU (15 points 1549 s; Monte Carlo 803 s at sf_mm -40 C, 1694 s at fs_mm 125 C),
   starting from the hints of a first full run of the same benches. The same run of commit
   cc15c5f, before the runs continued their saved states, took 5368 s wall and 31160 s CPU.
-  The same run of commit 9ccfc21 (the views now committed; `taskset -c 2-7`, while a CI run
-  took the other 2 cores): bench 890 s wall, 5051 s CPU; then the independent check, 64 decks
-  in 253 s wall, 1413 s of ngspice CPU (slow range ends 489 s, fast 290 s, lock points 290 s
-  at 250 MHz and 274 s at 100 MHz, 4 Monte Carlo samples 71 s). CI does not run the full form.
+  The same run of commit 9ccfc21 (`taskset -c 2-7`, while a CI run took the other 2 cores):
+  bench 890 s wall, 5051 s CPU; then the independent check, 64 decks in 253 s wall, 1413 s of
+  ngspice CPU (slow range ends 489 s, fast 290 s, lock points 290 s at 250 MHz and 274 s at
+  100 MHz, 4 Monte Carlo samples 71 s). The same run of commit fa7d293 (the views now
+  committed; the same cores, beside a CI run): bench 778.5 s wall, 4458.6 s CPU; independent
+  check 194 s wall, 1087 s CPU. CI does not run the full form.
 - `bash .ci/run` (`make test`, the short form: 7 points, 2 x 8 Monte Carlo samples, then the
-  independent check's 32 decks) on a fresh clone, pinned to 2 cores, empty HOME: commit 9ccfc21
+  independent check's 32 decks) on a fresh clone, pinned to 2 cores, empty HOME: commit fa7d293
+  1377 s while the full form ran on the other 6 cores (main job 901 s, of which the bench 622 s
+  wall and 1228 s of ngspice CPU and the independent decks 267 s; tests 476 s, of which
+  `tests/bench.test` 196 s; 1880 passed, 0 failed). Commit 9ccfc21
   1563 s while the full form ran on the other 6 cores (main job 1110 s, of which the bench
   723 s wall and 1428 s of ngspice CPU and the independent decks 340 s; tests 453 s, of which
   `tests/bench.test` 184 s; 1802 passed, 0 failed). Commit c223bf8, before the independent

@@ -357,3 +357,43 @@ Carlo samples 71); 1387 of 1387 comparison lines agree (`views/line8/sledtaps_li
 
 Left: the slow range end's decks are the dearest (about 32 s each: 29 periods of 40 ns at a
 40 ps step); a hold that fades in fewer periods would cut them, untried here.
+
+## Issue "Review findings on the signed-off line": the added tests' cost
+
+The review added tests of gate terms and extremes (mostly pure Tcl on small inputs; a few
+Magic, netgen and KLayout runs on copies of the built line: the moved `vlp` label and the
+swapped ring implant on GDS copies, the guard and PEX steps against a schematic with one nfet
+more or fewer, netgen on small netlists, four KLayout runs of synthetic guard cases, one more
+build of the 8-stage line to compare GDS bytes), and the bench now measures each judged edge a
+second time for its picoseconds (`benches/README.md`, 'Edge times').
+
+CI at commit fa7d293 (`bash .ci/run` on a fresh clone, `CI=true`, empty HOME, `taskset -c 0,1`,
+2026-12-18 13:35 to 13:58 UTC, while the full form ran on the other 6 cores): 1377 s, status 0,
+1880 passed, 0 failed; the unmet list 34 entries (the cells, digital models and views of
+`spec/deliverables.tcl` added).
+
+| stage | wall (s) |
+|---|---|
+| .ci/run in all | 1377 |
+| main job, short form (make signoff FORM=short: build, sign-off, bench, checker, views) | 901 |
+| of which the bench runner (ngspice CPU 1228 s, 102 runs) | 622 |
+| of which the independent decks (32 decks) | 267 |
+| tests (tclsh tests/all.tcl) | 476 |
+| - bench.test | 196 |
+| - compiler.test | 27 |
+| - conductors.test | 58 |
+| - delivered.test | 72 |
+| - signoff.test | 119 |
+| - spec.test | 5 |
+
+Against the 9ccfc21 run above (1563 s), the tests took 23 s more (476 s against 453 s) and the
+main job 209 s less: the bench's CPU fell from 1428 s to 1228 s for nearly the same runs (102
+against 105), which is the load of the other runs on this machine more than any change here
+(the edge refinement adds a `meas` per judged edge; single-deck timings taken when it was written put it
+within a few per cent).
+
+The full form, `make publish JOBS=6` at commit fa7d293 (`taskset -c 2-7`, beside that CI run):
+bench 778.5 s wall, 4458.6 s of ngspice CPU; independent check 64 decks in 194 s wall, 1087 s
+of ngspice CPU; 1387 of 1387 comparison lines agree; the checker passed 329 of 329 figures;
+`benches/reports/compare_figures.tcl` against the 9ccfc21 verdict: 329 of 329 within the
+tolerances above, the largest 0.105 % (D.delay_fast_end, ff 27 C).
