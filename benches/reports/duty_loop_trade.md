@@ -72,7 +72,7 @@ run folders not kept.
 - **Phase-step spread** (nominal, no mismatch): the steps' spread at 250 MHz shrank from up to
   9.7 ps (ss 125 C) to at most 3.1 ps: the drifting high time also skewed each stage's
   kick-back onto the bias lines. With mismatch (40 samples at fs_mm 125 C, 250 MHz) the worst
-  untrimmed |step - T/8| was 13 ps in the full run of commit 9ccfc21 (README.md, 'Figures'), whose
-  bench printed the steps to 1 ps.
+  untrimmed |step - T/8| was 12.438 ps in the full run of commit fa7d293 (README.md, 'Figures';
+  13 ps in the run of commit 9ccfc21, whose bench knew edge times to 1 ps).
 - **Area**: the duty cell is 34.4 x 25.6 um; the 8-stage line grew from 0.001258 to 0.003571 mm2
   (row D.line_area: 0.006 mm2), the 16-stage line to 0.005625 mm2.
