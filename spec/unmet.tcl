@@ -112,6 +112,25 @@ proc ::spec::unmet::reached_text {row set size} {
         $given $limit $missing [dict get $w run]]
 }
 
+# Planted faults (faults.tcl) and cells, digital models and views (deliverables.tcl) in the one
+# form the unmet list prints them in. Arguments: the two lists of entries. Result: a list of
+# dicts id, built, test, row, tag (the entry's tag: FAULT, CELL, ...), label (its name under a
+# row: 'planted fault', 'cell', ...), what (the description) and detail (what is printed after
+# '--' when not built).
+proc ::spec::unmet::Listed {faults deliverables} {
+    set out {}
+    foreach f $faults {
+        lappend out [dict merge [dict filter $f key id built test row] [dict create tag FAULT \
+            label {planted fault} what "[dict get $f plants]; [dict get $f check]" detail {not built}]]
+    }
+    foreach e $deliverables {
+        set tag [::spec::deliverables::tag $e]
+        lappend out [dict merge [dict filter $e key id built test row] [dict create tag $tag \
+            label [string tolower $tag] what [dict get $e text] detail "not built; reason: [dict get $e note]"]]
+    }
+    return $out
+}
+
 # Make the unmet list. Arguments: figure set (from ::spec::check::parse_files), size, list of
 # fault entries, list of recorded row ids, repository root (for fault test files), optionally
 # a flat list {path reason ...} of figures files that could not be read, the form judged
@@ -129,7 +148,10 @@ proc ::spec::unmet::make_list {set size faults record root {unread {}} {form ful
     set count 0
     set met {}
     set missed {}
-    set shown_faults {}
+    # the planted faults, then the cells, models and views: one form for both
+    set listed [Listed $faults $deliverables]
+    # those printed under their row (not counted again)
+    set shown {}
     foreach full_row [::spec::rows] {
         set row [::spec::row_in_form $full_row $form]
         set id [dict get $full_row id]
@@ -148,16 +170,10 @@ proc ::spec::unmet::make_list {set size faults record root {unread {}} {form ful
             set detail [expr {$note eq "-" ? "not built" : "not built; note: $note"}]
             lappend lines "NOT BUILT $id $tag [dict get $row text] -- $detail"
             incr count
-            foreach f $faults {
-                if {[dict get $f row] eq $id && [dict get $f built] ne "yes"} {
-                    lappend lines "    planted fault [dict get $f id]: [dict get $f plants]; [dict get $f check] -- not built"
-                    lappend shown_faults [dict get $f id]
-                }
-            }
-            foreach e $deliverables {
+            foreach e $listed {
                 if {[dict get $e row] eq $id && [dict get $e built] ne "yes"} {
-                    lappend lines "    [string tolower [::spec::deliverables::tag $e]] [dict get $e id]: [dict get $e text] -- not built; reason: [dict get $e note]"
-                    lappend shown_faults [dict get $e id]
+                    lappend lines "    [dict get $e label] [dict get $e id]: [dict get $e what] -- [dict get $e detail]"
+                    lappend shown [dict get $e id]
                 }
             }
         } elseif {[::spec::check::is_gating $row]} {
@@ -180,26 +196,14 @@ proc ::spec::unmet::make_list {set size faults record root {unread {}} {form ful
             }
         }
     }
-    foreach f $faults {
-        set fid [dict get $f id]
-        if {$fid in $shown_faults} continue
-        if {[dict get $f built] ne "yes"} {
-            lappend lines "FAULT NOT BUILT $fid: [dict get $f plants]; [dict get $f check] -- not built"
-            incr count
-        } elseif {![file isfile [file join $root [dict get $f test]]]} {
-            lappend lines "FAULT TEST NOT FOUND $fid: [dict get $f plants]; [dict get $f check] -- marked built, but its test file [dict get $f test] is not in the tree"
-            incr count
-        }
-    }
-    foreach e $deliverables {
+    foreach e $listed {
         set eid [dict get $e id]
-        if {$eid in $shown_faults} continue
-        set tag [::spec::deliverables::tag $e]
+        if {$eid in $shown} continue
         if {[dict get $e built] ne "yes"} {
-            lappend lines "$tag NOT BUILT $eid: [dict get $e text] -- not built; reason: [dict get $e note]"
+            lappend lines "[dict get $e tag] NOT BUILT $eid: [dict get $e what] -- [dict get $e detail]"
             incr count
         } elseif {![file isfile [file join $root [dict get $e test]]]} {
-            lappend lines "$tag TEST NOT FOUND $eid: [dict get $e text] -- marked built, but its test file [dict get $e test] is not in the tree"
+            lappend lines "[dict get $e tag] TEST NOT FOUND $eid: [dict get $e what] -- marked built, but its test file [dict get $e test] is not in the tree"
             incr count
         }
     }
